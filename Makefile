@@ -38,7 +38,15 @@ build/gds/hopcoil_spiral.gds: layout/spiral.tcl build/sizes.tcl $(PACKAGE)
 test: all
 	tclsh tests/all.tcl
 
+# Run the paper's 8 nH study with both searches
+build/paper.txt: $(PACKAGE) bin/hopcoil tests/cases/paper.stack tests/fixtures/paper_table1.csv tests/fixtures/paper_free_optimum.csv
+	mkdir -p build
+	bin/hopcoil paper > $@.part
+	mv $@.part $@
+
+paper: build/paper.txt
+
 clean:
 	rm -rf build
 
-.PHONY: all test clean
+.PHONY: all test paper clean

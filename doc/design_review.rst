@@ -29,8 +29,8 @@ The table holds each finding of the design review of the hopcoil plan, with the 
      - The paper's 8 nH fixed-w, fixed-s case has no point inside the element bounds of its section 4
      - high
      - at w = 15 µm, Cs ≤ 30 fF allows N ≤ 3.86 and Cox ≤ 180 fF allows Ls ≤ 5.2 nH, so a feasibility-checked start draws forever
-     - The grid stops with an error that names the constraint set when no point is feasible. The optimiser and its bounded start are not built yet (``unbuilt:genetic_optimiser``)
-     - ``grid-infeasible`` and ``grid-cli-infeasible``. No test covers the optimiser yet
+     - The section 4 bounds are the option ``-bounds paper``, which ``hopcoil paper`` uses for the free case only. The optimiser's start stops after a count of draws (``-draws``), and the grid stops when no point is feasible. Both errors name the constraint set
+     - ``genetic-infeasible`` and ``grid-infeasible-bounds`` (the fixed case with the bounds switched on), ``genetic-cli-infeasible-genetic`` and ``genetic-cli-infeasible-grid`` (the same through the command line, which must exit non-zero), ``genetic-draws-bound``, and ``paper-within-1pct-*`` for the fixed case without the bounds
    * - 4
      - Calibration to 2.50 GHz missed at ss
      - high
@@ -71,5 +71,5 @@ The table holds each finding of the design review of the hopcoil plan, with the 
      - The transcription calls Pm a crossover probability in section 4 (6)
      - low
      - two crossover probabilities would leave mutation with no rate
-     - Not built yet (``unbuilt:genetic_optimiser``)
-     - No test covers it yet
+     - ``-pm`` is the mutation probability (default 0.2) and ``-pc`` the crossover probability (default 0.3). The user guide gives every default of the optimiser
+     - ``genetic-pm-drives-mutation`` and ``genetic-pc-drives-crossover`` (a run with Pm = 0 mutates nothing and one with Pc = 0 crosses nothing)

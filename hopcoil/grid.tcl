@@ -23,56 +23,62 @@ proc hopcoil::grid::steps {low high step} {
 
 # Search every grid point for the best Q at the target inductance
 #
-# Square spirals of whole turns (L1 = L2, Z = 4N) are searched. A point
-# is feasible when it fits its side, meets the width and spacing rules
-# and lies within the inductance tolerance.
+# Square spirals (L1 = L2) are searched, with Z = 4N plus each offset
+# in -segments. A point is feasible when it meets every constraint of
+# the set. Points past the side, width or spacing limit are not
+# counted; every other point is, and those that reach the Greenhouse
+# sum count as model evaluations.
 proc hopcoil::grid::search {process args} {
-    set options [dict merge [dict create -freq 2.4e9 -inductance "" -tolerance 0.02 \
-        -turns {1 2 3 4 5 6} -sides {} -widths {} -spaces {} -min_width 0 -min_space 0 \
-        -max_side ""] $args]
+    lassign [hopcoil::constraints::options grid \
+        {-turns {1 2 3 4 5 6} -segments {0} -sides {} -widths {} -spaces {}} $args] mine options
+    set constraints [hopcoil::constraints::new grid $process $mine]
     dict with options {}
-    foreach name {-inductance -max_side} {
-        if {[dict get $options $name] eq ""} {
-            fail "grid: $name is required"
+    foreach name {-turns -segments -sides -widths -spaces} {
+        foreach value [dict get $options $name] {
+            if {![hopcoil::finite $value]} {
+                fail "grid: $name holds '$value', which is not a number"
+            }
         }
     }
-    set constraints "L = [format %.3g [expr {${-inductance} * 1e9}]] nH +/- [expr {${-tolerance} * 100}]%, side <= ${-max_side} um, w >= ${-min_width} um, s >= ${-min_space} um"
+    set max_side [dict get $constraints max_side]
+    set min_width [dict get $constraints min_width]
+    set min_space [dict get $constraints min_space]
 
     set evaluated 0
+    set modelled 0
     set feasible 0
     set best {}
     foreach N ${-turns} {
-        foreach w ${-widths} {
-            if {$w < ${-min_width} - 1e-9} { continue }
-            foreach s ${-spaces} {
-                if {$s < ${-min_space} - 1e-9} { continue }
-                foreach side ${-sides} {
-                    if {$side > ${-max_side} + 1e-9} { continue }
-                    incr evaluated
-                    if {[catch {hopcoil::geometry::spiral $N [expr {4 * $N}] $side $side $w $s} geometry]} {
-                        if {[lrange $::errorCode 0 1] ne {HOPCOIL GEOMETRY}} {
-                            return -code error -errorcode $::errorCode $geometry
+        foreach offset ${-segments} {
+            set Z [expr {4 * $N + $offset}]
+            foreach w ${-widths} {
+                if {$w < $min_width - 1e-9} { continue }
+                foreach s ${-spaces} {
+                    if {$s < $min_space - 1e-9} { continue }
+                    foreach side ${-sides} {
+                        if {$side > $max_side + 1e-9} { continue }
+                        incr evaluated
+                        set point [hopcoil::constraints::check $constraints $N $Z $side $side $w $s]
+                        incr modelled [dict get $point modelled]
+                        if {![dict get $point ok]} {
+                            continue
                         }
-                        continue
-                    }
-                    set ls [hopcoil::greenhouse::inductance $geometry [dict get $process t_um]]
-                    if {abs($ls / ${-inductance} - 1.0) > ${-tolerance}} {
-                        continue
-                    }
-                    incr feasible
-                    set model [hopcoil::model::evaluate $geometry $process ${-freq} $ls]
-                    if {$best eq "" || [dict get $model q] > [dict get $best model q]} {
-                        set best [dict create geometry $geometry model $model]
+                        incr feasible
+                        if {$best eq "" || [dict get $point model q] > [dict get $best model q]} {
+                            set best [dict create geometry [dict get $point geometry] model [dict get $point model]]
+                        }
                     }
                 }
             }
         }
     }
+    set described [hopcoil::constraints::describe $constraints]
     if {$best eq ""} {
-        fail "grid: no feasible point in $evaluated grid points under the constraints $constraints"
+        fail "grid: no feasible point in $evaluated grid points under the constraints $described"
     }
     dict set best evaluated $evaluated
+    dict set best evaluations $modelled
     dict set best feasible $feasible
-    dict set best constraints $constraints
+    dict set best constraints $described
     return $best
 }

@@ -9,11 +9,11 @@ proc hopcoil::model::fail {message} {
     return -code error -errorcode {HOPCOIL MODEL} $message
 }
 
-# Evaluate every element and the grounded-port Q at one frequency
+# Evaluate the elements that do not need Ls at one frequency
 #
-# The geometry is in um and every result is in SI units. Ls can be
-# passed in to skip the Greenhouse sum when only the frequency changes.
-proc hopcoil::model::evaluate {geometry process f {ls ""}} {
+# The geometry is in um and every result is in SI units. These are
+# cheap, so constraints on them can be checked before the Greenhouse sum.
+proc hopcoil::model::elements {geometry process f} {
     variable mu0
     if {![hopcoil::finite $f] || $f <= 0} {
         fail "model: frequency must be a positive number, not '$f'"
@@ -21,9 +21,6 @@ proc hopcoil::model::evaluate {geometry process f {ls ""}} {
     set w_um [dict get $geometry w]
     set l_um [dict get $geometry length]
     set t_um [dict get $process t_um]
-    if {$ls eq ""} {
-        set ls [hopcoil::greenhouse::inductance $geometry $t_um]
-    }
 
     # Correct resistivity to the temperature
     set dt [expr {[dict get $process temp] - [dict get $process tref]}]
@@ -51,13 +48,36 @@ proc hopcoil::model::evaluate {geometry process f {ls ""}} {
     set rp [expr {1.0 / ($w2 * $cox * $cox * $rsi) + $rsi * pow($cox + $csi, 2) / ($cox * $cox)}]
     set cp [expr {$cox * (1.0 + $w2 * ($cox + $csi) * $csi * $rsi * $rsi) / (1.0 + $w2 * pow($cox + $csi, 2) * $rsi * $rsi)}]
 
+    return [dict create f $f rs $rs rdc $rdc delta $delta t_eff $t_eff \
+        cs $cs cox $cox csi $csi rsi $rsi rp $rp cp $cp]
+}
+
+# Add Ls, the grounded-port Q and R_tank to the elements
+proc hopcoil::model::quality {elements ls} {
+    dict with elements {}
+    set omega [expr {2.0 * acos(-1) * $f}]
+    set w2 [expr {$omega * $omega}]
+
     # Take Q of the grounded port with both corrections of the transcription
     set ratio [expr {$omega * $ls / $rs}]
     set ctotal [expr {$cs + $cp}]
     set q [expr {$ratio * $rp / ($rp + ($ratio * $ratio + 1.0) * $rs) \
         * (1.0 - $rs * $rs * $ctotal / $ls - $w2 * $ls * $ctotal)}]
 
-    return [dict create f $f ls $ls rs $rs rdc $rdc delta $delta t_eff $t_eff \
-        cs $cs cox $cox csi $csi rsi $rsi rp $rp cp $cp q $q \
-        r_tank [expr {$q * $omega * $ls}]]
+    dict set elements ls $ls
+    dict set elements q $q
+    dict set elements r_tank [expr {$q * $omega * $ls}]
+    return $elements
+}
+
+# Evaluate every element and the grounded-port Q at one frequency
+#
+# Ls can be passed in to skip the Greenhouse sum when only the
+# frequency changes.
+proc hopcoil::model::evaluate {geometry process f {ls ""}} {
+    set elements [elements $geometry $process $f]
+    if {$ls eq ""} {
+        set ls [hopcoil::greenhouse::inductance $geometry [dict get $process t_um]]
+    }
+    return [quality $elements $ls]
 }

@@ -329,10 +329,74 @@ proc hopcoil::stack::corner {stack args} {
 # Substrate conductance and capacitance per area under the spiral
 proc hopcoil::stack::substrate {stack} {
     # Take 10 ohm cm over an effective depth of 100 um, as the user guide derives
-    set rho_ohm_um [expr {10.0 * 1e4}]
-    set depth_um 100.0
+    return [substrate_slab 10.0 100.0]
+}
+
+# Conductance and capacitance per area of a uniform substrate slab
+proc hopcoil::stack::substrate_slab {rho_ohm_cm depth_um} {
+    set rho_ohm_um [expr {$rho_ohm_cm * 1e4}]
     set eps_si [expr {11.9 * 8.854187817e-12 * 1e-6}]
     return [dict create \
         gsub_s_per_um2 [expr {1.0 / ($rho_ohm_um * $depth_um)}] \
         csub_f_per_um2 [expr {$eps_si / $depth_um}]]
+}
+
+# Read a named stack file of key and value lines
+#
+# A stack file describes a process that is not a kit on this machine,
+# such as the one of the reference paper. Every key is required, and
+# an unknown, repeated, missing or garbled one fails naming the file.
+proc hopcoil::stack::load {path} {
+    set keys {name t_um rho_ohm_m temp eps_ox tox_um tox12_um rho_sub_ohm_cm depth_um min_width_um min_space_um}
+    set values {}
+    set number 0
+    foreach line [split [slurp $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2} {
+            fail "stack: garbled line $number of $path, not a key and a value: $line"
+        }
+        lassign $words key value
+        if {$key ni $keys} {
+            fail "stack: unknown key '$key' on line $number of $path (known: [join $keys {, }])"
+        }
+        if {[dict exists $values $key]} {
+            fail "stack: key '$key' is given twice in $path"
+        }
+        if {$key ne "name"} {
+            set value [number $value $path $line]
+        }
+        dict set values $key $value
+    }
+    foreach key $keys {
+        if {![dict exists $values $key]} {
+            fail "stack: $path has no $key"
+        }
+    }
+    dict with values {}
+    foreach key {t_um rho_ohm_m eps_ox tox_um tox12_um rho_sub_ohm_cm depth_um} {
+        if {[dict get $values $key] <= 0} {
+            fail "stack: $key in $path must be positive, not [dict get $values $key]"
+        }
+    }
+
+    # Turn oxide thicknesses into capacitance per area in F/um^2
+    set eps0 8.854187817e-12
+    set substrate [substrate_slab $rho_sub_ohm_cm $depth_um]
+    set process [dict create \
+        label "$name from [file tail $path]" \
+        t_um $t_um \
+        rho_ohm_m $rho_ohm_m \
+        sheet_ohm [expr {$rho_ohm_m / ($t_um * 1e-6)}] \
+        tc1 0.0 tc2 0.0 tref $temp temp $temp \
+        cox_f_per_um2 [expr {$eps_ox * $eps0 / ($tox_um * 1e-6) * 1e-12}] \
+        cs_f_per_um2 [expr {$eps_ox * $eps0 / ($tox12_um * 1e-6) * 1e-12}] \
+        gsub_s_per_um2 [dict get $substrate gsub_s_per_um2] \
+        csub_f_per_um2 [dict get $substrate csub_f_per_um2]]
+    return [dict create name $name process $process \
+        rules [dict create width_um $min_width_um space_um $min_space_um]]
 }

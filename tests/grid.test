@@ -138,7 +138,7 @@ puts "grid: command line"
 # Size a spiral on a tiny grid from the command line
 set sizes [file join $work sizes.tcl]
 set tiny {-inductance 4e-9 -max-side 232 -min-side 228 -side-step 2 -turns 4 -max-width 14 -max-space 2.4}
-lassign [hopcoil_run spiral {*}$tiny -out $sizes] status output
+lassign [hopcoil_run spiral -method grid {*}$tiny -out $sizes] status output
 test grid-cli-spiral "spiral writes a size file and exits 0" -body {
     list $status [file exists $sizes] [string match "*wrote $sizes*" $output]
 } -result {0 1 1}
@@ -165,8 +165,36 @@ test grid-cli-spiral-best "size file holds the grid's best point and its Q" -bod
 # Exit non-zero on an infeasible target and write nothing
 set refused [file join $work refused.tcl]
 test grid-cli-infeasible "spiral exits non-zero on 40 nH in 100 um" -body {
-    lassign [hopcoil_run spiral -inductance 40e-9 -max-side 100 -min-side 100 -max-width 10 -out $refused] status output
+    lassign [hopcoil_run spiral -method grid -inductance 40e-9 -max-side 100 -min-side 100 -max-width 10 -out $refused] status output
     list $status [string match "*no feasible point*L = 40 nH*side <= 100 um*" $output] [file exists $refused]
 } -result {1 1 0}
+
+puts "grid: segment counts beyond whole turns"
+
+# Search Z = 16 to 19 at one size and compare with each point's own Q
+test grid-segments "the grid searches every segment offset and keeps the best" -body {
+    set mine {}
+    foreach Z {16 17 18 19} {
+        set geometry [hopcoil::geometry::spiral 4 $Z 230 230 13.6 1.6]
+        set q [dict get [hopcoil::model::evaluate $geometry $process 2.4e9] q]
+        if {$mine eq "" || $q > [lindex $mine 1]} { set mine [list $Z $q] }
+    }
+    set result [hopcoil::grid::search $process -inductance 4.3e-9 -tolerance 0.2 -max_side 230 -turns 4 \
+        -segments {0 1 2 3} -sides 230 -widths 13.6 -spaces 1.6]
+    list [dict get $result evaluated] [dict get $result geometry Z] [lindex $mine 0] \
+        [near [dict get $result model q] [lindex $mine 1] 1e-12]
+} -match glob -result {4 * * ok}
+test grid-segments-same-z "the grid's Z is the one of greatest Q" -body {
+    set result [hopcoil::grid::search $process -inductance 4.3e-9 -tolerance 0.2 -max_side 230 -turns 4 \
+        -segments {3 2 1 0} -sides 230 -widths 13.6 -spaces 1.6]
+    expr {[dict get $result geometry Z] == [lindex $mine 0]}
+} -result 1
+
+# Count model evaluations apart from points that do not fit
+test grid-evaluations "only points that fit reach the Greenhouse sum" -body {
+    set result [hopcoil::grid::search $process -inductance $ls0 -max_side 230 -turns 4 -sides {100 230} \
+        -widths 13.6 -spaces 1.6]
+    list [dict get $result evaluated] [dict get $result evaluations]
+} -result {2 1}
 
 cleanupTests

@@ -277,4 +277,72 @@ refuses stack-corner-factor-differs \
     [kit_edit corner-factor libs.tech/combined/continuous/sky130.lib.spice {^\.param corner_factor=1(\s*)$} {.param corner_factor=2\1}] \
     "*corner_factor differs*"
 
+puts "stack: named stack file of the paper's process"
+
+set paper_stack [file join $root tests cases paper.stack]
+set paper [hopcoil::stack::load $paper_stack]
+
+# Work out the paper's values by hand
+#
+# Cox   = 3.9 x 8.854187817e-12 / 5e-6 = 6.90627e-6 F/m2 = 6.90627e-18 F/um2
+# Cs    = 3.9 x 8.854187817e-12 / 1e-6 = 3.45313e-17 F/um2
+# Gsub  = 1 / (10e4 ohm um x 100 um) = 1e-7 S/um2
+# Csub  = 11.9 x 8.854187817e-18 F/um / 100 um = 1.05365e-18 F/um2
+# sheet = 2.65e-8 / 2e-6 = 0.01325 ohm per square
+test stack-file-hand "the paper's stack file against hand values" -body {
+    set process [dict get $paper process]
+    list [near [dict get $process cox_f_per_um2] 6.90627e-18 1e-5] [near [dict get $process cs_f_per_um2] 3.45313e-17 1e-5] \
+        [near [dict get $process gsub_s_per_um2] 1e-7 1e-9] [near [dict get $process csub_f_per_um2] 1.05365e-18 1e-5] \
+        [near [dict get $process sheet_ohm] 0.01325 1e-9] [dict get $process t_um] \
+        [dict get $paper rules width_um] [dict get $paper rules space_um]
+} -result {ok ok ok ok ok 2.0 1.0 1.0}
+test stack-file-no-temperature-shift "the file's temperature is its reference" -body {
+    set process [dict get $paper process]
+    list [expr {[dict get $process temp] == [dict get $process tref]}] [dict get $process tc1] [dict get $process tc2]
+} -result {1 0.0 0.0}
+
+# Write a copy of the paper's stack file with one line changed
+proc stack_case {name pattern replacement} {
+    set channel [open $::paper_stack r]
+    set text [read $channel]
+    close $channel
+    if {[regsub -line -- $pattern $text $replacement text] != 1} {
+        error "pattern '$pattern' does not match exactly once in $::paper_stack"
+    }
+    set path [file join $::work $name.stack]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+set broken_stacks [dict create \
+    missing [list [stack_case missing {^rho_ohm_m\s.*$} {}] "*has no rho_ohm_m*"] \
+    garbled [list [stack_case garbled {^t_um\s.*$} {t_um 2.0x}] "*garbled value '2.0x'*"] \
+    words [list [stack_case words {^tox_um\s.*$} {tox_um 5.0 um}] "*garbled line*not a key and a value*"] \
+    unknown [list [stack_case unknown {^depth_um\s.*$} "depth_um 100\nfringe 0.1"] "*unknown key 'fringe'*"] \
+    twice [list [stack_case twice {^depth_um\s.*$} "depth_um 100\ndepth_um 50"] "*key 'depth_um' is given twice*"] \
+    negative [list [stack_case negative {^tox12_um\s.*$} {tox12_um -1}] "*tox12_um*must be positive*"] \
+    absent [list [file join $work absent.stack] "*cannot read*absent.stack*"]]
+dict for {name case} $broken_stacks {
+    lassign $case path pattern
+    test stack-file-$name "a stack file that is $name fails" -body {
+        list [catch {hopcoil::stack::load $path} message] [lrange $::errorCode 0 1] $message
+    } -match glob -result [list 1 {HOPCOIL STACK} $pattern]
+}
+
+# Run both searches on a stack file with a missing value
+foreach method {genetic grid} {
+    test stack-file-missing-cli-$method "spiral -method $method exits non-zero on a stack file with a missing value" -body {
+        set out [file join $work missing_$method.tcl]
+        lassign [hopcoil_run spiral -method $method -stack [lindex [dict get $broken_stacks missing] 0] \
+            -inductance 8e-9 -max-side 400 -out $out] status output
+        list $status [string match "*has no rho_ohm_m*" $output] [file exists $out]
+    } -result {1 1 0}
+}
+test stack-file-missing-cli-paper "paper exits non-zero on a stack file with a missing value" -body {
+    lassign [hopcoil_run paper -stack [lindex [dict get $broken_stacks missing] 0]] status output
+    list $status [string match "*has no rho_ohm_m*" $output]
+} -result {1 1}
+
 cleanupTests
