@@ -73,3 +73,85 @@ The table holds each finding of the design review of the hopcoil plan, with the 
      - two crossover probabilities would leave mutation with no rate
      - ``-pm`` is the mutation probability (default 0.2) and ``-pc`` the crossover probability (default 0.3). The user guide gives every default of the optimiser
      - ``genetic-pm-drives-mutation`` and ``genetic-pc-drives-crossover`` (a run with Pm = 0 mutates nothing and one with Pc = 0 crosses nothing)
+
+Second round
+------------
+
+The second round read the plan again before the VCO was designed. Findings 11 to 15 are the cases of the open issue "Cases from a second review of the plan", each of which held for the plan when it was worked through. Findings 16 to 21 came from a further reader and from the sign-off command's description of its LVS. Every one of them concerns a part that is not built yet, except 21, so each names the pending row that carries it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 6 22 25 25
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - 11
+     - The varactor's gate oxide is overstressed
+     - high
+     - the tank sits at ``vdd`` and swings A on each side, so with ``vtune`` at 0 V the ``nfet_01v8`` varactor sees 1.8 V + A across its oxide, 2.1 V at the least swing the swing row allows and 2.4 V at a 1.2 V differential peak, while ngspice models no wear
+     - Not built yet. The tank sizing must set the low end of ``vtune`` to at least A − 0.15 V, bias each off switch's drain between A − 0.3 V and 1.95 V − A, and the ``tune`` bench must report the largest device voltage. The arithmetic of the case holds
+     - ``hopcoil:spec:stress`` and ``hopcoil:spec:body_forward`` in ``signoff/pending``. No test covers it yet
+   * - 12
+     - Calibration can keep a band that ``vtune`` cannot pull to the target
+     - high
+     - codes that truly give 200.1 and 198.15 counts can both read as a tie, and keeping the lower leaves the loop 0.93% low on a band whose varactor reaches only about ±0.61% at a 0.975% step with 20% overlap
+     - Not built yet. The varactor must cover half the largest step plus the count resolution on each side of the one calibration voltage, and the ``cal`` bench must step ``vtune`` to both ends after settling and report ``reach_pct``. The arithmetic of the case holds
+     - ``hopcoil:spec:cal_reach`` in ``signoff/pending``. No test covers it yet
+   * - 13
+     - The band-select counter cannot run at the VCO frequency
+     - high
+     - the kit's Liberty of ``sky130_fd_sc_hd__dfxtp_1`` gives 0.27 ns from clock to Q at the lightest load and 0.05 ns of setup at tt (``tt_025C_1v80``), and 0.61 ns and 0.12 ns at ss (``ss_n40C_1v60``), read at the smallest slew and load of each table. The kit has no ss Liberty at 1.8 V, so the 1.60 V figures overstate the ss delay somewhat. A toggle stage needs 0.32 ns and 0.73 ns before any counter logic, against 0.40 ns at 2.5 GHz
+     - Not built yet. The divide ratio and window must be Verilog parameters, with a silicon setting of ratio 16 and a 16 times longer window behind an external prescaler that the Icarus tests run, and the short setting kept for the transistor transient only
+     - ``unbuilt:band_select_fsm`` in ``signoff/pending``. No test covers it yet
+   * - 14
+     - The output pins have no load
+     - medium
+     - 50 fF on each side of a tank of about 1.47 pF lowers f by 1.7%, so a top band signed off unloaded at 2.50 GHz reaches about 2.46 GHz
+     - Not built yet. The pin table gives 50 fF on ``outp`` and ``outn`` and 20 fF on ``clk``, and the tank sizing, every VCO bench and the datasheet must carry them. The arithmetic of the case holds
+     - ``unbuilt:tank_sizing`` in ``signoff/pending``. No test covers it yet
+   * - 15
+     - The two spirals' mutual inductance is ignored
+     - medium
+     - a coupling of k = M/Ls ≈ 0.017 between two 4-turn spirals 50 µm apart moves the differential inductance by 1.7% and f by about 0.9%, up or down with the winding senses
+     - Not built yet. The tank sizing must compute M of the two drawn spirals by the filament sum with its sign, size on 2(Ls − M), and couple the two model inductors in the bench netlist. The step from k to the frequency shift holds. The filament value of M itself was not computed here
+     - ``unbuilt:tank_sizing`` in ``signoff/pending``. No test covers it yet
+   * - 16
+     - A stress bound between every two terminals can't be met
+     - high
+     - a pair drain at ``vdd`` + A over a body at ``vss`` exceeds 1.95 V for any A above 0.15 V
+     - Not built yet. The ``stress`` row holds the kit's ratings (VDS, VGS and VGD at most 1.95 V, VBS between +0.3 V and −1.95 V), and forward junction bias has its own row
+     - ``hopcoil:spec:stress`` and ``hopcoil:spec:body_forward``. No test covers it yet
+   * - 17
+     - The CI budget was 1.7 to 2.5 times over
+     - high
+     - 51 ``cal`` runs with 200-count windows at ratio 2 need several hundred ns each before the slowdown of the extracted netlist
+     - Not built yet. The ``cal`` run must fit 140 ns by counting both edges at ratio 1 with short first windows, and each kind of run's time and the slowdown k must be measured and written in the user guide
+     - ``hopcoil:spec:cal_error`` and the run times in the user guide. No test covers it yet
+   * - 18
+     - The pair fault may not fail ``gm_rp``
+     - medium
+     - a pair in moderate inversion loses less than a third of its gm when its width is halved, so gm·Rp can stay above 2
+     - Not built yet. The design is not weakened to catch it, and if it passes it stays as a listed miss with the least gm·Rp it reached
+     - ``unbuilt:fault_pair_width_halved``. No test covers it yet
+   * - 19
+     - Starting the oscillator from ``.ic`` near its settled amplitude
+     - low
+     - an initial tank voltage away from the operating point forces a step of inductor current at the first time point
+     - Not built yet. The ``tune`` and ``cal`` benches must start from the operating point with a differential current pulse of about 1 ns and measure nothing in the first 5 ns
+     - ``hopcoil:spec:band_low`` and the other ``tune`` rows. No test covers it yet
+   * - 20
+     - The calibration voltage had no defined source
+     - low
+     - a voltage read per corner from the ``tune`` sweep is one that a PLL's reset cannot know
+     - Not built yet. ``hopcoil tank`` must pick one value from the varactor's C-V at tt and write it to the size file
+     - ``unbuilt:tank_sizing`` and ``hopcoil:spec:cal_error``. No test covers it yet
+   * - 21
+     - LVS does not hold the spiral's width and length
+     - medium
+     - the sign-off command's LVS does not compare resistor bodies, so a spiral drawn one turn short still matches its schematic resistor
+     - ``hopcoil check-layout`` holds turns, segments, width, spacing and outer size, and the documents claim only the nets for LVS
+     - the ``turn_dropped`` fault, which ``signoff`` plants and ``check-layout`` must catch

@@ -1,9 +1,9 @@
 hopcoil user guide
 ==================
 
-hopcoil sizes a square met5 spiral on SKY130 from a lumped physical model and draws it. You give it a frequency, a target inductance and the largest side the spiral may take. It reads the metal stack from the kit, evaluates the model of every spiral on a grid, keeps the one with the best Q, and writes the result to ``build/sizes.tcl``. The xschem schematic and the Magic layout are generated from that file, and the ``signoff`` command checks the layout in DRC, LVS and extraction and measures the model of the drawn spiral at every corner.
+hopcoil sizes a square met5 spiral on SKY130 from a lumped physical model and draws it. You give it a frequency, a target inductance and the largest side the spiral may take. It reads the metal stack from the kit, searches the spiral of best Q that meets the target and the rules with the genetic algorithm of its reference paper, and writes the result to ``build/sizes.tcl``. A brute-force grid over the same model is kept as a second method and as the yardstick of the optimiser. The xschem schematic and the Magic layout are generated from that file, and the ``signoff`` command checks the layout in DRC, LVS and extraction and measures the model of the drawn spiral at every corner.
 
-The model is the one of "An Optimization Technique for Planar Spiral Inductor Based on the Inductor's Physical Model and Genetic Algorithm" (Lin, Li and Chen), section 3.1, which in turn follows Yue and Wong. The genetic optimiser of section 4 of that paper will replace the grid in a later release.
+The model is the one of "An Optimization Technique for Planar Spiral Inductor Based on the Inductor's Physical Model and Genetic Algorithm" (Lin, Li and Chen), section 3.1, which in turn follows Yue and Wong. The optimiser is the genetic algorithm of section 4 of the same paper, and ``bin/hopcoil paper`` runs the paper's own 8 nH study with both searches.
 
 Running hopcoil
 ---------------
@@ -20,7 +20,8 @@ The subcommands of ``bin/hopcoil`` are listed below. Each prints its options wit
 =================  ================================================================
 Command            Purpose
 =================  ================================================================
-``spiral``         Size a spiral on the grid and write the size file
+``spiral``         Size a spiral by the genetic optimiser (``-method grid`` for the grid) and write the size file
+``paper``          Run the paper's 8 nH study with both searches beside the paper's Table 1
 ``model``          Print the model elements and Q of the spiral in a size file
 ``netlist``        Write that model as a SPICE subcircuit with ports ``a b sub``
 ``stack``          Print the values that the model reads from the kit
@@ -97,22 +98,56 @@ The kit's files give no substrate resistivity, so Gsub and Csub are derived. Und
 
 and their ratio is the dielectric relaxation time ρ_sub ε_Si, which does not depend on d. hopcoil takes ρ_sub = 10 Ω·cm, the substrate of the reference paper's process in section 3.2.2, and d = 100 µm, about half the side of a 230 µm spiral, because the substrate current spreads from under the trace to the taps around the cell over a path of that order. With ε_Si = 11.9 ε0 this gives Gsub = 1.0e-7 S/µm² and Csub = 1.05e-3 fF/µm², which set RSi = 541 Ω and CSi = 19.5 fF for the default spiral.
 
-Both numbers are assumptions, so the Q of the default spiral is shown with Gsub halved and doubled. The figures are from ``bin/hopcoil model -gsub-scale K`` at the nominal corner and 27 °C on the default size file.
+Both numbers are assumptions, so the Q of the default spiral is shown with Gsub halved and doubled. The figures are from ``bin/hopcoil model -gsub-scale K`` at the nominal corner and 27 °C on the size file that ``make`` wrote on 2026-12-25 (the spiral chosen by the optimiser, below).
 
 =====================  =======  ========  ========
 Gsub                   RSi (Ω)  Rp (Ω)    Q
 =====================  =======  ========  ========
-halved                 1082     1771      5.69
-as derived             541      1332      5.18
-doubled                271      1560      5.21
+halved                 1028     1682      5.78
+as derived             514      1265      5.23
+doubled                257      1481      5.27
 =====================  =======  ========  ========
 
 Rp passes through its least value near the derived Gsub, so an error of a factor of two either way raises Q. The derived value is the pessimistic one.
 
-Sizing the default spiral
--------------------------
+Searching the spiral
+--------------------
 
-``hopcoil::grid`` evaluates the model of square spirals of whole turns (L1 = L2, Z = 4N) on a regular grid and keeps the spiral with the best Q whose Ls lies within the tolerance of the target. A grid with no such point stops with an error that names the constraints. ``bin/hopcoil spiral`` builds the grid from its options.
+Both searches maximise the grounded-port Q at the design frequency under one constraint set. A spiral is feasible when its Ls lies within the tolerance of the target, both outer sides are at most the largest side, w and s meet the width and spacing rules, it fits its turns (every segment at least twice the width), and, when ``-bounds paper`` is given, Rs, Cs, CSi, Cox and RSi stay within the element bounds of section 4 of the reference paper (15 Ω, 30 fF, 80 fF, 180 fF and 500 Ω). On SKY130 the rules are met5.1 and met5.2 from the kit. The cheap tests come first, so the Greenhouse sum runs only for a spiral that passes them. Each such sum counts as one model evaluation, in both searches.
+
+The genetic optimiser
+~~~~~~~~~~~~~~~~~~~~~
+
+``hopcoil::genetic`` is the algorithm of section 4 of the reference paper. A chromosome holds the free genes among N, Z, L1, L2, w and s. The others are fixed, and ``-square 1`` holds L2 equal to L1.
+
+1. The start population is drawn at random inside the gene ranges and each point is kept only if it is feasible. Z is drawn among 4N to 4N + 3 of the drawn N. The start stops with an error that names the constraint set when it has not found a full population within ``-draws`` draws.
+2. Each generation is ranked by Q together with the best chromosome so far, which is kept apart. Rank i (0 for the best) gets the fitness a(1 − a)^i with a = 0.05.
+3. A population of copies is drawn by the cumulative roulette over those fitness values.
+4. For each member, with probability Pc, two members are drawn and crossed arithmetically, X = C·V1 + (1 − C)·V2 and Y = C·V2 + (1 − C)·V1 with C drawn in (0, 1), and the children replace the parents.
+5. For each member, with probability Pm, a direction D is drawn with each component uniform over ± the span of its gene. The member moves to V + M·D with M = 1, and M is halved until the result is feasible. After ``-halvings`` halvings, or once the rounded step no longer moves it, the member is left unchanged and the mutation is counted as unchanged.
+6. After crossover and mutation N and Z are rounded to whole numbers and, when ``-step`` is set, the lengths to that step. A child that breaks any constraint is rejected, and its parent stays.
+
+The best chromosome after the last generation is the result. The random source is splitmix64 in Tcl's exact integer arithmetic inside the package, so one seed gives the same draws on every machine. Two runs with one seed agree to the last digit (test ``genetic-same-seed``).
+
+==============================  ===========  =========================================
+Option                          Default      Meaning
+==============================  ===========  =========================================
+``-population``                 50           members of each generation
+``-generations``                150          generations after the start
+``-pc``                         0.3          crossover probability
+``-pm``                         0.2          mutation probability
+``-seed``                       1            seed of the random source
+``-draws``                      100000       most draws for the start population
+``-halvings``                   20           most halvings of a mutation step
+``-step``                       0.01 µm      grid of the lengths (0 in ``hopcoil paper``)
+==============================  ===========  =========================================
+
+The paper's section 4 (6) calls Pm a crossover probability. That is a transcription error, since it would leave mutation with no rate, and hopcoil uses Pm as the mutation probability. The paper shrinks M to a random value below M on each failed try. hopcoil halves it, which shrinks the step by the same factor on average and bounds the count of tries. The transcription also draws the crossover test number from [1, pop_size], which makes R < Pc never true, so hopcoil draws it from (0, 1) as the mutation step does. On SKY130 the lengths are rounded to 0.01 µm, so that every centre line of the drawn spiral lies on the 0.005 µm layout grid.
+
+The grid
+~~~~~~~~
+
+``hopcoil::grid`` evaluates the same model on a regular grid of square spirals (L1 = L2) and keeps the feasible point of best Q. It takes Z = 4N by default and, with ``-segments {0 1 2 3}``, every count from 4N to 4N + 3. A grid with no feasible point stops with an error that names the constraint set. ``bin/hopcoil spiral -method grid`` builds the grid from its options.
 
 ======================  ===========================================
 Grid axis               Default
@@ -124,7 +159,10 @@ spacing s               from the met5 spacing rule to 4 µm, in 0.8 µm steps
 inductance tolerance    2%
 ======================  ===========================================
 
-The default target is 4 nH in at most 250 µm × 250 µm at 2.4 GHz. The VCO places two single-ended spirals side by side with the core, the band bank, the bias and the buffer between them, and the whole cell must stay within 0.25 mm². Two spirals of 250 µm leave a strip of 500 µm × 250 µm for the rest, which closes the area at 1000 µm × 250 µm. The inductance sets the tank capacitance and the tank resistance. From C = 1/(ω²L), 4 nH resonates with 1.10 pF at 2.4 GHz, and the ends of the band need 1.20 pF (2.30 GHz) and 1.01 pF (2.50 GHz). With the spiral's own Cs + Cp of about 0.1 pF this leaves room for the bank, the varactor and the devices. A smaller inductance would give a lower tank resistance. The grid's best spirals at the nominal corner show the trade. Each line is from ``bin/hopcoil spiral -inductance L -max-side 250 -out build/trade/L.tcl`` on the default axes.
+Sizing the default spiral
+-------------------------
+
+The default target is 4 nH in at most 250 µm × 250 µm at 2.4 GHz. The VCO places two single-ended spirals side by side with the core, the band bank, the bias and the buffer between them, and the whole cell must stay within 0.25 mm². Two spirals of 250 µm leave a strip of 500 µm × 250 µm for the rest, which closes the area at 1000 µm × 250 µm. The inductance sets the tank capacitance and the tank resistance. From C = 1/(ω²L), 4 nH resonates with 1.10 pF at 2.4 GHz, and the ends of the band need 1.20 pF (2.30 GHz) and 1.01 pF (2.50 GHz). With the spiral's own Cs + Cp of about 0.1 pF this leaves room for the bank, the varactor and the devices. A smaller inductance would give a lower tank resistance. The grid's best spirals at the nominal corner show the trade. Each line is from ``bin/hopcoil spiral -method grid -inductance L -max-side 250 -out build/trade/L.tcl`` on the default axes, run on 2026-12-25 before the optimiser was added (the grid's results did not change with it, as the 4 nH line below shows).
 
 =======  ====  ========  ======  ======  =====  =========
 Target   N     side      w       s       Q      R_tank
@@ -135,28 +173,90 @@ Target   N     side      w       s       Q      R_tank
 5 nH     4     240 µm    11.6    1.6     4.76   354 Ω
 =======  ====  ========  ======  ======  =====  =========
 
-At ss_hot the met5 resistance of the 4 nH spiral rises by 56% (``bin/hopcoil model -res high -cap high -temp 125``), and R_tank of the 4 nH spiral falls to about 200 Ω. A differential swing of 0.6 V then needs a tail current near 0.6 π / (4 · 200 Ω) ≈ 2.4 mA, inside the 4 mA core budget. At 2 nH, where R_tank at ss_hot is 129 Ω, the same swing would need about 3.6 mA, so 4 nH is chosen.
+At ss_hot the met5 resistance of the 4 nH spiral rises by 56% (``bin/hopcoil model -res high -cap high -temp 125`` on the grid's spiral), and R_tank of the 4 nH spiral falls to about 200 Ω (203 Ω for the optimiser's spiral below, from the same command on the size file of 2026-12-25). A differential swing of 0.6 V then needs a tail current near 0.6 π / (4 · 200 Ω) ≈ 2.4 mA, inside the 4 mA core budget. At 2 nH, where R_tank at ss_hot is 129 Ω, the same swing would need about 3.6 mA, so 4 nH is chosen.
 
 The chosen spiral
 ~~~~~~~~~~~~~~~~~
 
-The figures below are from the ``make`` step of the CI run of 2026-12-25 (``.ci/run`` on a clean clone of main with an empty HOME), which ran ``bin/hopcoil spiral -freq 2.4e9 -inductance 4e-9 -max-side 250``. They are taken at the nominal corner and 27 °C.
+``make`` sizes the spiral with the genetic optimiser at its defaults, with N from 1 to 6, both sides from 100 µm to 250 µm, w from 1.6 µm to 40 µm and s from 1.6 µm to 4 µm. The figures below are from the ``make`` step of the CI run of 2026-12-25 (``.ci/run`` on a clean clone of main with an empty HOME), which ran ``bin/hopcoil spiral -freq 2.4e9 -inductance 4e-9 -max-side 250``. They are taken at the nominal corner and 27 °C.
 
 ====================  ===================
 Figure                Value
 ====================  ===================
-N, Z                  4, 16
-outer size            230 µm × 230 µm
-w, s                  13.6 µm, 1.6 µm
-centre-line length    2717.6 µm
-Ls                    3.977 nH
-Rs at 2.4 GHz         7.78 Ω
-Q at 2.4 GHz          5.18
-Rp at 2.4 GHz         1332 Ω
-R_tank = Q ωLs        310 Ω
+N, Z                  3, 15
+outer size            233.41 µm × 247.99 µm
+w, s                  14.31 µm, 1.6 µm
+centre-line length    2720.34 µm
+Ls                    3.920 nH
+Rs at 2.4 GHz         7.40 Ω
+Q at 2.4 GHz          5.23
+Rp at 2.4 GHz         1265 Ω
+R_tank = Q ωLs        309 Ω
 ====================  ===================
 
-The grid evaluated 71136 points, of which 368 met the inductance, in 23.4 s.
+The optimiser spent 12879 model evaluations (8503 draws for its start) in 11.5 s. Its spiral has three and three-quarter turns and is not square, which the grid can't reach. Ls sits at the lower edge of the 2% tolerance, as every optimum found here does, because a shorter trace loses less.
+
+The result depends on the seed, because the feasible set is a thin shell around the target Ls and the search does not always leave a local optimum. The table shows seeds 1 to 5 and the grid, each from ``bin/hopcoil spiral -freq 2.4e9 -inductance 4e-9 -max-side 250 -seed K`` (or ``-method grid``) run on this machine on 2026-12-25.
+
+=======  ====  ====  =================  ======  ======  =======  ===========
+Search   N     Z     outer size (µm)    w       s       Q        evaluations
+=======  ====  ====  =================  ======  ======  =======  ===========
+seed 1   3     15    233.41 × 247.99    14.31   1.60    5.2316   12879
+seed 2   4     17    225.79 × 225.02    14.09   1.60    5.2185   14420
+seed 3   3     14    249.63 × 249.67    14.12   1.92    5.2102   14545
+seed 4   4     17    221.84 × 239.81    14.22   2.22    5.1552   15180
+seed 5   4     17    220.89 × 229.86    14.04   1.61    5.2174   15247
+grid     4     16    230 × 230          13.6    1.6     5.1771   35360
+=======  ====  ====  =================  ======  ======  =======  ===========
+
+Four of the five seeds beat the grid's square spiral by 0.6% to 1.1%, with 0.36 to 0.43 times its model evaluations. Seed 4 stays 0.4% below the grid. The default seed 1 is the best of the five, but it was not chosen for that, since it was the default before these runs.
+
+The paper's 8 nH study
+----------------------
+
+``bin/hopcoil paper`` runs the study of section 3.2.2 of the reference paper on the paper's own process. That process is not a kit on this machine, so it is read from the stack file ``tests/cases/paper.stack`` with ``-stack``. The file gives t = 2 µm, t_ox = 5 µm, t_ox12 = 1 µm and a 10 Ω·cm substrate as the paper does. It assumes the resistivity of bulk aluminium (2.65e-8 Ω·m), the same 100 µm substrate depth as the SKY130 derivation, and a least width and spacing of 1 µm for the free case, because the paper gives none of these. A stack file must hold every one of its keys, and a missing, repeated, unknown or garbled key stops the run.
+
+The fixed case holds w = 15 µm and s = 5 µm, a square outer size of at most 400 µm and 8 nH within 2%, and searches N from 1 to 10, Z from 4N to 4N + 3 and the side from 100 µm to 400 µm. The grid steps the side by 1 µm. Both searches run at 0.6, 1.0, 1.6 and 3.0 GHz. The figures are from ``build/tests/paper/paper.txt`` of the CI run of 2026-12-25 (``.ci/run`` on a clean clone of main with an empty HOME), which ``tests/paper.test`` writes.
+
+=======  ========  ===========  =================  ====================  ========================
+f        grid Q    genetic Q    grid evaluations   genetic evaluations   genetic within 1% after
+=======  ========  ===========  =================  ====================  ========================
+0.6 GHz  5.14589   5.14613      5884               16073                 3924
+1.0 GHz  6.39049   6.39611      5884               16743                 3924
+1.6 GHz  5.25141   5.25664      5884               16841                 3924
+3.0 GHz  2.08607   2.09075      5884               16764                 3987
+=======  ========  ===========  =================  ====================  ========================
+
+The optimiser reaches the grid's best Q within 1% at every frequency and ends slightly above it, because its side is continuous while the grid's steps by 1 µm. Over a whole run it spends 2.7 to 2.9 times the grid's model evaluations. It is within 1% of the grid already after its start population at three of the four frequencies and after the first generation at 3.0 GHz, at 0.67 to 0.68 times the grid's count. This case has a single continuous gene, which a grid covers cheaply, so it does not show the saving that section 3.2.1 of the paper claims. The saving appears when every gene is free. A grid of the free case at 1 µm steps of both sides and 0.1 µm steps of w and s would hold 10 × 4 × 301² × 291 × 91 ≈ 9.6e10 points, where the optimiser spends 12400 evaluations.
+
+``hopcoil paper`` then prints Table 1 of the paper beside hopcoil's points, as a comparison only. The paper's figures come from ``tests/fixtures/paper_table1.csv``, which ``tests/extract_paper.tcl`` extracted from the reference text.
+
+=======  =========================  =========================  ==========  =====================
+f        paper's optimiser          paper's contour plot       measured    hopcoil (genetic)
+=======  =========================  =========================  ==========  =====================
+0.6 GHz  370 µm, Q 4.67             390 µm, Q 4.9              4.41        350.0 µm, Q 5.146
+1.0 GHz  345 µm, Q 5.51             370 µm, Q 5.6              5.28        343.0 µm, Q 6.396
+1.6 GHz  300 µm, Q 5.24             320 µm, Q 5.3              5.02        353.8 µm, Q 5.257
+3.0 GHz  250 µm, Q 4.99             270 µm, Q 5.0              4.65        353.8 µm, Q 2.091
+=======  =========================  =========================  ==========  =====================
+
+At 1.6 GHz hopcoil's Q is within 0.3% of the paper's optimiser, but at 354 µm instead of 300 µm. The paper's side falls with frequency and hopcoil's does not, and hopcoil's Q at 3.0 GHz is less than half the paper's. At 3.0 GHz hopcoil's point loses most of its Q in the substrate. Rp falls to 551 Ω against (ωLs/Rs)² Rs ≈ 2950 Ω, which keeps 16% of ωLs/Rs, and the capacitive term ω² Ls (Cs + Cp) = 0.33 takes a third of the rest (``hopcoil::model::evaluate`` on that point at 3.0 GHz). The paper's values must rest on a smaller oxide capacitance or a different substrate than the stack file assumes. The transcribed form of Q, which divides the capacitive term by Rs², does not reproduce the table either. A one-off script on the same grid, not kept in the project, gave 6.12 at 1.6 GHz and 3.11 at 3.0 GHz with it on 2026-12-25.
+
+The free case frees N, Z, L1, L2, w (1 µm to 30 µm) and s (1 µm to 10 µm) at 1.6 GHz and switches on the element bounds of section 4. The figures are from the same run.
+
+=====  ===============  ================
+Gene   paper's optimum  hopcoil
+=====  ===============  ================
+N      4                4
+Z      16               18
+L1     344.7 µm         240.3 µm
+L2     328.3 µm         298.7 µm
+w      12.2 µm          10.32 µm
+s      3.2 µm           1 µm
+Q      5.8              6.17
+=====  ===============  ================
+
+hopcoil's free optimum sits at the least spacing the search allows and just inside RSi ≤ 500 Ω (491.7 Ω), which sets the least trace area. The paper's s = 3.2 µm suggests a spacing rule that the paper does not state. Without the element bounds the fixed case has no feasible point at all, since Cs ≤ 30 fF and Cox ≤ 180 fF allow at most 3.86 turns and 5.2 nH at w = 15 µm. ``hopcoil spiral -bounds paper`` on that case, by either search, stops with an error that names the constraint set.
 
 Layout check
 ------------
@@ -176,37 +276,39 @@ Figure      Meaning
 ``rp_ohm``  q ωLs, the equivalent parallel resistance used for the tank
 ==========  ==============================================================
 
-The stretch row ``spiral_q`` asks for a Q of at least 6. The signoff run of the CI run of 2026-12-25 (``.ci/run`` on a clean clone of main with an empty HOME) gave the values below, which ``.ci/run`` prints from ``build/signoff/hopcoil/spec/values.csv``.
+The stretch row ``spiral_q`` asks for a Q of at least 6. The signoff run of the CI run of 2026-12-25 (``.ci/run`` on a clean clone of main with an empty HOME) gave the values below for the optimiser's spiral, which ``.ci/run`` prints from ``build/signoff/hopcoil/spec/values.csv``.
 
 =========  ================  =========
 Corner     res, cap, temp    ``q``
 =========  ================  =========
-tt         nom, nom, 27      5.160
-tt_cold    nom, nom, −40     6.113
-tt_hot     nom, nom, 125     4.240
-ss_cold    high, high, −40   4.919
-ss_hot     high, high, 125   3.387
-ff_cold    low, low, −40     7.780
-ff_hot     low, low, 125     5.522
+tt         nom, nom, 27      5.213
+tt_cold    nom, nom, −40     6.154
+tt_hot     nom, nom, 125     4.298
+ss_cold    high, high, −40   4.938
+ss_hot     high, high, 125   3.424
+ff_cold    low, low, −40     7.826
+ff_hot     low, low, 125     5.594
 =========  ================  =========
 
-The row is met only at tt_cold and ff_cold. The bench's ``q`` at tt lies 0.3% below the model's 5.177 because the extraction adds the capacitance of the terminals. A Q of 6 needs a smaller inductance (the 2 nH spiral reaches 6.6 at the nominal corner) and still falls below 6 at ss_hot (4.32 from ``bin/hopcoil model -res high -cap high -temp 125`` on the 2 nH size file).
+The row is met only at tt_cold and ff_cold. The optimiser's spiral raised every corner by 0.4% to 1.4% over the grid's square spiral, which gave 5.160 at tt and 3.387 at ss_hot in the CI run before it. The bench's ``q`` at tt lies 0.4% below the model's 5.232 because the extraction adds the capacitance of the terminals. A Q of 6 needs a smaller inductance (the 2 nH spiral reaches 6.6 at the nominal corner) and still falls below 6 at ss_hot (4.32 from ``bin/hopcoil model -res high -cap high -temp 125`` on the 2 nH size file).
 
 Run times
 ---------
 
 Times are wall-clock seconds from the CI run of 2026-12-25 (``.ci/run`` on a clean clone of main with an empty HOME), on this machine, where nproc reports 8 cores.
 
-========================================  =======
-Step                                      Time
-========================================  =======
-``make`` (of which the grid 23.4 s)       24 s
-``make test``                             14 s
-``signoff run signoff/hopcoil.toml``      10 s
-whole ``.ci/run``                         48 s
-========================================  =======
+==============================================  =======
+Step                                            Time
+==============================================  =======
+``make`` (of which the optimiser 11.5 s)        12 s
+``make test``                                   221 s
+``signoff run signoff/hopcoil.toml``            12 s
+whole ``.ci/run``                               245 s
+==============================================  =======
+
+Most of ``make test`` is the full optimiser runs of ``tests/genetic.test`` and the one run of ``bin/hopcoil paper`` in ``tests/paper.test``, which took 104 s alone when run on its own on 2026-12-25.
 
 Tests
 -----
 
-``make test`` runs the tcltest files in ``tests/`` and ends with ``N passed, N failed``. A case that fails and stays in is listed with its reason in ``tests/misses``, and is reported as a listed miss without failing the run. The planted faults are patches in ``tests/faults/`` that ``signoff`` applies to a copy of the project: ``turn_dropped.patch`` drops the innermost turn, which ``check-layout`` must catch, and ``met5_spacing.patch`` cuts a met5 spacing to 0.8 µm, which DRC must catch.
+``make test`` runs the tcltest files in ``tests/`` and ends with ``N passed, N failed``. ``tests/genetic.test`` holds the optimiser's hand cases (rank fitness, roulette, crossover, rounding and mutation), a full run of the paper's fixed case at 1.6 GHz whose every generation is checked for a falling best Q and every individual against every constraint by its own code, the same for the free case with the element bounds, two runs of one seed, the infeasible constraint sets and garbled options. ``tests/paper.test`` runs ``bin/hopcoil paper`` once and holds the optimiser within 1% of the grid at each frequency. ``tests/extract.test`` covers the extraction of Table 1. A case that fails and stays in is listed with its reason in ``tests/misses``, and is reported as a listed miss without failing the run. The planted faults are patches in ``tests/faults/`` that ``signoff`` applies to a copy of the project: ``turn_dropped.patch`` drops the innermost turn, which ``check-layout`` must catch, and ``met5_spacing.patch`` cuts a met5 spacing to 0.8 µm, which DRC must catch.

@@ -160,6 +160,47 @@ test genetic-repair "N and Z are rounded, lengths go to the step" -body {
     list [dict get $layout free] [hopcoil::genetic::repair $layout {4.5 17.4 230.004 13.567}]
 } -result {{N Z L1 w} {5 17 230.0 13.57}}
 
+puts "genetic: each constraint at and just past its limit"
+
+# Take the elements of one feasible point of the fixed case
+set probe [hopcoil::model::evaluate [hopcoil::geometry::spiral 4 17 356 356 15 5] $paper 1.6e9]
+set base {-freq 1.6e9 -inductance 8e-9 -max_side 400}
+foreach name {rs cs csi cox rsi} {
+    foreach {label factor ok} {at 1.001 1 past 0.999 0} {
+        test constraints-bound-$name-$label "bound on $name [expr {$ok ? "just above" : "just below"}] its value" -body {
+            set set [hopcoil::constraints::new genetic $paper [concat $base \
+                [list -bounds [list $name [expr {[dict get $probe $name] * $factor}]]]]]
+            set check [hopcoil::constraints::check $set 4 17 356 356 15 5]
+            list [dict get $check ok] [expr {$ok || [string match "*over its bound*" [dict get $check reason]]}]
+        } -result [list $ok 1]
+    }
+}
+
+# Put one side past the largest side, in both orders
+foreach {L1 L2 ok} {356 356 1 356.01 356 0 356 356.01 0} {
+    test constraints-side-$L1-$L2 "sides $L1 x $L2 against a largest side of 356 um" -body {
+        set set [hopcoil::constraints::new genetic $paper {-freq 1.6e9 -inductance 8e-9 -tolerance 0.1 -max_side 356}]
+        dict get [hopcoil::constraints::check $set 4 17 $L1 $L2 15 5] ok
+    } -result $ok
+}
+
+# Hold the width and spacing rules at and just past the drawn values
+foreach {rule value ok} {-min_width 15 1 -min_width 15.01 0 -min_space 5 1 -min_space 5.01 0} {
+    test constraints-rule$rule-$value "rule $rule = $value against w = 15, s = 5" -body {
+        set set [hopcoil::constraints::new genetic $paper [concat $base [list $rule $value]]]
+        dict get [hopcoil::constraints::check $set 4 17 356 356 15 5] ok
+    } -result $ok
+}
+
+# Set the target so that the point lies 1.9% and 2.1% from it on each side
+foreach {name ratio ok} {above-2.1 1.021 0 above-1.9 1.019 1 below-2.1 0.979 0 below-1.9 0.981 1} {
+    test constraints-inductance-$name "point with L/target = $ratio" -body {
+        set set [hopcoil::constraints::new genetic $paper \
+            [list -freq 1.6e9 -inductance [expr {[dict get $probe ls] / $ratio}] -max_side 400]]
+        dict get [hopcoil::constraints::check $set 4 17 356 356 15 5] ok
+    } -result $ok
+}
+
 puts "genetic: mutation with a bounded count of halvings"
 
 # Mutate a feasible point of the fixed case with and without room to halve
@@ -218,6 +259,14 @@ puts [format "  Q %.5f after %d evaluations in %.1f s" [dict get $full model q] 
 test genetic-evaluations-counted "reported evaluations equal the Greenhouse sums run" -body {
     expr {[dict get $full evaluations] == $calls}
 } -result 1
+test genetic-spent-counts "evaluations spent never fall and end at the reported total" -body {
+    set spent [dict get $full spent]
+    set falls 0
+    for {set g 1} {$g < [llength $spent]} {incr g} {
+        if {[lindex $spent $g] < [lindex $spent [expr {$g - 1}]]} { incr falls }
+    }
+    list $falls [expr {[lindex $spent end] == [dict get $full evaluations]}]
+} -result {0 1}
 test genetic-history-length "history holds the start and every generation" -body {
     list [llength [dict get $full history]] [llength [dict get $full best]] [llength [dict get $full spent]] \
         [lsort -unique [lmap generation [dict get $full history] {llength $generation}]]
