@@ -162,7 +162,7 @@ inductance tolerance    2%
 Sizing the default spiral
 -------------------------
 
-The default target is 4 nH in at most 250 µm × 250 µm at 2.4 GHz. The VCO places two single-ended spirals side by side with the core, the band bank, the bias and the buffer between them, and the whole cell must stay within 0.25 mm². Two spirals of 250 µm leave a strip of 500 µm × 250 µm for the rest, which closes the area at 1000 µm × 250 µm. The inductance sets the tank capacitance and the tank resistance. From C = 1/(ω²L), 4 nH resonates with 1.10 pF at 2.4 GHz, and the ends of the band need 1.20 pF (2.30 GHz) and 1.01 pF (2.50 GHz). With the spiral's own Cs + Cp of about 0.1 pF this leaves room for the bank, the varactor and the devices. A smaller inductance would give a lower tank resistance. The grid's best spirals at the nominal corner show the trade. Each line is from ``bin/hopcoil spiral -method grid -inductance L -max-side 250 -out build/trade/L.tcl`` on the default axes, run on 2026-12-25 before the optimiser was added (the grid's results did not change with it, as the 4 nH line below shows).
+The default target is 4 nH in at most 250 µm × 250 µm at 2.4 GHz. The VCO places two single-ended spirals side by side with the core, the band bank, the bias and the buffer between them, and the whole cell must stay within 0.25 mm². Two spirals of 250 µm leave a strip of 500 µm × 250 µm for the rest, which closes the area at 1000 µm × 250 µm. The inductance sets the tank capacitance and the tank resistance. From C = 1/(ω²L), 4 nH resonates with 1.10 pF at 2.4 GHz, and the ends of the band need 1.20 pF (2.30 GHz) and 1.01 pF (2.50 GHz). With the spiral's own Cs + Cp of about 0.1 pF this leaves room for the bank, the varactor and the devices. A smaller inductance would give a lower tank resistance. The grid's best spirals at the nominal corner show the trade. Each line is from ``bin/hopcoil spiral -method grid -inductance L -max-side 250 -out build/trade/L.tcl`` on the default axes, run on 2026-12-25 before the optimiser was added (the grid's results did not change with it, since ``-method grid`` at 4 nH gave the same 5.1771 after it, in the seed table below).
 
 =======  ====  ========  ======  ======  =====  =========
 Target   N     side      w       s       Q      R_tank
@@ -306,7 +306,7 @@ Step                                            Time
 whole ``.ci/run``                               245 s
 ==============================================  =======
 
-Most of ``make test`` is the full optimiser runs of ``tests/genetic.test`` and the one run of ``bin/hopcoil paper`` in ``tests/paper.test``, which took 104 s alone when run on its own on 2026-12-25.
+Most of ``make test`` is the full optimiser runs of ``tests/genetic.test`` and the one run of ``bin/hopcoil paper`` in ``tests/paper.test``, which took 104 s in a run of ``tclsh tests/all.tcl paper.test`` on 2026-12-25 while other jobs shared the machine.
 
 Tests
 -----
