@@ -7,6 +7,8 @@ namespace eval hopcoil::characterise {
     # Count the runs and seconds of each kind of run
     variable timings {}
     variable steps 24
+    # Read these BSIM4 operating point values of every point
+    variable op_names {id gm gds gmbs vth vdsat cgg cgs cgd cdd cdb cgso cgdo cgbo capbd}
 }
 
 proc hopcoil::characterise::fail {message} {
@@ -147,7 +149,7 @@ proc hopcoil::characterise::load {path key names} {
 # Run one ngspice deck and parse its name = value lines strictly
 proc hopcoil::characterise::simulate {kind deck log names options} {
     variable timings
-    set folder [file dirname $deck]
+    set folder [file normalize [file dirname $deck]]
     set program [dict get $options -ngspice]
     if {[string first / $program] >= 0} {
         set program [file normalize $program]
@@ -164,12 +166,20 @@ proc hopcoil::characterise::simulate {kind deck log names options} {
             $folder $program [file tail $deck] > $log 2>@1
     } message]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    dict incr timings $kind
-    set total [expr {[dict exists $timings $kind.seconds] ? [dict get $timings $kind.seconds] : 0.0}]
-    dict set timings $kind.seconds [expr {$total + $seconds}]
+    if {![dict exists $timings $kind]} {
+        dict set timings $kind [dict create runs 0 seconds 0.0]
+    }
+    dict set timings $kind runs [expr {[dict get $timings $kind runs] + 1}]
+    dict set timings $kind seconds [expr {[dict get $timings $kind seconds] + $seconds}]
 
     if {$status} {
-        fail "ngspice run of $deck failed ($message); see $log"
+        set first ""
+        if {[file readable $log]} {
+            set channel [open $log r]
+            regexp -line {^.*Error.*$} [read $channel] first
+            close $channel
+        }
+        fail "ngspice run of $deck failed ([expr {$first eq "" ? $message : [string trim $first]}]); see $log"
     }
     if {![file exists $log] || [file size $log] == 0} {
         fail "ngspice run of $deck gave no output; see $log"
@@ -249,17 +259,16 @@ proc hopcoil::characterise::cached {kind corner key names deck options} {
 
 # Control lines that print one operating point of device Xm as point i
 proc hopcoil::characterise::print_point {model i} {
+    variable op_names
     set device [device Xm $model]
-    set lines {}
-    foreach name {id gm gds gmbs vth vdsat cgg cgs cgd cdd cdb cgso cgdo cgbo capbd} {
-        lappend lines "let ${name}_$i = $device\[$name\]"
-    }
-    lappend lines "print [join [lmap name {id gm gds gmbs vth vdsat cgg cgs cgd cdd cdb cgso cgdo cgbo capbd} {string cat ${name}_$i}] { }]"
+    set lines [lmap name $op_names {string cat "let ${name}_$i = $device\[$name\]"}]
+    lappend lines "print [join [point_names $i] { }]"
     return $lines
 }
 
 proc hopcoil::characterise::point_names {i} {
-    return [lmap name {id gm gds gmbs vth vdsat cgg cgs cgd cdd cdb cgso cgdo cgbo capbd} {string cat ${name}_$i}]
+    variable op_names
+    return [lmap name $op_names {string cat ${name}_$i}]
 }
 
 # Turn the printed operating point i into the returned dict
@@ -267,7 +276,8 @@ proc hopcoil::characterise::point_names {i} {
 # The BSIM4 operating point gives intrinsic capacitances only, so the
 # overlap and drain junction capacitances are added to them here.
 proc hopcoil::characterise::point {values i vgs} {
-    foreach name {id gm gds gmbs vth vdsat cgg cgs cgd cdd cdb cgso cgdo cgbo capbd} {
+    variable op_names
+    foreach name $op_names {
         set $name [dict get $values ${name}_$i]
     }
     return [dict create vgs $vgs id $id gm $gm gds $gds gmb $gmbs \
@@ -367,9 +377,11 @@ proc hopcoil::characterise::mos_at_current {corner model w l vds vbs id args} {
     set lines [finger $model $w $l $vds $vbs]
     lappend lines .control "set num_threads=1" "set numdgt=12"
     foreach {name vgs} [list first $first second $second] {
-        lappend lines "alter vg dc = $vgs" op "let id_$name = abs($device\[id\])" "print id_$name" "destroy all"
+        lappend lines "alter vg dc = $vgs" op "let id_$name = abs($device\[id\])" "print id_$name" \
+            "set current_$name = \"\$&id_$name\"" "destroy all"
     }
-    lappend lines "set below = $first" "set above = $second" "repeat $steps" \
+    lappend lines "if \$current_first < \$current_second" "set below = $first" "set above = $second" \
+        else "set below = $second" "set above = $first" end "repeat $steps" \
         "let middle = (\$below + \$above) / 2" "set guess = \"\$&middle\"" \
         "alter vg dc = \$guess" op \
         "let current = abs($device\[id\])" \

@@ -1,0 +1,2 @@
+* Model file that points at a folder that does not exist
+.include /nonexistent/hopcoil/models_fet.spice

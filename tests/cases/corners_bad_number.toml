@@ -1,0 +1,6 @@
+# Corner table with a garbled number
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8.0
+temp = 27

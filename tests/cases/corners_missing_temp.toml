@@ -1,0 +1,13 @@
+# Corner table without its temperature
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 1.8
+res = "high"
+cap = "high"
