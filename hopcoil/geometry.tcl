@@ -1,7 +1,7 @@
 # Square spiral geometry
 
 namespace eval hopcoil::geometry {
-    namespace export spiral
+    namespace export spiral place pair check
 }
 
 proc hopcoil::geometry::fail {message} {
@@ -92,4 +92,127 @@ proc hopcoil::geometry::spiral {N Z L1 L2 w s} {
         area [expr {$L1 * $L2}] crossings $crossings \
         inner [list $x $y] underpass_length [expr {$L1 - $x}] \
         body_length [expr {$length - $w}]]
+}
+
+# Check a list of centre-line segments before it is moved or summed
+#
+# Every segment is a dict with axis x or y, finite at, from and to, a
+# sign of +1 or -1 that matches the direction from from to to, and a
+# length equal to the distance between them.
+proc hopcoil::geometry::check {segments who} {
+    if {[catch {llength $segments} count] || $count == 0} {
+        fail "$who: the segment list is empty or not a list"
+    }
+    set index 0
+    foreach segment $segments {
+        incr index
+        if {[catch {dict size $segment}]} {
+            fail "$who: segment $index is not a dict: '$segment'"
+        }
+        foreach key {axis at from to sign length} {
+            if {![dict exists $segment $key]} {
+                fail "$who: segment $index has no $key: '$segment'"
+            }
+        }
+        if {[dict get $segment axis] ni {x y}} {
+            fail "$who: segment $index has axis '[dict get $segment axis]', not x or y"
+        }
+        foreach key {at from to length} {
+            if {![hopcoil::finite [dict get $segment $key]]} {
+                fail "$who: segment $index has $key '[dict get $segment $key]', not a number"
+            }
+        }
+        set sign [dict get $segment sign]
+        if {![hopcoil::finite $sign] || ($sign != 1 && $sign != -1)} {
+            fail "$who: segment $index has sign '$sign', not 1 or -1"
+        }
+        set run [expr {[dict get $segment to] - [dict get $segment from]}]
+        if {$run * $sign <= 0} {
+            fail "$who: segment $index runs from [dict get $segment from] to [dict get $segment to] against its sign $sign"
+        }
+        if {abs(abs($run) - [dict get $segment length]) > 1e-6 * (1.0 + abs($run))} {
+            fail "$who: segment $index has length [dict get $segment length] but runs [expr {abs($run)}] um"
+        }
+    }
+}
+
+# Move a geometry by (dx, dy), mirrored first about x = 0 when asked
+#
+# The mirror flips every x coordinate, so segments along x reverse their
+# direction of travel and the winding sense of the spiral reverses.
+proc hopcoil::geometry::place {geometry dx dy mirror} {
+    foreach {name value} [list dx $dx dy $dy] {
+        if {![hopcoil::finite $value]} {
+            fail "place: $name is not a number: '$value'"
+        }
+    }
+    if {![string is boolean -strict $mirror]} {
+        fail "place: mirror must be a boolean, not '$mirror'"
+    }
+    foreach key {segments points inner} {
+        if {![dict exists $geometry $key]} {
+            fail "place: the geometry has no $key"
+        }
+    }
+    check [dict get $geometry segments] place
+    set flip [expr {$mirror ? -1 : 1}]
+
+    # Move the segments
+    set segments {}
+    foreach segment [dict get $geometry segments] {
+        if {[dict get $segment axis] eq "x"} {
+            dict set segment at [expr {[dict get $segment at] + $dy}]
+            dict set segment from [expr {$flip * [dict get $segment from] + $dx}]
+            dict set segment to [expr {$flip * [dict get $segment to] + $dx}]
+            dict set segment sign [expr {$flip * [dict get $segment sign]}]
+        } else {
+            dict set segment at [expr {$flip * [dict get $segment at] + $dx}]
+            dict set segment from [expr {[dict get $segment from] + $dy}]
+            dict set segment to [expr {[dict get $segment to] + $dy}]
+        }
+        lappend segments $segment
+    }
+
+    # Move the corner points and the inner end
+    set points [lmap point [dict get $geometry points] {
+        lassign $point x y
+        list [expr {$flip * $x + $dx}] [expr {$y + $dy}]
+    }]
+    lassign [dict get $geometry inner] x y
+    set inner [list [expr {$flip * $x + $dx}] [expr {$y + $dy}]]
+
+    return [dict replace $geometry segments $segments points $points inner $inner]
+}
+
+# Place two spirals as the VCO top cell does
+#
+# Spiral p stays as drawn, with both ports on its right. Spiral n is its
+# mirror image about the vertical line halfway between them, so the metal
+# edges of the facing outer segments are gap um apart.
+proc hopcoil::geometry::pair {geometry gap} {
+    if {![hopcoil::finite $gap] || $gap <= 0} {
+        fail "pair: the gap must be a positive number of um, not '$gap'"
+    }
+    if {![dict exists $geometry w] || ![hopcoil::finite [dict get $geometry w]]} {
+        fail "pair: the geometry has no width w"
+    }
+    if {![dict exists $geometry segments]} {
+        fail "pair: the geometry has no segments"
+    }
+    check [dict get $geometry segments] pair
+
+    # Find the right edge of the metal
+    set right -1e300
+    foreach segment [dict get $geometry segments] {
+        if {[dict get $segment axis] eq "x"} {
+            set right [expr {max($right, [dict get $segment from], [dict get $segment to])}]
+        } else {
+            set right [expr {max($right, [dict get $segment at])}]
+        }
+    }
+    set edge [expr {$right + [dict get $geometry w] / 2.0}]
+
+    # Mirror about the line halfway across the gap
+    set axis [expr {$edge + $gap / 2.0}]
+    return [list $geometry [place $geometry [expr {2.0 * $axis}] 0 1]]
 }
