@@ -1,7 +1,7 @@
 # Square spiral geometry
 
 namespace eval hopcoil::geometry {
-    namespace export spiral
+    namespace export spiral rectangles edges
 }
 
 proc hopcoil::geometry::fail {message} {
@@ -92,4 +92,111 @@ proc hopcoil::geometry::spiral {N Z L1 L2 w s} {
         area [expr {$L1 * $L2}] crossings $crossings \
         inner [list $x $y] underpass_length [expr {$L1 - $x}] \
         body_length [expr {$length - $w}]]
+}
+
+# List the drawn met5 rectangles of a spiral as x1 y1 x2 y2 in um
+#
+# Each segment is drawn w/2 past both of its end points, as the layout
+# draws it, so neighbouring segments overlap in a w x w corner square.
+proc hopcoil::geometry::rectangles {geometry} {
+    set half [expr {[dict get $geometry w] / 2.0}]
+    set boxes {}
+    foreach segment [dict get $geometry segments] {
+        set at [dict get $segment at]
+        set low [expr {min([dict get $segment from], [dict get $segment to]) - $half}]
+        set high [expr {max([dict get $segment from], [dict get $segment to]) + $half}]
+        if {[dict get $segment axis] eq "x"} {
+            lappend boxes [list $low [expr {$at - $half}] $high [expr {$at + $half}]]
+        } else {
+            lappend boxes [list [expr {$at - $half}] $low [expr {$at + $half}] $high]
+        }
+    }
+    return $boxes
+}
+
+# Sort the outline of a union of rectangles by what each edge faces
+#
+# Every piece of the outline looks straight out from the metal. It faces
+# the next rectangle in that direction at some gap, or nothing at all.
+# The result holds the free length and a dict of gap to facing length,
+# all in um, over the horizontal and the vertical edges together.
+proc hopcoil::geometry::edges {rectangles} {
+    # Snap the corners to 1e-6 um to merge rounding noise
+    set boxes {}
+    foreach box $rectangles {
+        if {[llength $box] != 4} {
+            fail "geometry: a rectangle needs x1 y1 x2 y2, not '$box'"
+        }
+        foreach value $box {
+            if {![hopcoil::finite $value]} {
+                fail "geometry: rectangle corner is not a number: '$value'"
+            }
+        }
+        lassign [lmap value $box {expr {round($value * 1e6) / 1e6}}] x1 y1 x2 y2
+        if {$x2 <= $x1 || $y2 <= $y1} {
+            fail "geometry: rectangle '$box' is empty or reversed"
+        }
+        lappend boxes [list $x1 $y1 $x2 $y2]
+    }
+
+    set free 0.0
+    set facing {}
+    foreach {across along} {0 1 1 0} {
+        # Cut the plane into strips between the distinct coordinates across
+        set cuts {}
+        set sides {}
+        foreach box $boxes {
+            set low [lindex $box $across]
+            set high [lindex $box [expr {$across + 2}]]
+            lappend cuts $low $high
+            lappend sides [list $low $high [lindex $box $along] [lindex $box [expr {$along + 2}]]]
+        }
+        set cuts [lsort -real -unique $cuts]
+
+        # Hand every rectangle to the strips it spans, lowest start first
+        set strips [lrepeat [expr {[llength $cuts] - 1}] {}]
+        foreach side [lsort -real -index 2 $sides] {
+            lassign $side low high start end
+            set first [lsearch -sorted -real -exact $cuts $low]
+            set last [expr {[lsearch -sorted -real -exact $cuts $high] - 1}]
+            for {set i $first} {$i <= $last} {incr i} {
+                lset strips $i [concat [lindex $strips $i] [list $start $end]]
+            }
+        }
+        foreach low [lrange $cuts 0 end-1] high [lrange $cuts 1 end] spans $strips {
+            if {[llength $spans] == 0} {
+                continue
+            }
+            set width [expr {$high - $low}]
+
+            # Merge the metal along this strip into runs
+            set runs {}
+            set top ""
+            foreach {start end} $spans {
+                if {$top ne "" && $start <= $top} {
+                    if {$end > $top} {
+                        set top $end
+                    }
+                } else {
+                    if {$top ne ""} {
+                        lappend runs $top
+                    }
+                    lappend runs $start
+                    set top $end
+                }
+            }
+            lappend runs $top
+
+            # Give the two outer edges to the free length and each gap two edges
+            set free [expr {$free + 2.0 * $width}]
+            foreach {before after} [lrange $runs 1 end-1] {
+                set gap [format %.9g [expr {$after - $before}]]
+                if {![dict exists $facing $gap]} {
+                    dict set facing $gap 0.0
+                }
+                dict set facing $gap [expr {[dict get $facing $gap] + 2.0 * $width}]
+            }
+        }
+    }
+    return [dict create free $free facing $facing]
 }

@@ -38,7 +38,11 @@ proc hopcoil::model::elements {geometry process f} {
     # Find the capacitances and substrate loss
     set area_um2 [expr {$l_um * $w_um}]
     set cs [expr {[dict get $geometry crossings] * $w_um * $w_um * [dict get $process cs_f_per_um2]}]
-    set cox [expr {0.5 * $area_um2 * [dict get $process cox_f_per_um2]}]
+    set rectangles {}
+    if {[dict exists $process fringe_f_per_um]} {
+        set rectangles [hopcoil::geometry::rectangles $geometry]
+    }
+    set cox [oxide $area_um2 $rectangles $process]
     set csi [expr {0.5 * $area_um2 * [dict get $process csub_f_per_um2]}]
     set rsi [expr {2.0 / ($area_um2 * [dict get $process gsub_s_per_um2])}]
 
@@ -50,6 +54,44 @@ proc hopcoil::model::elements {geometry process f} {
 
     return [dict create f $f rs $rs rdc $rdc delta $delta t_eff $t_eff \
         cs $cs cox $cox csi $csi rsi $rsi rp $rp cp $cp]
+}
+
+# Find Cox from the area and, where the process has one, the edge fringe
+#
+# The area is in um^2 and the rectangles are the drawn trace in um. A
+# process without a fringe, such as the paper's, keeps 1/2 l w C_ox.
+proc hopcoil::model::oxide {area_um2 rectangles process} {
+    set area_f [expr {$area_um2 * [dict get $process cox_f_per_um2]}]
+    if {![dict exists $process fringe_f_per_um]} {
+        return [expr {0.5 * $area_f}]
+    }
+    set edges [hopcoil::geometry::edges $rectangles]
+    set fringe [expr {[dict get $process fringe_f_per_um] * [fringe_length $edges $process]}]
+    return [expr {0.5 * ($area_f + $fringe)}]
+}
+
+# Weigh the edges of a trace by the fringe that each keeps, in um
+#
+# A free edge keeps its whole fringe. An edge that faces metal at a gap
+# d below the halo keeps 0.6366 atan(m d) of it, with Magic's own
+# rounding of 2/pi, and an edge at the halo or beyond keeps all of it.
+proc hopcoil::model::fringe_length {edges process} {
+    foreach name {shield_per_um halo_um} {
+        if {![dict exists $process $name] || ![hopcoil::finite [dict get $process $name]]} {
+            fail "model: the process has a fringe but no number for $name"
+        }
+    }
+    set shield [dict get $process shield_per_um]
+    set halo [dict get $process halo_um]
+    set length [dict get $edges free]
+    dict for {gap facing} [dict get $edges facing] {
+        if {$gap < $halo} {
+            set length [expr {$length + $facing * 0.6366 * atan($shield * $gap)}]
+        } else {
+            set length [expr {$length + $facing}]
+        }
+    }
+    return $length
 }
 
 # Add Ls, the grounded-port Q and R_tank to the elements

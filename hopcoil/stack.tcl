@@ -5,6 +5,8 @@ namespace eval hopcoil::stack {
     variable kits {sky130A}
     # Map the corners to one variant of the extraction style each
     variable corners {nom {} high hrhc low lrlc}
+    # Take Magic's fringe shielding multiplier per aF/um^2 of area capacitance
+    variable shield_scale 0.02
 }
 
 # Fail with a message that the command line prints as it is
@@ -204,9 +206,16 @@ proc hopcoil::stack::magic_resist {tech} {
     return [complete $result {m4_sheet_ohm m5_sheet_ohm} $tech]
 }
 
-# Area capacitance of met5 to substrate and to met4 in F/um^2
+# Capacitance of met5 to substrate and to met4 and its fringe shielding
+#
+# Area values are in F/um^2 and the fringe in F/um. Magic takes the
+# shielding multiplier as 0.02 times the area capacitance in aF/um^2 in
+# its own source, not from the tech file, so it is derived here.
 proc hopcoil::stack::magic_caps {tech} {
+    variable shield_scale
     set result {}
+    set halo ""
+    set units ""
     foreach {variants words line} [extract_lines $tech] {
         set key [lindex $words 0]
         set name ""
@@ -222,13 +231,45 @@ proc hopcoil::stack::magic_caps {tech} {
             }
             set name m5_m4_f_per_um2
             set word [lindex $words 5]
+        } elseif {$key eq "defaultperimeter" && [lrange $words 1 2] eq {allm5 metal5}} {
+            if {[llength $words] != 4} {
+                fail "stack: garbled defaultperimeter line in $tech: $line"
+            }
+            set name m5_fringe_f_per_um
+            set word [lindex $words 3]
+        } elseif {$key eq "sidehalo"} {
+            if {[llength $words] != 2} {
+                fail "stack: garbled sidehalo line in $tech: $line"
+            }
+            set halo [number [lindex $words 1] $tech $line]
+            if {$halo <= 0} {
+                fail "stack: sidehalo must be positive in $tech: $line"
+            }
+            spread result $variants side_halo_um $halo
+            continue
+        } elseif {$key eq "units"} {
+            set units [lindex $words 1]
+            continue
         }
         if {$name eq ""} {
             continue
         }
         spread result $variants $name [expr {[number $word $tech $line] * 1e-18}]
     }
-    return [complete $result {m5_sub_f_per_um2 m5_m4_f_per_um2} $tech]
+    if {$halo eq ""} {
+        fail "stack: no sidehalo line in the ngspice extraction style of $tech"
+    }
+    if {$units ne "microns"} {
+        fail "stack: the ngspice extraction style of $tech is not in 'units microns', so its sidehalo has no known unit"
+    }
+
+    # Derive the shielding multiplier at every corner
+    dict for {level values} $result {
+        if {[dict exists $values m5_sub_f_per_um2]} {
+            dict set result $level m5_shield_per_um [expr {$shield_scale * [dict get $values m5_sub_f_per_um2] * 1e18}]
+        }
+    }
+    return [complete $result {m5_sub_f_per_um2 m5_m4_f_per_um2 m5_fringe_f_per_um m5_shield_per_um side_halo_um} $tech]
 }
 
 # Read the corner factor that every corner section of the library sets
@@ -322,6 +363,9 @@ proc hopcoil::stack::corner {stack args} {
         temp [dict get $options -temp] \
         cox_f_per_um2 [dict get $stack cap $cap m5_sub_f_per_um2] \
         cs_f_per_um2 [dict get $stack cap $cap m5_m4_f_per_um2] \
+        fringe_f_per_um [dict get $stack cap $cap m5_fringe_f_per_um] \
+        shield_per_um [dict get $stack cap $cap m5_shield_per_um] \
+        halo_um [dict get $stack cap $cap side_halo_um] \
         gsub_s_per_um2 $gsub \
         csub_f_per_um2 $csub]
 }

@@ -125,10 +125,11 @@ dict for {name values} $sheets {
     }
 }
 
-# Compare area and overlap capacitance at the three corners
+# Compare area, overlap and fringe capacitance at the three corners
 set caps [dict create \
     m5_sub_f_per_um2 [tech_values {^\s*defaultareacap\s+allm5\s+metal5\s} 1e-18] \
-    m5_m4_f_per_um2 [tech_values {^\s*defaultoverlap\s+allm5\s+metal5\s+allm4\s+metal4\s} 1e-18]]
+    m5_m4_f_per_um2 [tech_values {^\s*defaultoverlap\s+allm5\s+metal5\s+allm4\s+metal4\s} 1e-18] \
+    m5_fringe_f_per_um [tech_values {^\s*defaultperimeter\s+allm5\s+metal5\s} 1e-18]]
 dict for {name values} $caps {
     foreach corner {nom high low} {
         test stack-$name-$corner "$name at the $corner corner" -body {
@@ -141,7 +142,7 @@ dict for {name values} $caps {
 test stack-corner-order "corners are ordered high > nom > low" -body {
     set wrong {}
     foreach {part name} {res m5_sheet_ohm res m4_sheet_ohm cap m5_sub_f_per_um2 cap m5_m4_f_per_um2
-            mim ca_f_per_um2 mim dw_um} {
+            cap m5_fringe_f_per_um mim ca_f_per_um2 mim dw_um} {
         set high [dict get $stack $part high $name]
         set nom [dict get $stack $part nom $name]
         set low [dict get $stack $part low $name]
