@@ -56,12 +56,15 @@ met5 thickness                              ``height allm5`` in the Magic tech f
 met5 sheet resistance                       ``resist (allm5)/metal5``                  0.029, 0.036, 0.021 Ω/sq
 met5 to substrate capacitance               ``defaultareacap allm5``                   6.32, 7.76, 5.56 aF/µm²
 met5 to met4 capacitance                    ``defaultoverlap allm5 metal5 allm4``      68.33, 115.0, 48.7 aF/µm²
+met5 fringe capacitance to substrate        ``defaultperimeter allm5``                 38.85, 44.91, 34.65 aF/µm
+reach of the fringe shielding               ``sidehalo`` of the extraction style       8 µm
+fringe shielding multiplier m               0.02 × the met5 area capacitance           0.1264, 0.1552, 0.1112 per µm
 met5 temperature coefficients               ``tc1``, ``tc2``, ``tref`` of the model    3.5e-3, −7.5e-7, 30 °C
 met5 width and spacing rules                met5.1, met5.2 in the DRC section          1.6 µm, 1.6 µm
 MIM area capacitance and edge growth        ``sw_cap_mim_ca``, ``sw_cap_mim_dw``       2.0, 2.23, 1.78 fF/µm²; 0.15, 0.245, 0.055 µm
 ==========================================  =========================================  ===============================
 
-The values in the last column are those printed by ``bin/hopcoil stack`` on this machine's kit. The resistivity is the sheet resistance times the thickness. Note that the kit's SPICE model of the met5 resistor uses 0.0275 Ω/sq, a little below Magic's 0.029 Ω/sq. hopcoil takes Magic's value because the sign-off extraction does too, and the met5 resistor is replaced by the model before any simulation.
+The values in the last column are those printed by ``bin/hopcoil stack`` on this machine's kit. The shielding multiplier is not a line of the tech file. Magic derives it from the area capacitance in aF/µm² in its own source, and hopcoil does the same. The resistivity is the sheet resistance times the thickness. Note that the kit's SPICE model of the met5 resistor uses 0.0275 Ω/sq, a little below Magic's 0.029 Ω/sq. hopcoil takes Magic's value because the sign-off extraction does too, and the met5 resistor is replaced by the model before any simulation.
 
 Model
 -----
@@ -74,7 +77,7 @@ Element    Expression
 Ls         Greenhouse sum of the segments' self inductance and the signed mutual inductance of every parallel pair
 Rs         ρl / (w t_eff), with t_eff = δ (1 − e^(−t/δ)) and δ = √(ρ / (π μ0 f))
 Cs         n w² C_45, with n the turns the underpass passes under and C_45 the met5 to met4 capacitance per area
-Cox        ½ l w C_5, with C_5 the met5 to substrate capacitance per area
+Cox        ½ (l w C_5 + C_f P), with C_5 the met5 to substrate capacitance per area, C_f the met5 fringe per length and P the fringe length of the outline (below)
 CSi        ½ l w Csub
 RSi        2 / (l w Gsub)
 Rp         1 / (ω² Cox² RSi) + RSi (Cox + CSi)² / Cox²
@@ -89,6 +92,21 @@ The paper takes n in Cs as the complete turns, which is the count of turns its u
 
 ``hopcoil::netlist::spiral`` writes the model as the subcircuit of the paper's Fig. 1 with ports ``a``, ``b`` and ``sub``. Each end carries Cox in series with CSi ∥ RSi to ``sub``, and Cs spans the series Ls and Rs.
 
+Fringe capacitance
+~~~~~~~~~~~~~~~~~~
+
+On SKY130 Cox also carries the fringe capacitance of the trace's edges, taken as Magic's extractor takes it. Every edge of the drawn met5 outline has the kit's fringe C_f per length to the substrate. An edge that faces other met5 across a gap d smaller than the side halo is partly shielded and keeps the fraction 0.6366 atan(m d) of its fringe (0.6366 is Magic's value of 2/π). An edge that faces metal at the halo or beyond, or faces nothing, keeps its whole fringe. The fringe length P is the sum of each edge's length times the fraction it keeps, so
+
+    Cox = ½ (l w C_5 + C_f P)
+
+Neighbouring turns 1.6 µm apart keep 12.7% of their fringe at the nominal corner, so most of P comes from the free edges: the outside of the outer turn, the inside of the inner turn and the trace ends. ``hopcoil::geometry::edges`` finds the gap that each piece of the outline faces, looking straight out from the metal, and ``hopcoil::model::fringe_length`` weighs the pieces. The area term keeps the paper's l w, which is one w × w square less than the drawn outline covers.
+
+The rule was found by extracting simple met5 shapes with the kit's Magic 8.3.629 on 2026-12-25, in a one-off series of runs not kept in the project. An isolated 100 µm × 10 µm trace gave exactly its area and full perimeter terms. Two such bars lost the same share of their facing fringe whether they were one net or two, at gaps from 0.8 µm to 7.9 µm and at the nominal, high and low capacitance corners, and lost none at 8.1 µm and 12 µm. Two bars of different nets also couple by ``defaultsidewall`` (155 aF/µm divided by the gap plus 0.5 µm at the nominal corner), which Magic does not add between parts of one net, so the turns of a spiral do not couple to each other by it. A copy of the tech file with ``sidehalo`` set to 4 µm no longer shielded bars 5 µm apart, and one with ``fringeshieldhalo`` set to 2 µm changed nothing, so ``sidehalo`` sets the reach. Five spirals drawn as plain met5 (one node, no underpass) matched C_5 times their drawn area plus C_f P within 0.01%.
+
+``tests/fringe.test`` repeats part of this in one Magic run of its own. It holds 2·Cox against Magic within 0.1% for the isolated trace, for bar pairs 1.6 µm, 7.99 µm and 8.01 µm apart and for the built spiral drawn as plain met5, and within 5% against the body capacitance of the built spiral. The body capacitance is what Magic puts from the two nodes of met5 alone, the ``rm5`` body and the outer terminal ``a``, to the substrate. The inner end square shares node ``b`` with the met4 underpass and is left out. In the run of ``tclsh tests/all.tcl fringe.test`` on 2026-12-25, 2·Cox of the default spiral was 300.96 fF (227.78 fF of area term) against 288.87 fF in Magic, 4.2% above. The trace drawn as plain met5, without the underpass and with the terminals joined to the body, gave 302.09 fF in Magic, so the rest of the difference is met5 over the met4 underpass, which Magic counts as capacitance to met4, and the inner end square.
+
+The paper's stack file has no fringe, so the paper's study keeps Cox = ½ l w C_ox exactly.
+
 Substrate conductance and capacitance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -96,19 +114,19 @@ The kit's files give no substrate resistivity, so Gsub and Csub are derived. Und
 
     Gsub = 1 / (ρ_sub d),    Csub = ε_Si / d
 
-and their ratio is the dielectric relaxation time ρ_sub ε_Si, which does not depend on d. hopcoil takes ρ_sub = 10 Ω·cm, the substrate of the reference paper's process in section 3.2.2, and d = 100 µm, about half the side of a 230 µm spiral, because the substrate current spreads from under the trace to the taps around the cell over a path of that order. With ε_Si = 11.9 ε0 this gives Gsub = 1.0e-7 S/µm² and Csub = 1.05e-3 fF/µm², which set RSi = 541 Ω and CSi = 19.5 fF for the default spiral.
+and their ratio is the dielectric relaxation time ρ_sub ε_Si, which does not depend on d. hopcoil takes ρ_sub = 10 Ω·cm, the substrate of the reference paper's process in section 3.2.2, and d = 100 µm, about half the side of a 230 µm spiral, because the substrate current spreads from under the trace to the taps around the cell over a path of that order. With ε_Si = 11.9 ε0 this gives Gsub = 1.0e-7 S/µm² and Csub = 1.05e-3 fF/µm², which set RSi = 555 Ω and CSi = 19.0 fF for the default spiral.
 
-Both numbers are assumptions, so the Q of the default spiral is shown with Gsub halved and doubled. The figures are from ``bin/hopcoil model -gsub-scale K`` at the nominal corner and 27 °C on the size file that ``make`` wrote on 2026-12-25 (the spiral chosen by the optimiser, below).
+Both numbers are assumptions, so the Q of the default spiral is shown with Gsub halved and doubled. The figures are from ``bin/hopcoil model -gsub-scale K`` at the nominal corner and 27 °C on the size file that ``make`` wrote on 2026-12-25 with the fringe in Cox (the spiral chosen by the optimiser, below).
 
 =====================  =======  ========  ========
 Gsub                   RSi (Ω)  Rp (Ω)    Q
 =====================  =======  ========  ========
-halved                 1028     1682      5.78
-as derived             514      1265      5.23
-doubled                257      1481      5.27
+halved                 1110     1583      5.52
+as derived             555      1054      4.82
+doubled                277      1052      4.61
 =====================  =======  ========  ========
 
-Rp passes through its least value near the derived Gsub, so an error of a factor of two either way raises Q. The derived value is the pessimistic one.
+Rp passes through its least value between the derived and the doubled Gsub, so halving Gsub raises Q by 15% and doubling it lowers Q by 4%.
 
 Searching the spiral
 --------------------
@@ -162,54 +180,57 @@ inductance tolerance    2%
 Sizing the default spiral
 -------------------------
 
-The default target is 4 nH in at most 250 µm × 250 µm at 2.4 GHz. The VCO places two single-ended spirals side by side with the core, the band bank, the bias and the buffer between them, and the whole cell must stay within 0.25 mm². Two spirals of 250 µm leave a strip of 500 µm × 250 µm for the rest, which closes the area at 1000 µm × 250 µm. The inductance sets the tank capacitance and the tank resistance. From C = 1/(ω²L), 4 nH resonates with 1.10 pF at 2.4 GHz, and the ends of the band need 1.20 pF (2.30 GHz) and 1.01 pF (2.50 GHz). With the spiral's own Cs + Cp of about 0.1 pF this leaves room for the bank, the varactor and the devices. A smaller inductance would give a lower tank resistance. The grid's best spirals at the nominal corner show the trade. Each line is from ``bin/hopcoil spiral -method grid -inductance L -max-side 250 -out build/trade/L.tcl`` on the default axes, run on 2026-12-25 before the optimiser was added (the grid's results did not change with it, since ``-method grid`` at 4 nH gave the same 5.1771 after it, in the seed table below).
+The default target is 4 nH in at most 250 µm × 250 µm at 2.4 GHz. The VCO places two single-ended spirals side by side with the core, the band bank, the bias and the buffer between them, and the whole cell must stay within 0.25 mm². Two spirals of 250 µm leave a strip of 500 µm × 250 µm for the rest, which closes the area at 1000 µm × 250 µm. The inductance sets the tank capacitance and the tank resistance. From C = 1/(ω²L), 4 nH resonates with 1.10 pF at 2.4 GHz, and the ends of the band need 1.20 pF (2.30 GHz) and 1.01 pF (2.50 GHz). With the spiral's own Cs + Cp of about 0.1 pF this leaves room for the bank, the varactor and the devices. A smaller inductance would give a lower tank resistance. The grid's best spirals at the nominal corner show the trade. Each line is from ``bin/hopcoil spiral -method grid -inductance L -max-side 250 -out build/trade/L.tcl`` on the default axes, run on 2026-12-25 with the fringe in Cox. At 2, 3 and 4 nH the grid picked the same spirals as before the fringe was added, at a lower Q, and at 5 nH it moved from four turns at 240 µm to five turns at 206 µm.
 
 =======  ====  ========  ======  ======  =====  =========
 Target   N     side      w       s       Q      R_tank
 =======  ====  ========  ======  ======  =====  =========
-2 nH     3     250 µm    24.6    1.6     6.63   198 Ω
-3 nH     4     228 µm    17.6    1.6     5.70   255 Ω
-4 nH     4     230 µm    13.6    1.6     5.18   310 Ω
-5 nH     4     240 µm    11.6    1.6     4.76   354 Ω
+2 nH     3     250 µm    24.6    1.6     6.33   189 Ω
+3 nH     4     228 µm    17.6    1.6     5.38   240 Ω
+4 nH     4     230 µm    13.6    1.6     4.80   288 Ω
+5 nH     5     206 µm    10.6    1.6     4.36   324 Ω
 =======  ====  ========  ======  ======  =====  =========
 
-At ss_hot the met5 resistance of the 4 nH spiral rises by 56% (``bin/hopcoil model -res high -cap high -temp 125`` on the grid's spiral), and R_tank of the 4 nH spiral falls to about 200 Ω (203 Ω for the optimiser's spiral below, from the same command on the size file of 2026-12-25). A differential swing of 0.6 V then needs a tail current near 0.6 π / (4 · 200 Ω) ≈ 2.4 mA, inside the 4 mA core budget. At 2 nH, where R_tank at ss_hot is 129 Ω, the same swing would need about 3.6 mA, so 4 nH is chosen.
+At ss_hot the met5 resistance of the 4 nH spiral rises by 56% (``bin/hopcoil model -res high -cap high -temp 125`` on the grid's spiral), and R_tank of the 4 nH spiral falls to about 190 Ω (194 Ω for the grid's spiral and 192 Ω for the optimiser's spiral below, from the same command on the size files of 2026-12-25 with the fringe in Cox). A differential swing of 0.6 V then needs a tail current near 0.6 π / (4 · 190 Ω) ≈ 2.5 mA, inside the 4 mA core budget. At 2 nH, where R_tank at ss_hot is 126 Ω, the same swing would need about 3.7 mA, so 4 nH is chosen.
 
 The chosen spiral
 ~~~~~~~~~~~~~~~~~
 
-``make`` sizes the spiral with the genetic optimiser at its defaults, with N from 1 to 6, both sides from 100 µm to 250 µm, w from 1.6 µm to 40 µm and s from 1.6 µm to 4 µm. The figures below are from the ``make`` step of the CI run of 2026-12-25 (``.ci/run`` on a clean clone of main with an empty HOME), which ran ``bin/hopcoil spiral -freq 2.4e9 -inductance 4e-9 -max-side 250``. They are taken at the nominal corner and 27 °C.
+``make`` sizes the spiral with the genetic optimiser at its defaults, with N from 1 to 6, both sides from 100 µm to 250 µm, w from 1.6 µm to 40 µm and s from 1.6 µm to 4 µm. The figures below are from a run of ``make`` on this machine on 2026-12-25 with the fringe in Cox, which ran ``bin/hopcoil spiral -freq 2.4e9 -inductance 4e-9 -max-side 250``. They are taken at the nominal corner and 27 °C.
 
 ====================  ===================
 Figure                Value
 ====================  ===================
-N, Z                  3, 15
-outer size            233.41 µm × 247.99 µm
-w, s                  14.31 µm, 1.6 µm
-centre-line length    2720.34 µm
+N, Z                  4, 17
+outer size            208.53 µm × 235.75 µm
+w, s                  13.42 µm, 1.74 µm
+centre-line length    2685.67 µm
 Ls                    3.920 nH
-Rs at 2.4 GHz         7.40 Ω
-Q at 2.4 GHz          5.23
-Rp at 2.4 GHz         1265 Ω
-R_tank = Q ωLs        309 Ω
+Rs at 2.4 GHz         7.79 Ω
+Cox                   150.5 fF
+Q at 2.4 GHz          4.82
+Rp at 2.4 GHz         1054 Ω
+R_tank = Q ωLs        285 Ω
 ====================  ===================
 
-The optimiser spent 12879 model evaluations (8503 draws for its start) in 11.5 s. Its spiral has three and three-quarter turns and is not square, which the grid can't reach. Ls sits at the lower edge of the 2% tolerance, as every optimum found here does, because a shorter trace loses less.
+The optimiser spent 15085 model evaluations (8503 draws for its start) in 18.8 s. Its spiral has four and a quarter turns, is not square and spaces its turns 1.74 µm apart, which the grid can't reach. Ls sits at the lower edge of the 2% tolerance, as every optimum found here does, because a shorter trace loses less.
 
-The result depends on the seed, because the feasible set is a thin shell around the target Ls and the search does not always leave a local optimum. The table shows seeds 1 to 5 and the grid, each from ``bin/hopcoil spiral -freq 2.4e9 -inductance 4e-9 -max-side 250 -seed K`` (or ``-method grid``) run on this machine on 2026-12-25.
+With Z = 4N + 1 the last segment runs left and ends at the inner end, so the met4 underpass, which leaves the inner end to the right, runs back beneath the whole last segment (89 µm). The model counts that overlap neither in Cs nor, through the opposite current in the underpass, in Ls. In the extraction of ``tests/fringe.test`` on 2026-12-25, Magic put 131 fF between the body and ``b``, where the model's Cs holds 37 fF for the three crossings.
+
+The result depends on the seed, because the feasible set is a thin shell around the target Ls and the search does not always leave a local optimum. The table shows seeds 1 to 5 and the grid, each from ``bin/hopcoil spiral -freq 2.4e9 -inductance 4e-9 -max-side 250 -seed K`` (or ``-method grid``) run on this machine on 2026-12-25 with the fringe in Cox.
 
 =======  ====  ====  =================  ======  ======  =======  ===========
 Search   N     Z     outer size (µm)    w       s       Q        evaluations
 =======  ====  ====  =================  ======  ======  =======  ===========
-seed 1   3     15    233.41 × 247.99    14.31   1.60    5.2316   12879
-seed 2   4     17    225.79 × 225.02    14.09   1.60    5.2185   14420
-seed 3   3     14    249.63 × 249.67    14.12   1.92    5.2102   14545
-seed 4   4     17    221.84 × 239.81    14.22   2.22    5.1552   15180
-seed 5   4     17    220.89 × 229.86    14.04   1.61    5.2174   15247
-grid     4     16    230 × 230          13.6    1.6     5.1771   35360
+seed 1   4     17    208.53 × 235.75    13.42   1.74    4.82276  15085
+seed 2   4     17    218.92 × 226.02    13.63   1.67    4.84332  15765
+seed 3   3     14    244.79 × 244.18    13.66   1.61    4.83065  15240
+seed 4   4     17    220.97 × 219.32    13.42   1.60    4.85344  14544
+seed 5   4     17    217.23 × 227.36    13.65   1.60    4.85314  14087
+grid     4     16    230 × 230          13.6    1.6     4.80052  35360
 =======  ====  ====  =================  ======  ======  =======  ===========
 
-Four of the five seeds beat the grid's square spiral by 0.6% to 1.1%, with 0.36 to 0.43 times its model evaluations. Seed 4 stays 0.4% below the grid. The default seed 1 is the best of the five, but it was not chosen for that, since it was the default before these runs.
+Every seed beats the grid's square spiral, by 0.5% to 1.1%, with 0.40 to 0.45 times its model evaluations. The default seed 1 is the lowest of the five, 0.6% below seeds 4 and 5. It stays the default, since the seed is not chosen by its result.
 
 The paper's 8 nH study
 ----------------------
@@ -276,7 +297,7 @@ Figure      Meaning
 ``rp_ohm``  q ωLs, the equivalent parallel resistance used for the tank
 ==========  ==============================================================
 
-The stretch row ``spiral_q`` asks for a Q of at least 6. The signoff run of the CI run of 2026-12-25 (``.ci/run`` on a clean clone of main with an empty HOME) gave the values below for the optimiser's spiral, which ``.ci/run`` prints from ``build/signoff/hopcoil/spec/values.csv``.
+The stretch row ``spiral_q`` asks for a Q of at least 6. The signoff run of the CI run of 2026-12-25 (``.ci/run`` on a clean clone of main with an empty HOME) gave the values below for the optimiser's spiral, which ``.ci/run`` prints from ``build/signoff/hopcoil/spec/values.csv``. That run came before the fringe was added to Cox, so the table holds the earlier spiral (N = 3, Z = 15, 233.41 µm × 247.99 µm, w = 14.31 µm) with Cox of its area alone, and it has not been run again since.
 
 =========  ================  =========
 Corner     res, cap, temp    ``q``
@@ -290,7 +311,7 @@ ff_cold    low, low, −40     7.826
 ff_hot     low, low, 125     5.594
 =========  ================  =========
 
-The row is met only at tt_cold and ff_cold. The optimiser's spiral raised every corner by 0.4% to 1.4% over the grid's square spiral, which gave 5.160 at tt and 3.387 at ss_hot in the CI run before it. The bench's ``q`` at tt lies 0.4% below the model's 5.232 because the extraction adds the capacitance of the terminals. A Q of 6 needs a smaller inductance (the 2 nH spiral reaches 6.6 at the nominal corner) and still falls below 6 at ss_hot (4.32 from ``bin/hopcoil model -res high -cap high -temp 125`` on the 2 nH size file).
+The row is met only at tt_cold and ff_cold. The optimiser's spiral raised every corner by 0.4% to 1.4% over the grid's square spiral, which gave 5.160 at tt and 3.387 at ss_hot in the CI run before it. The bench's ``q`` at tt lies 0.4% below the model's 5.232 because the extraction adds the capacitance of the terminals. With the fringe in Cox the model's Q of the new default spiral is 4.82 at tt, so the row is further off. A Q of 6 needs a smaller inductance (the 2 nH spiral reaches 6.33 at the nominal corner with the fringe) and still falls below 6 at ss_hot (4.19 from ``bin/hopcoil model -res high -cap high -temp 125`` on the 2 nH size file of 2026-12-25).
 
 Run times
 ---------
@@ -306,9 +327,11 @@ Step                                            Time
 whole ``.ci/run``                               245 s
 ==============================================  =======
 
+With the fringe in Cox, ``make`` took 19 s, of which the optimiser 18.8 s, in a run of ``make`` from a removed ``build/sizes.tcl`` on this machine on 2026-12-25 while other jobs shared it. The optimiser now sorts the outline of every spiral it models into edges.
+
 Most of ``make test`` is the full optimiser runs of ``tests/genetic.test`` and the one run of ``bin/hopcoil paper`` in ``tests/paper.test``, which took 104 s in a run of ``tclsh tests/all.tcl paper.test`` on 2026-12-25 while other jobs shared the machine.
 
 Tests
 -----
 
-``make test`` runs the tcltest files in ``tests/`` and ends with ``N passed, N failed``. ``tests/genetic.test`` holds the optimiser's hand cases (rank fitness, roulette, crossover, rounding and mutation), a full run of the paper's fixed case at 1.6 GHz whose every generation is checked for a falling best Q and every individual against every constraint by its own code, the same for the free case with the element bounds, two runs of one seed, the infeasible constraint sets and garbled options. ``tests/paper.test`` runs ``bin/hopcoil paper`` once and holds the optimiser within 1% of the grid at each frequency. ``tests/extract.test`` covers the extraction of Table 1. A case that fails and stays in is listed with its reason in ``tests/misses``, and is reported as a listed miss without failing the run. The planted faults are patches in ``tests/faults/`` that ``signoff`` applies to a copy of the project: ``turn_dropped.patch`` drops the innermost turn, which ``check-layout`` must catch, and ``met5_spacing.patch`` cuts a met5 spacing to 0.8 µm, which DRC must catch.
+``make test`` runs the tcltest files in ``tests/`` and ends with ``N passed, N failed``. ``tests/genetic.test`` holds the optimiser's hand cases (rank fitness, roulette, crossover, rounding and mutation), a full run of the paper's fixed case at 1.6 GHz whose every generation is checked for a falling best Q and every individual against every constraint by its own code, the same for the free case with the element bounds, two runs of one seed, the infeasible constraint sets and garbled options. ``tests/paper.test`` runs ``bin/hopcoil paper`` once and holds the optimiser within 1% of the grid at each frequency. ``tests/extract.test`` covers the extraction of Table 1. ``tests/fringe.test`` holds Cox against one Magic run of its own, as described under the fringe capacitance. A case that fails and stays in is listed with its reason in ``tests/misses``, and is reported as a listed miss without failing the run. The planted faults are patches in ``tests/faults/`` that ``signoff`` applies to a copy of the project: ``turn_dropped.patch`` drops the innermost turn, which ``check-layout`` must catch, and ``met5_spacing.patch`` cuts a met5 spacing to 0.8 µm, which DRC must catch.
