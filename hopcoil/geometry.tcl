@@ -215,6 +215,7 @@ proc hopcoil::geometry::pair {geometry gap} {
     # Mirror about the line halfway across the gap
     set axis [expr {$edge + $gap / 2.0}]
     return [list $geometry [place $geometry [expr {2.0 * $axis}] 0 1]]
+}
 
 # List the drawn met5 rectangles of a spiral as x1 y1 x2 y2 in um
 #
