@@ -87,6 +87,12 @@ proc hopcoil::geometry::spiral {N Z L1 L2 w s} {
         }
     }
 
+    # Refuse a last segment that ends running left, since the underpass would run back under it
+    set last [lindex $segments end]
+    if {[dict get $last axis] eq "x" && [dict get $last sign] < 0} {
+        fail "geometry: Z = $Z ends running left, so the underpass would run back under its last segment"
+    }
+
     return [dict create N $N Z $Z L1 $L1 L2 $L2 w $w s $s \
         segments $segments points $points length $length \
         area [expr {$L1 * $L2}] crossings $crossings \

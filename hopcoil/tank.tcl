@@ -13,7 +13,7 @@ namespace eval hopcoil::tank {
         tail_l 0.5 tail_finger 5 mirror_l 0.5 mirror_finger 5 mirror_nf 1 \
         bias_w 1 \
         bank_sw_l 0.15 bank_sw_nf 1 bank_bias_w 0.35 bank_bias_ohm 200e3 \
-        vb_w 0.35 vb_target 0.825 divider_current 40e-6 \
+        vb_w 0.35 vb_target 0.7 divider_current 40e-6 \
         var_l 0.5 var_finger 5 \
         clamp_l 0.15 clamp_finger 5 \
         switch_q 25 cap_grid 0.01 min_cap_side 2.0 max_fix_side 15.0 max_unit_side 5.0 \
@@ -236,11 +236,12 @@ proc hopcoil::tank::measure {corner sizes stack geometry ls m options} {
     dict set data pair [pair_sweep $corner]
     dict set data clamp [clamp_sweep $corner]
 
-    # Characterise the switch per um of width
+    # Characterise the switch per um of width, its source and drain held at vb
     set vb [dict get $design vb_target]
-    set off [lindex [hopcoil::characterise::mos $corner nfet_01v8 1 [dict get $design bank_sw_l] $vb 0 {0} {*}$char] 0]
-    set on [lindex [hopcoil::characterise::mos $corner nfet_01v8 1 [dict get $design bank_sw_l] 0.001 0 [list $vdd] {*}$char] 0]
-    dict set data switch [dict create c_off [expr {[dict get $off cdd]}] r_on [expr {1.0 / [dict get $on gds]}]]
+    set l [dict get $design bank_sw_l]
+    set off [lindex [hopcoil::characterise::mos $corner nfet_01v8 1 $l 0.001 -$vb [list -$vb] {*}$char] 0]
+    set on [lindex [hopcoil::characterise::mos $corner nfet_01v8 1 $l 0.001 -$vb [list [expr {$vdd - $vb}]] {*}$char] 0]
+    dict set data switch [dict create c_off [dict get $off cdd] r_on [expr {1.0 / [dict get $on gds]}]]
 
     # Characterise one varactor finger over gate and tuning voltages
     set vgates [steps 0.7 2.9 0.1]
@@ -397,13 +398,16 @@ proc hopcoil::tank::tail_current {data sizes vs} {
 }
 
 # Admittance of bit k of the bank on one side
+#
+# The switch floats between the two sides' bottom plates, so in the
+# differential half circuit each side sees half its on resistance.
 proc hopcoil::tank::bank_bit {data sizes k on omega} {
     set units [expr {1 << $k}]
     set c [expr {$units * [mim $data [dict get $sizes bank_cap_w]]}]
     set cap [list 0 [expr {$omega * $c}]]
     set width [expr {$units * [dict get $sizes bank_sw_w]}]
     if {$on} {
-        set node [list [expr {$width / [dict get $data switch r_on]}] 0]
+        set node [list [expr {2.0 * $width / [dict get $data switch r_on]}] 0]
     } else {
         set node [list [expr {1.0 / [dict get $data rb]}] [expr {$omega * $width * [dict get $data switch c_off]}]]
     }
@@ -536,13 +540,11 @@ proc hopcoil::tank::state {data sizes band vtune options pair} {
     lassign [resonance $data $sizes $band $vtune $a $options $pair] f r
     lassign [resonance $data $sizes $band $vtune 0.0 $options $pair] f0 r0
 
-    # Find the divider voltage with the on bits loading it
-    set on [expr {2 * (($band & 1) + (($band >> 1) & 1) + (($band >> 2) & 1) + (($band >> 3) & 1))}]
+    # Find the divider voltage, which no switch loads at DC
     set top [dict get $data vb_top]
     set bottom [dict get $data vb_bottom]
-    set rb [dict get $data rb]
-    set vb [expr {($vdd / $top) / (1.0 / $top + 1.0 / $bottom + $on / $rb)}]
-    set divider [expr {($vdd - $vb) / $top}]
+    set vb [expr {$vdd * $bottom / ($top + $bottom)}]
+    set divider [expr {$vdd / ($top + $bottom)}]
     set idd [expr {$tail + [dict get $data bias iref] + $divider}]
 
     # Collect the largest device voltages
@@ -551,7 +553,8 @@ proc hopcoil::tank::state {data sizes band vtune options pair} {
         pair_vgd [expr {2.0 * $a}] \
         pair_vds [expr {$vdd + $a - $vs}] \
         varactor_vgs [expr {$vdd + $a - $vtune}] \
-        clamp_vbs $vdd]
+        clamp_vbs $vdd \
+        switch_vgs [expr {$vdd - $vb}]]
     set forward [dict create grounded 0.0]
     set c_mim [mim $data [dict get $sizes bank_cap_w]]
     set c_node [expr {[dict get $sizes bank_sw_w] * [dict get $data switch c_off]}]
@@ -824,9 +827,11 @@ proc hopcoil::tank::size {args} {
     }
     set typical [lindex $all 0]
 
-    # Iterate the sizing until it stops changing
+    # Iterate the sizing until it stops changing or repeats itself
+    set seen {}
     for {set pass 1} {$pass <= [dict get $options -passes]} {incr pass} {
         set before $sizes
+        lappend seen $sizes
         set sizes [plan $all $sizes $options $rows]
         set sizes [tail $all $sizes $options $rows]
         set sizes [pair $all $sizes $options $rows]
@@ -836,6 +841,12 @@ proc hopcoil::tank::size {args} {
         puts "tank: pass $pass: [summary $sizes]"
         flush stdout
         if {$sizes eq $before} {
+            break
+        }
+        set again [lsearch -exact $seen $sizes]
+        if {$again >= 0} {
+            set sizes [larger [lrange $seen $again end]]
+            puts "tank: the passes repeat, so every size takes its largest value of the cycle: [summary $sizes]"
             break
         }
     }
@@ -848,6 +859,19 @@ proc hopcoil::tank::size {args} {
     set problems [check $table $rows]
     return [dict create sizes $sizes table $table problems $problems rows $rows m $m ls $ls k [expr {$m / $ls}] \
         gap [dict get $options -gap] corners $corners options $options]
+}
+
+# Take the largest value of every numeric size over a cycle of passes
+proc hopcoil::tank::larger {cycle} {
+    set result [lindex $cycle 0]
+    foreach sizes [lrange $cycle 1 end] {
+        dict for {key value} $sizes {
+            if {$value > [dict get $result $key]} {
+                dict set result $key $value
+            }
+        }
+    }
+    return $result
 }
 
 # Add the met4 underpass to the segments, since it carries the same current
@@ -1044,4 +1068,73 @@ proc hopcoil::tank::check {table rows} {
         }
     }
     return $problems
+}
+
+# Least margin of every row over the corners, as a line each
+proc hopcoil::tank::margins {table rows} {
+    set lines {}
+    foreach {row key scale side} {band_low f_low 1e-9 max band_high f_high 1e-9 min band_overlap overlap 1 min
+        core_current idd 1e3 max gm_rp gm_rp 1 min swing swing 1 min stress stress 1 max body_forward forward 1 max} {
+        set bound [dict get $rows $row]
+        set least ""
+        dict for {name result} $table {
+            set value [expr {[dict get $result $key] * $scale}]
+            set margin [expr {$side eq "min" ? $value - $bound : $bound - $value}]
+            if {$least eq "" || $margin < [lindex $least 0]} {
+                set least [list $margin $name $value]
+            }
+        }
+        lassign $least margin name value
+        lappend lines [format "margin of %-13s %9.4g at %-8s (predicted %.4g against %s %s)" $row $margin $name $value $side $bound]
+    }
+    return [join $lines \n]
+}
+
+# Sizes of the vco block of the size file
+proc hopcoil::tank::block {result} {
+    variable design
+    set sizes [dict get $result sizes]
+    set block {}
+    foreach {device finger} {pair pair_finger tail tail_finger mirror mirror_finger var var_finger clamp clamp_finger} {
+        dict set block ${device}_w [format %.4g [expr {[dict get $sizes ${device}_nf] * [dict get $design $finger]}]]
+        dict set block ${device}_nf [dict get $sizes ${device}_nf]
+        dict set block ${device}_l [dict get $sizes ${device}_l]
+    }
+    foreach key {bias_w bias_l bank_cap_w bank_cap_l bank_sw_w bank_sw_l bank_sw_nf bank_bias_w bank_bias_l
+        vb_w vb_top_l vb_bottom_l fix_cap_w fix_cap_l buf_cap_w buf_cap_l buf_fb_w buf_fb_l
+        buf1_wn buf1_wp buf2_wn buf2_wp buf_l vtune_low vtune_high vtune_cal} {
+        dict set block $key [dict get $sizes $key]
+    }
+    set table [dict get $result table]
+    set lows [lmap row [dict values $table] {dict get $row f_low}]
+    set highs [lmap row [dict values $table] {dict get $row f_high}]
+    dict set block k [format %.6g [dict get $result k]]
+    dict set block m_ph [format %.6g [expr {[dict get $result m] * 1e12}]]
+    dict set block gap_um [dict get $result gap]
+    dict set block f_min_hz [format %.4g [expr {0.85 * [tcl::mathfunc::min {*}$lows]}]]
+    dict set block f_max_hz [format %.4g [expr {1.15 * [tcl::mathfunc::max {*}$highs]}]]
+    dict set block edges [dict get $result options -edges]
+    return $block
+}
+
+# Predicted figures of every corner, for the benches' second calculations
+proc hopcoil::tank::predicted {result} {
+    set block {}
+    dict for {name row} [dict get $result table] {
+        foreach {key figure scale} {f_low f_low 1e-9 f_high f_high 1e-9 overlap overlap 1 swing swing 1
+            idd idd 1e3 gm_rp gm_rp 1 stress stress 1 forward forward 1 reach reach 100} {
+            dict set block ${key}_$name [format %.6g [expr {[dict get $row $figure] * $scale}]]
+        }
+        set pair [dict get $row pair]
+        dict set block gm_$name [format %.6g [dict get $pair gm]]
+        dict set block tail_ma_$name [format %.6g [expr {[dict get $row states 0,cal tail] * 1e3}]]
+        foreach band {0 15} {
+            set state [dict get $row states $band,cal]
+            dict set block r_band${band}_$name [format %.6g [dict get $state r_small]]
+            dict set block f_band${band}_$name [format %.6g [expr {[dict get $state f_small] * 1e-9}]]
+            dict set block amplitude_band${band}_$name [format %.6g [dict get $state amplitude]]
+        }
+        dict set block vb_$name [format %.6g [dict get $row states 0,cal vb]]
+    }
+    return $block
 }
