@@ -29,6 +29,26 @@ build/spice/hopcoil_spiral.spice: design/hopcoil_spiral.sch design/hopcoil_spira
 	  -o build/spice --netlist_filename hopcoil_spiral.spice $<
 	@if grep -q '=?' $@; then echo "$@: a size is missing from build/sizes.tcl"; rm $@; exit 1; fi
 
+# Netlist VCO with its sizes
+# SIZES, VCO_SCHEMATIC and VCO_NETLIST let a test netlist its own size file or schematic into its own folder.
+# Point XSCHEM_USER_LIBRARY_PATH at design/, because xschem looks for the spiral's symbol only in the current folder and the kit's paths.
+# Read the size file strictly first, because xschem ignores a Tcl error in it and netlists with the sizes set before the error.
+SIZES ?= build/sizes.tcl
+VCO_SCHEMATIC ?= design/hopcoil_vco.sch
+VCO_NETLIST ?= build/spice/hopcoil_vco.spice
+$(VCO_NETLIST): $(VCO_SCHEMATIC) design/hopcoil_vco.sym design/hopcoil_spiral.sch design/hopcoil_spiral.sym $(SIZES)
+	mkdir -p $(dir $@) build/xschem/.xschem
+	rm -f $@
+	@printf 'lappend auto_path {%s}\npackage require hopcoil\nif {[catch {hopcoil::sizes::read {%s}} message]} {puts stderr $$message; exit 1}\n' \
+	  $(CURDIR) $(SIZES) | tclsh /dev/stdin
+	HOME=$(CURDIR)/build/xschem XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/design xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; source $(SIZES)' \
+	  -o $(dir $@) --netlist_filename $(notdir $@) $<
+	@if ! test -s $@; then echo "$@: xschem wrote no netlist"; exit 1; fi
+	@if grep -q '=?' $@; then echo "$@: a size is missing from $(SIZES)"; grep '=?' $@ | head -n 4; rm $@; exit 1; fi
+	@if grep -q 'IS MISSING' $@ || ! grep -q '^\.subckt hopcoil_spiral ' $@; then \
+	  echo "$@: a symbol or the hopcoil_spiral subcircuit is missing"; grep 'IS MISSING' $@; rm $@; exit 1; fi
+
 # Draw spiral from its sizes
 build/gds/hopcoil_spiral.gds: layout/spiral.tcl build/sizes.tcl $(PACKAGE)
 	mkdir -p build/gds
