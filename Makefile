@@ -14,10 +14,13 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 PACKAGE := $(wildcard hopcoil/*.tcl)
 
-all: build/sizes.tcl build/spice/hopcoil_spiral.spice build/gds/hopcoil_spiral.gds
+all: build/sizes.tcl build/spice/hopcoil_spiral.spice build/spice/hopcoil_vco.spice build/gds/hopcoil_spiral.gds
 
-build/sizes.tcl: $(PACKAGE) bin/hopcoil
-	bin/hopcoil spiral -freq $(FREQ) -inductance $(INDUCTANCE) -max-side $(MAX_SIDE) -out $@
+# Size spiral, then tank, so that a failed tank leaves no size file
+build/sizes.tcl: $(PACKAGE) bin/hopcoil signoff/hopcoil.limits.toml
+	bin/hopcoil spiral -freq $(FREQ) -inductance $(INDUCTANCE) -max-side $(MAX_SIDE) -out $@.part
+	bin/hopcoil tank -sizes $@.part
+	mv $@.part $@
 
 # Netlist spiral with its sizes
 # xschem writes no netlist when ~/.xschem is missing, so it gets a HOME of its own under build/.

@@ -6,6 +6,12 @@ K {}
 V {}
 S {}
 E {}
+T {Gate resistors R40 to R43 slow each
+switch's edge over a few periods} 760 -210 0 0 0.3 0.3 {}
+T {Clamp M7 M8: diode-connected low-threshold
+nfets from each tank node to vdd} 260 -20 0 0 0.4 0.4 {}
+T {Fixed MIM pair C40 C41
+across the tank} 520 -20 0 0 0.4 0.4 {}
 T {Tank: spirals XL1 XL2 from vdd,
 cross-coupled pair M1 M2, tail M3
 mirrored from M4, reference set by R1} -400 -620 0 0 0.4 0.4 {}
@@ -45,42 +51,34 @@ N 600 -240 600 -210 {lab=vb}
 N 800 -370 800 -340 {lab=bp0}
 N 800 -340 800 -310 {lab=bp0}
 N 800 -340 920 -340 {lab=bp0}
-N 800 -280 800 -250 {lab=vss}
 N 920 -280 920 -260 {lab=vb}
 N 800 30 800 60 {lab=bn0}
 N 800 60 800 90 {lab=bn0}
 N 800 60 920 60 {lab=bn0}
-N 800 120 800 150 {lab=vss}
 N 920 120 920 140 {lab=vb}
 N 1100 -370 1100 -340 {lab=bp1}
 N 1100 -340 1100 -310 {lab=bp1}
 N 1100 -340 1220 -340 {lab=bp1}
-N 1100 -280 1100 -250 {lab=vss}
 N 1220 -280 1220 -260 {lab=vb}
 N 1100 30 1100 60 {lab=bn1}
 N 1100 60 1100 90 {lab=bn1}
 N 1100 60 1220 60 {lab=bn1}
-N 1100 120 1100 150 {lab=vss}
 N 1220 120 1220 140 {lab=vb}
 N 1400 -370 1400 -340 {lab=bp2}
 N 1400 -340 1400 -310 {lab=bp2}
 N 1400 -340 1520 -340 {lab=bp2}
-N 1400 -280 1400 -250 {lab=vss}
 N 1520 -280 1520 -260 {lab=vb}
 N 1400 30 1400 60 {lab=bn2}
 N 1400 60 1400 90 {lab=bn2}
 N 1400 60 1520 60 {lab=bn2}
-N 1400 120 1400 150 {lab=vss}
 N 1520 120 1520 140 {lab=vb}
 N 1700 -370 1700 -340 {lab=bp3}
 N 1700 -340 1700 -310 {lab=bp3}
 N 1700 -340 1820 -340 {lab=bp3}
-N 1700 -280 1700 -250 {lab=vss}
 N 1820 -280 1820 -260 {lab=vb}
 N 1700 30 1700 60 {lab=bn3}
 N 1700 60 1700 90 {lab=bn3}
 N 1700 60 1820 60 {lab=bn3}
-N 1700 120 1700 150 {lab=vss}
 N 1820 120 1820 140 {lab=vb}
 N 2060 -350 2060 -300 {lab=bin}
 N 2060 -300 2180 -300 {lab=bin}
@@ -179,16 +177,16 @@ C {lab_pin.sym} 320 -160 0 0 {name=l19 lab=outn}
 C {lab_pin.sym} 360 -190 0 1 {name=l20 lab=vtune}
 C {lab_pin.sym} 360 -130 0 1 {name=l21 lab=vtune}
 C {lab_pin.sym} 440 -160 0 1 {name=l22 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 -300 0 0 {name=R2
+C {sky130_fd_pr/res_xhigh_po.sym} 600 -300 0 0 {name=R2
 W="tcleval($vco(vb_w))"
 L="tcleval($vco(vb_top_l))"
-model=res_high_po
+model=res_xhigh_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 600 -180 0 0 {name=R3
+C {sky130_fd_pr/res_xhigh_po.sym} 600 -180 0 0 {name=R3
 W="tcleval($vco(vb_w))"
 L="tcleval($vco(vb_bottom_l))"
-model=res_high_po
+model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 600 -330 0 0 {name=l23 lab=vdd}
@@ -209,16 +207,17 @@ nf="tcleval($vco(bank_sw_nf))"
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 920 -310 0 0 {name=R10
+C {sky130_fd_pr/res_xhigh_po.sym} 920 -310 0 0 {name=R10
 W="tcleval($vco(bank_bias_w))"
 L="tcleval($vco(bank_bias_l))"
-model=res_high_po
+model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 800 -430 0 0 {name=l28 lab=outp}
 C {lab_pin.sym} 800 -340 0 0 {name=l29 lab=bp0}
-C {lab_pin.sym} 760 -280 0 0 {name=l30 lab=band[0]}
-C {lab_pin.sym} 800 -250 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 760 -280 0 0 {name=l30 lab=g0}
+C {lab_pin.sym} 800 -250 0 1 {name=l31 lab=bn0}
+C {lab_pin.sym} 800 -280 0 1 {name=lb0 lab=vss}
 C {lab_pin.sym} 900 -310 0 0 {name=l32 lab=vss}
 C {lab_pin.sym} 920 -260 0 1 {name=l33 lab=vb}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=C20
@@ -227,23 +226,14 @@ L="tcleval($vco(bank_cap_l))"
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 780 120 0 0 {name=M20
-W="tcleval($vco(bank_sw_w))"
-L="tcleval($vco(bank_sw_l))"
-nf="tcleval($vco(bank_sw_nf))"
-mult=1
-model=nfet_01v8
-spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 920 90 0 0 {name=R20
+C {sky130_fd_pr/res_xhigh_po.sym} 920 90 0 0 {name=R20
 W="tcleval($vco(bank_bias_w))"
 L="tcleval($vco(bank_bias_l))"
-model=res_high_po
+model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l34 lab=outn}
 C {lab_pin.sym} 800 60 0 0 {name=l35 lab=bn0}
-C {lab_pin.sym} 760 120 0 0 {name=l36 lab=band[0]}
-C {lab_pin.sym} 800 150 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 900 90 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 920 140 0 1 {name=l39 lab=vb}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -400 0 0 {name=C11
@@ -259,16 +249,17 @@ nf="tcleval($vco(bank_sw_nf))"
 mult=2
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 1220 -310 0 0 {name=R11
+C {sky130_fd_pr/res_xhigh_po.sym} 1220 -310 0 0 {name=R11
 W="tcleval($vco(bank_bias_w))"
 L="tcleval($vco(bank_bias_l))"
-model=res_high_po
+model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1100 -430 0 0 {name=l40 lab=outp}
 C {lab_pin.sym} 1100 -340 0 0 {name=l41 lab=bp1}
-C {lab_pin.sym} 1060 -280 0 0 {name=l42 lab=band[1]}
-C {lab_pin.sym} 1100 -250 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 1060 -280 0 0 {name=l42 lab=g1}
+C {lab_pin.sym} 1100 -250 0 1 {name=l43 lab=bn1}
+C {lab_pin.sym} 1100 -280 0 1 {name=lb1 lab=vss}
 C {lab_pin.sym} 1200 -310 0 0 {name=l44 lab=vss}
 C {lab_pin.sym} 1220 -260 0 1 {name=l45 lab=vb}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=C21
@@ -277,23 +268,14 @@ L="tcleval($vco(bank_cap_l))"
 MF=2
 model=cap_mim_m3_1
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 120 0 0 {name=M21
-W="tcleval($vco(bank_sw_w))"
-L="tcleval($vco(bank_sw_l))"
-nf="tcleval($vco(bank_sw_nf))"
-mult=2
-model=nfet_01v8
-spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 1220 90 0 0 {name=R21
+C {sky130_fd_pr/res_xhigh_po.sym} 1220 90 0 0 {name=R21
 W="tcleval($vco(bank_bias_w))"
 L="tcleval($vco(bank_bias_l))"
-model=res_high_po
+model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1100 -30 0 0 {name=l46 lab=outn}
 C {lab_pin.sym} 1100 60 0 0 {name=l47 lab=bn1}
-C {lab_pin.sym} 1060 120 0 0 {name=l48 lab=band[1]}
-C {lab_pin.sym} 1100 150 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 1200 90 0 0 {name=l50 lab=vss}
 C {lab_pin.sym} 1220 140 0 1 {name=l51 lab=vb}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -400 0 0 {name=C12
@@ -309,16 +291,17 @@ nf="tcleval($vco(bank_sw_nf))"
 mult=4
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 1520 -310 0 0 {name=R12
+C {sky130_fd_pr/res_xhigh_po.sym} 1520 -310 0 0 {name=R12
 W="tcleval($vco(bank_bias_w))"
 L="tcleval($vco(bank_bias_l))"
-model=res_high_po
+model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1400 -430 0 0 {name=l52 lab=outp}
 C {lab_pin.sym} 1400 -340 0 0 {name=l53 lab=bp2}
-C {lab_pin.sym} 1360 -280 0 0 {name=l54 lab=band[2]}
-C {lab_pin.sym} 1400 -250 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 1360 -280 0 0 {name=l54 lab=g2}
+C {lab_pin.sym} 1400 -250 0 1 {name=l55 lab=bn2}
+C {lab_pin.sym} 1400 -280 0 1 {name=lb2 lab=vss}
 C {lab_pin.sym} 1500 -310 0 0 {name=l56 lab=vss}
 C {lab_pin.sym} 1520 -260 0 1 {name=l57 lab=vb}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 0 0 0 {name=C22
@@ -327,23 +310,14 @@ L="tcleval($vco(bank_cap_l))"
 MF=4
 model=cap_mim_m3_1
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 120 0 0 {name=M22
-W="tcleval($vco(bank_sw_w))"
-L="tcleval($vco(bank_sw_l))"
-nf="tcleval($vco(bank_sw_nf))"
-mult=4
-model=nfet_01v8
-spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 1520 90 0 0 {name=R22
+C {sky130_fd_pr/res_xhigh_po.sym} 1520 90 0 0 {name=R22
 W="tcleval($vco(bank_bias_w))"
 L="tcleval($vco(bank_bias_l))"
-model=res_high_po
+model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1400 -30 0 0 {name=l58 lab=outn}
 C {lab_pin.sym} 1400 60 0 0 {name=l59 lab=bn2}
-C {lab_pin.sym} 1360 120 0 0 {name=l60 lab=band[2]}
-C {lab_pin.sym} 1400 150 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 1500 90 0 0 {name=l62 lab=vss}
 C {lab_pin.sym} 1520 140 0 1 {name=l63 lab=vb}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -400 0 0 {name=C13
@@ -359,16 +333,17 @@ nf="tcleval($vco(bank_sw_nf))"
 mult=8
 model=nfet_01v8
 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 1820 -310 0 0 {name=R13
+C {sky130_fd_pr/res_xhigh_po.sym} 1820 -310 0 0 {name=R13
 W="tcleval($vco(bank_bias_w))"
 L="tcleval($vco(bank_bias_l))"
-model=res_high_po
+model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1700 -430 0 0 {name=l64 lab=outp}
 C {lab_pin.sym} 1700 -340 0 0 {name=l65 lab=bp3}
-C {lab_pin.sym} 1660 -280 0 0 {name=l66 lab=band[3]}
-C {lab_pin.sym} 1700 -250 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 1660 -280 0 0 {name=l66 lab=g3}
+C {lab_pin.sym} 1700 -250 0 1 {name=l67 lab=bn3}
+C {lab_pin.sym} 1700 -280 0 1 {name=lb3 lab=vss}
 C {lab_pin.sym} 1800 -310 0 0 {name=l68 lab=vss}
 C {lab_pin.sym} 1820 -260 0 1 {name=l69 lab=vb}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 0 0 0 {name=C23
@@ -377,23 +352,14 @@ L="tcleval($vco(bank_cap_l))"
 MF=8
 model=cap_mim_m3_1
 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 120 0 0 {name=M23
-W="tcleval($vco(bank_sw_w))"
-L="tcleval($vco(bank_sw_l))"
-nf="tcleval($vco(bank_sw_nf))"
-mult=8
-model=nfet_01v8
-spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 1820 90 0 0 {name=R23
+C {sky130_fd_pr/res_xhigh_po.sym} 1820 90 0 0 {name=R23
 W="tcleval($vco(bank_bias_w))"
 L="tcleval($vco(bank_bias_l))"
-model=res_high_po
+model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1700 -30 0 0 {name=l70 lab=outn}
 C {lab_pin.sym} 1700 60 0 0 {name=l71 lab=bn3}
-C {lab_pin.sym} 1660 120 0 0 {name=l72 lab=band[3]}
-C {lab_pin.sym} 1700 150 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 1800 90 0 0 {name=l74 lab=vss}
 C {lab_pin.sym} 1820 140 0 1 {name=l75 lab=vb}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2060 -380 0 0 {name=C30
@@ -402,10 +368,10 @@ L="tcleval($vco(buf_cap_l))"
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 2060 -230 0 0 {name=R30
+C {sky130_fd_pr/res_xhigh_po.sym} 2060 -230 0 0 {name=R30
 W="tcleval($vco(buf_fb_w))"
 L="tcleval($vco(buf_fb_l))"
-model=res_high_po
+model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 2060 -410 0 0 {name=l76 lab=outp}
@@ -446,3 +412,77 @@ spiceprefix=X}
 C {lab_pin.sym} 2420 -390 0 1 {name=l83 lab=vdd_buf}
 C {lab_pin.sym} 2420 -210 0 1 {name=l84 lab=vss}
 C {lab_pin.sym} 2500 -300 0 1 {name=l85 lab=clk}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 80 0 0 {name=M7
+W="tcleval($vco(clamp_w))"
+L="tcleval($vco(clamp_l))"
+nf="tcleval($vco(clamp_nf))"
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 320 80 0 0 {name=l901 lab=outp}
+C {lab_pin.sym} 360 50 0 1 {name=l902 lab=outp}
+C {lab_pin.sym} 360 110 0 1 {name=l903 lab=vdd}
+C {lab_pin.sym} 360 80 0 1 {name=l904 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 340 220 0 0 {name=M8
+W="tcleval($vco(clamp_w))"
+L="tcleval($vco(clamp_l))"
+nf="tcleval($vco(clamp_nf))"
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 320 220 0 0 {name=l905 lab=outn}
+C {lab_pin.sym} 360 190 0 1 {name=l906 lab=outn}
+C {lab_pin.sym} 360 250 0 1 {name=l907 lab=vdd}
+C {lab_pin.sym} 360 220 0 1 {name=l908 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 80 0 0 {name=C40
+W="tcleval($vco(fix_cap_w))"
+L="tcleval($vco(fix_cap_l))"
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X}
+C {lab_pin.sym} 600 50 0 1 {name=l909 lab=outp}
+C {lab_pin.sym} 600 110 0 1 {name=l910 lab=outn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 220 0 0 {name=C41
+W="tcleval($vco(fix_cap_w))"
+L="tcleval($vco(fix_cap_l))"
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X}
+C {lab_pin.sym} 600 190 0 1 {name=l911 lab=outn}
+C {lab_pin.sym} 600 250 0 1 {name=l912 lab=outp}
+C {sky130_fd_pr/res_xhigh_po.sym} 800 -160 0 0 {name=R40
+W="tcleval($vco(bank_gate_w))"
+L="tcleval($vco(bank_gate_l0))"
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 800 -190 0 1 {name=lg0a lab=g0}
+C {lab_pin.sym} 800 -130 0 1 {name=lg0b lab=band[0]}
+C {lab_pin.sym} 780 -160 0 0 {name=lg0c lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 1100 -160 0 0 {name=R41
+W="tcleval($vco(bank_gate_w))"
+L="tcleval($vco(bank_gate_l1))"
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1100 -190 0 1 {name=lg1a lab=g1}
+C {lab_pin.sym} 1100 -130 0 1 {name=lg1b lab=band[1]}
+C {lab_pin.sym} 1080 -160 0 0 {name=lg1c lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 1400 -160 0 0 {name=R42
+W="tcleval($vco(bank_gate_w))"
+L="tcleval($vco(bank_gate_l2))"
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1400 -190 0 1 {name=lg2a lab=g2}
+C {lab_pin.sym} 1400 -130 0 1 {name=lg2b lab=band[2]}
+C {lab_pin.sym} 1380 -160 0 0 {name=lg2c lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 1700 -160 0 0 {name=R43
+W="tcleval($vco(bank_gate_w))"
+L="tcleval($vco(bank_gate_l3))"
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1700 -190 0 1 {name=lg3a lab=g3}
+C {lab_pin.sym} 1700 -130 0 1 {name=lg3b lab=band[3]}
+C {lab_pin.sym} 1680 -160 0 0 {name=lg3c lab=vss}

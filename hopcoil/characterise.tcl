@@ -289,10 +289,21 @@ proc hopcoil::characterise::point {values i vgs} {
         vth $vth vdsat $vdsat]
 }
 
+# Diffusion areas and perimeters of one finger as xschem writes them
+#
+# A finger inside a device of many fingers shares each diffusion with
+# its neighbour, so it carries half the area and one side's perimeter.
+proc hopcoil::characterise::diffusion {w {shared 0}} {
+    set share [expr {$shared ? 0.5 : 1.0}]
+    set area [format %.6g [expr {$share * 0.29 * $w}]]
+    set perimeter [format %.6g [expr {$share * 2.0 * ($w + 0.29)}]]
+    return "ad=$area as=$area pd=$perimeter ps=$perimeter nrd=[format %.6g [expr {0.29 / $w}]] nrs=[format %.6g [expr {0.29 / $w}]]"
+}
+
 # Netlist of one finger with its drain at vds or tied to the gate
 proc hopcoil::characterise::finger {model w l vds vbs} {
     set drain [expr {$vds eq "diode" ? "g" : "d"}]
-    set lines [list "Xm $drain g 0 b sky130_fd_pr__$model w=$w l=$l nf=1" \
+    set lines [list "Xm $drain g 0 b sky130_fd_pr__$model w=$w l=$l nf=1 [diffusion $w]" \
         "vg g 0 dc 0" "vb b 0 dc $vbs"]
     if {$vds ne "diode"} {
         lappend lines "vd d 0 dc $vds"

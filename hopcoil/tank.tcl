@@ -3,20 +3,24 @@
 namespace eval hopcoil::tank {
     namespace export size predict rows
     variable pi [expr {acos(-1)}]
+    # Hold the device voltages 0.12 V under their rating, because the
+    # predicted peak gate to source voltage of the pair ran 0.08 V under the
+    # tune bench's at ff_cold, where the clamp flattens the top of the swing
     variable defaults [dict create \
-        -sizes build/sizes.tcl -out "" -limits signoff/hopcoil.limits.toml -root build/characterise \
+        -sizes build/sizes.tcl -limits signoff/hopcoil.limits.toml -root build/characterise \
         -gap 50 -load-out 50e-15 -load-clk 20e-15 -edges 150 \
-        -margin 0.1 -edge-margin 0.01 -volt-margin 0.05 -iref 100e-6 -passes 8]
+        -margin 0.1 -edge-margin 0.01 -volt-margin 0.12 -iref 100e-6 -passes 8]
     # Hold these choices fixed; the sizing picks the rest
     variable design [dict create \
         pair_l 0.15 pair_finger 3 \
         tail_l 0.5 tail_finger 5 mirror_l 0.5 mirror_finger 5 mirror_nf 1 \
-        bias_w 1 \
-        bank_sw_l 0.15 bank_sw_nf 1 bank_bias_w 0.35 bank_bias_ohm 200e3 \
-        vb_w 0.35 vb_target 0.7 divider_current 40e-6 \
+        bias_w 1.41 \
+        bank_sw_l 0.15 bank_sw_nf 1 bank_bias_w 0.35 bank_bias_ohm 10e3 \
+        vb_w 0.35 vb_target 0.825 divider_current 40e-6 \
+        bank_gate_w 0.35 gate_tau 0.7e-9 \
         var_l 0.5 var_finger 5 \
-        clamp_l 0.15 clamp_finger 5 \
-        switch_q 25 cap_grid 0.01 min_cap_side 2.0 max_fix_side 15.0 max_unit_side 5.0 \
+        clamp_model nfet_01v8_lvt clamp_l 0.15 clamp_finger 5 \
+        switch_q 8 cap_grid 0.01 min_cap_side 1.0 max_fix_side 15.0 max_unit_side 5.0 \
         buf_cap_w 4 buf_cap_l 4 buf_fb_w 0.35 buf_fb_l 20 \
         buf1_wn 1 buf1_wp 2 buf2_wn 2 buf2_wp 4 buf_l 0.15]
     # Name the rows that the sizing holds, with the bound it reads of each
@@ -147,8 +151,8 @@ proc hopcoil::tank::bias {corner sizes} {
     set vds_list [steps 0.3 1.5 0.05]
     set lines [list \
         "Xr vdd nb 0 sky130_fd_pr__res_high_po w=[dict get $sizes bias_w] l=[dict get $sizes bias_l]" \
-        "Xm nb nb 0 0 sky130_fd_pr__nfet_01v8 w=[dict get $design mirror_finger] l=[dict get $design mirror_l] nf=1" \
-        "Xt td nb 0 0 sky130_fd_pr__nfet_01v8 w=[dict get $design tail_finger] l=[dict get $design tail_l] nf=1" \
+        "Xm nb nb 0 0 sky130_fd_pr__nfet_01v8 w=[dict get $design mirror_finger] l=[dict get $design mirror_l] nf=1 [hopcoil::characterise::diffusion [dict get $design mirror_finger]]" \
+        "Xt td nb 0 0 sky130_fd_pr__nfet_01v8 w=[dict get $design tail_finger] l=[dict get $design tail_l] nf=1 [hopcoil::characterise::diffusion [dict get $design tail_finger] 1]" \
         "vdd vdd 0 dc $vdd" "vtd td 0 dc 1" \
         .control "set num_threads=1" "set numdgt=12" op \
         "let iref = -i(vdd)" "let vgs = v(nb)" "print iref vgs"]
@@ -172,7 +176,7 @@ proc hopcoil::tank::pair_sweep {corner} {
     set vdd [dict get $corner vdd]
     set vs_list [steps 0.3 1.4 0.02]
     set lines [list \
-        "Xm top top s 0 sky130_fd_pr__nfet_01v8 w=[dict get $design pair_finger] l=[dict get $design pair_l] nf=1" \
+        "Xm top top s 0 sky130_fd_pr__nfet_01v8 w=[dict get $design pair_finger] l=[dict get $design pair_l] nf=1 [hopcoil::characterise::diffusion [dict get $design pair_finger] 1]" \
         "vtop top 0 dc $vdd" "vs s 0 dc 0" \
         .control "set num_threads=1" "set numdgt=12"]
     set names {}
@@ -193,13 +197,64 @@ proc hopcoil::tank::pair_sweep {corner} {
     return $points
 }
 
+# Source voltage of a pair finger that carries a current at a swing
+#
+# At the peak of the swing one device holds the whole tail current with
+# its gate at vdd + A and its drain at vdd - A, in triode, so the common
+# source falls below its balanced level. Each row sweeps the source.
+proc hopcoil::tank::pair_peak {corner} {
+    variable design
+    set vdd [dict get $corner vdd]
+    set amplitudes [steps 0.2 1.2 0.1]
+    set sources [steps 0.1 1.5 0.02]
+    set lines [list \
+        "Xm d g s 0 sky130_fd_pr__nfet_01v8 w=[dict get $design pair_finger] l=[dict get $design pair_l] nf=1 [hopcoil::characterise::diffusion [dict get $design pair_finger] 1]" \
+        "vg g 0 dc $vdd" "vd d 0 dc $vdd" "vs s 0 dc 0" \
+        .control "set num_threads=1" "set numdgt=12" "let peak = 0"]
+    set names {}
+    set i 0
+    foreach a $amplitudes {
+        lappend lines "alter vg dc = [expr {$vdd + $a}]" "alter vd dc = [expr {$vdd - $a}]"
+        set j 0
+        foreach v $sources {
+            lappend lines "alter vs dc = $v" op "let peak_${i}_$j = i(vs)" "print peak_${i}_$j"
+            lappend names peak_${i}_$j
+            incr j
+        }
+        incr i
+    }
+    lappend lines .endc .end
+    set values [run peak $corner [list finger [dict get $design pair_finger] l [dict get $design pair_l]] $names $lines]
+    set table {}
+    for {set i 0} {$i < [llength $amplitudes]} {incr i} {
+        lappend table [lmap j [steps 0 [expr {[llength $sources] - 1}] 1] {dict get $values peak_${i}_$j}]
+    }
+    return [dict create amplitudes $amplitudes sources $sources current $table]
+}
+
+# Lowest common source voltage over the swing, at amplitude a
+proc hopcoil::tank::source_low {data sizes a tail} {
+    set peak [dict get $data peak]
+    set id [expr {$tail / [dict get $sizes pair_nf]}]
+    set amplitudes [dict get $peak amplitudes]
+    set a [expr {min(max($a, [lindex $amplitudes 0]), [lindex $amplitudes end])}]
+    set lows {}
+    foreach row [dict get $peak current] {
+        # Current falls as the source rises; reverse both for the table
+        set rising [lreverse $row]
+        set bounded [expr {min(max($id, [lindex $rising 0]), [lindex $rising end])}]
+        lappend lows [interp $rising [lreverse [dict get $peak sources]] $bounded "pair finger current at the peak"]
+    }
+    return [interp $amplitudes $lows $a "pair swing"]
+}
+
 # Current of one clamp finger from a tank node down to vdd
 proc hopcoil::tank::clamp_sweep {corner} {
     variable design
     set vdd [dict get $corner vdd]
     set over [steps 0 1.2 0.02]
     set lines [list \
-        "Xm p p top 0 sky130_fd_pr__nfet_01v8 w=[dict get $design clamp_finger] l=[dict get $design clamp_l] nf=1" \
+        "Xm p p top 0 sky130_fd_pr__[dict get $design clamp_model] w=[dict get $design clamp_finger] l=[dict get $design clamp_l] nf=1 [hopcoil::characterise::diffusion [dict get $design clamp_finger] 1]" \
         "vtop top 0 dc $vdd" "vp p 0 dc $vdd" \
         .control "set num_threads=1" "set numdgt=12"]
     set names {}
@@ -209,7 +264,7 @@ proc hopcoil::tank::clamp_sweep {corner} {
         lappend names clamp_$i
         incr i
     }
-    lappend lines "alter vp dc = $vdd" op {*}[hopcoil::characterise::print_point nfet_01v8 z] .endc .end
+    lappend lines "alter vp dc = $vdd" op {*}[hopcoil::characterise::print_point [dict get $design clamp_model] z] .endc .end
     lappend names {*}[hopcoil::characterise::point_names z]
     set values [run clamp $corner [list finger [dict get $design clamp_finger] l [dict get $design clamp_l]] $names $lines]
     set current [lmap i [steps 0 [expr {[llength $over] - 1}] 1] {dict get $values clamp_$i}]
@@ -234,14 +289,16 @@ proc hopcoil::tank::measure {corner sizes stack geometry ls m options} {
     set char [list -root [dict get $options -root]]
     dict set data bias [bias $corner $sizes]
     dict set data pair [pair_sweep $corner]
+    dict set data peak [pair_peak $corner]
     dict set data clamp [clamp_sweep $corner]
 
     # Characterise the switch per um of width, its source and drain held at vb
     set vb [dict get $design vb_target]
     set l [dict get $design bank_sw_l]
-    set off [lindex [hopcoil::characterise::mos $corner nfet_01v8 1 $l 0.001 -$vb [list -$vb] {*}$char] 0]
-    set on [lindex [hopcoil::characterise::mos $corner nfet_01v8 1 $l 0.001 -$vb [list [expr {$vdd - $vb}]] {*}$char] 0]
-    dict set data switch [dict create c_off [dict get $off cdd] r_on [expr {1.0 / [dict get $on gds]}]]
+    set off [lindex [hopcoil::characterise::mos $corner nfet_01v8 10 $l 0.001 -$vb [list -$vb] {*}$char] 0]
+    set on [lindex [hopcoil::characterise::mos $corner nfet_01v8 10 $l 0.001 -$vb [list [expr {$vdd - $vb}]] {*}$char] 0]
+    dict set data switch [dict create c_off [expr {[dict get $off cdd] / 10.0}] r_on [expr {10.0 / [dict get $on gds]}] \
+        c_gate [expr {[dict get $on cgg] / 10.0}]]
 
     # Characterise one varactor finger over gate and tuning voltages
     set vgates [steps 0.7 2.9 0.1]
@@ -261,20 +318,20 @@ proc hopcoil::tank::measure {corner sizes stack geometry ls m options} {
         vb_bottom res_xhigh_po [dict get $design vb_w] [dict get $sizes vb_bottom_l]] {
         dict set data $name [dict get [hopcoil::characterise::resistor $corner $model $w $l {*}$char] r]
     }
-    dict set data buffer [hopcoil::characterise::admittance $corner [buffer_netlist $sizes] p $vdd 2.4e9 {*}$char]
+    dict set data buffer [hopcoil::characterise::admittance $corner [buffer_netlist $sizes [dict get $options -load-clk]] p $vdd 2.4e9 {*}$char]
     return $data
 }
 
 # Netlist of the clock buffer from a tank node p, for its input admittance
-proc hopcoil::tank::buffer_netlist {sizes} {
+proc hopcoil::tank::buffer_netlist {sizes load} {
     return [join [list \
         "Xc p bin sky130_fd_pr__cap_mim_m3_1 w=[dict get $sizes buf_cap_w] l=[dict get $sizes buf_cap_l]" \
         "Xr bmid bin 0 sky130_fd_pr__res_xhigh_po w=[dict get $sizes buf_fb_w] l=[dict get $sizes buf_fb_l]" \
-        "Xp1 bmid bin vb vb sky130_fd_pr__pfet_01v8 w=[dict get $sizes buf1_wp] l=[dict get $sizes buf_l] nf=1" \
-        "Xn1 bmid bin 0 0 sky130_fd_pr__nfet_01v8 w=[dict get $sizes buf1_wn] l=[dict get $sizes buf_l] nf=1" \
-        "Xp2 clk bmid vb vb sky130_fd_pr__pfet_01v8 w=[dict get $sizes buf2_wp] l=[dict get $sizes buf_l] nf=1" \
-        "Xn2 clk bmid 0 0 sky130_fd_pr__nfet_01v8 w=[dict get $sizes buf2_wn] l=[dict get $sizes buf_l] nf=1" \
-        "cclk clk 0 20f" "vbuf vb 0 dc 1.8"] \n]
+        "Xp1 bmid bin vb vb sky130_fd_pr__pfet_01v8 w=[dict get $sizes buf1_wp] l=[dict get $sizes buf_l] nf=1 [hopcoil::characterise::diffusion [dict get $sizes buf1_wp]]" \
+        "Xn1 bmid bin 0 0 sky130_fd_pr__nfet_01v8 w=[dict get $sizes buf1_wn] l=[dict get $sizes buf_l] nf=1 [hopcoil::characterise::diffusion [dict get $sizes buf1_wn]]" \
+        "Xp2 clk bmid vb vb sky130_fd_pr__pfet_01v8 w=[dict get $sizes buf2_wp] l=[dict get $sizes buf_l] nf=1 [hopcoil::characterise::diffusion [dict get $sizes buf2_wp]]" \
+        "Xn2 clk bmid 0 0 sky130_fd_pr__nfet_01v8 w=[dict get $sizes buf2_wn] l=[dict get $sizes buf_l] nf=1 [hopcoil::characterise::diffusion [dict get $sizes buf2_wn]]" \
+        "cclk clk 0 $load" "vbuf vb 0 dc 1.8"] \n]
 }
 
 # Capacitance of one MIM by the kit's own expression
@@ -415,8 +472,12 @@ proc hopcoil::tank::bank_bit {data sizes k on omega} {
 }
 
 # Everything on one side of the tank except the spiral
+#
+# The pair's output conductance at its balanced point loads only the
+# small signal; once the pair switches, each device is off for half the
+# period and simulation shows the swing of a tank without it.
 proc hopcoil::tank::rest {data sizes band vtune amplitude omega options pair} {
-    set g [dict get $pair gds]
+    set g [expr {$amplitude > 0 ? 0.0 : [dict get $pair gds]}]
     set c [expr {[dict get $pair cgg] + 3.0 * [dict get $pair cgd] + [dict get $pair cdb]}]
 
     # Add the loads, the buffer on one side and the fixed pair of MIMs
@@ -551,7 +612,7 @@ proc hopcoil::tank::state {data sizes band vtune options pair} {
     set vs [dict get $pair vs]
     set terms [dict create \
         pair_vgd [expr {2.0 * $a}] \
-        pair_vds [expr {$vdd + $a - $vs}] \
+        pair_peak [expr {$vdd + $a - [source_low $data $sizes $a $tail]}] \
         varactor_vgs [expr {$vdd + $a - $vtune}] \
         clamp_vbs $vdd \
         switch_vgs [expr {$vdd - $vb}]]
@@ -561,6 +622,7 @@ proc hopcoil::tank::state {data sizes band vtune options pair} {
     set swing_node [expr {$a * $c_mim / ($c_mim + $c_node)}]
     if {$band != 15} {
         dict set terms switch_vgd [expr {$vb + $swing_node}]
+        dict set terms switch_vds [expr {2.0 * $swing_node}]
         dict set forward switch_drain [expr {$swing_node - $vb}]
     }
 
@@ -802,11 +864,11 @@ proc hopcoil::tank::size {args} {
     set m [hopcoil::greenhouse::coupling [dict get $p segments] [dict get $n segments] [dict get $geometry w] $t]
 
     # Start from the fixed choices and a first guess of the rest
-    set sizes [dict filter $design script {key value} {expr {![string match *_finger $key] && $key ni {vb_target divider_current switch_q cap_grid min_cap_side max_fix_side max_unit_side bank_bias_ohm}}}]
+    set sizes [dict filter $design script {key value} {expr {![string match *_finger $key] && $key ni {gate_tau clamp_model vb_target divider_current switch_q cap_grid min_cap_side max_fix_side max_unit_side bank_bias_ohm}}}]
     dict set sizes pair_nf 16
     dict set sizes tail_nf 24
     dict set sizes clamp_nf 4
-    dict set sizes var_nf 8
+    dict set sizes var_nf 4
     dict set sizes fix_cap_w 8
     dict set sizes bank_cap_w 4
     dict set sizes bank_sw_w 4
@@ -851,6 +913,9 @@ proc hopcoil::tank::size {args} {
         }
     }
 
+    # Slow each switch's gate so that it opens over a few periods
+    set sizes [gates $typical $sizes]
+
     # Predict every corner and hold it to the rows
     set table {}
     foreach data $all {
@@ -872,6 +937,24 @@ proc hopcoil::tank::larger {cycle} {
         }
     }
     return $result
+}
+
+# Set the gate resistor of each bit for the same gate time constant
+#
+# A switch that opens within one period samples the tank's voltage on
+# its bottom plates, and the offset it leaves breaks the junction and
+# VDS ratings for a nanosecond; a slower gate lets the bias follow.
+proc hopcoil::tank::gates {data sizes} {
+    variable design
+    set per_um [expr {[dict get [hopcoil::characterise::resistor [dict get $data corner] res_xhigh_po \
+        [dict get $design bank_gate_w] 10] r] / 10.0}]
+    dict set sizes bank_gate_w [dict get $design bank_gate_w]
+    for {set k 0} {$k < 4} {incr k} {
+        set c [expr {(1 << $k) * [dict get $sizes bank_sw_w] * [dict get $data switch c_gate]}]
+        set r [expr {[dict get $design gate_tau] / $c}]
+        dict set sizes bank_gate_l$k [format %.2f [expr {max(0.5, $r / $per_um)}]]
+    }
+    return $sizes
 }
 
 # Add the met4 underpass to the segments, since it carries the same current
@@ -992,7 +1075,7 @@ proc hopcoil::tank::clamp {all sizes options rows} {
     set nf [least {{nf} {
         upvar sizes sizes all all options options want want
         dict set sizes clamp_nf $nf
-        expr {[worst $all $sizes $options {0,high 0,low} {stress_terms pair_vgd} max] <= $want}
+        expr {[worst $all $sizes $options {0,high 0,low} stress max] <= $want}
     } ::hopcoil::tank} 1 800 [format "stress: no clamp of up to 800 fingers keeps the pair within %.3g V at every corner" $want]]
     dict set sizes clamp_nf $nf
     return $sizes
@@ -1101,6 +1184,7 @@ proc hopcoil::tank::block {result} {
         dict set block ${device}_l [dict get $sizes ${device}_l]
     }
     foreach key {bias_w bias_l bank_cap_w bank_cap_l bank_sw_w bank_sw_l bank_sw_nf bank_bias_w bank_bias_l
+        bank_gate_w bank_gate_l0 bank_gate_l1 bank_gate_l2 bank_gate_l3
         vb_w vb_top_l vb_bottom_l fix_cap_w fix_cap_l buf_cap_w buf_cap_l buf_fb_w buf_fb_l
         buf1_wn buf1_wp buf2_wn buf2_wp buf_l vtune_low vtune_high vtune_cal} {
         dict set block $key [dict get $sizes $key]

@@ -163,7 +163,7 @@ test genetic-repair "N and Z are rounded, lengths go to the step" -body {
 puts "genetic: each constraint at and just past its limit"
 
 # Take the elements of one feasible point of the fixed case
-set probe [hopcoil::model::evaluate [hopcoil::geometry::spiral 4 17 356 356 15 5] $paper 1.6e9]
+set probe [hopcoil::model::evaluate [hopcoil::geometry::spiral 4 18 356 356 15 5] $paper 1.6e9]
 set base {-freq 1.6e9 -inductance 8e-9 -max_side 400}
 foreach name {rs cs csi cox rsi} {
     foreach {label factor ok} {at 1.001 1 past 0.999 0} {

@@ -160,4 +160,12 @@ test geometry-nan-width "w = NaN is refused as not a number" -body {
     attempt 2 8 100 100 NaN 5
 } -match glob -result {1 {HOPCOIL GEOMETRY} {*w is not a number*}}
 
+# Refuse a last segment that the underpass would run back under
+test geometry-underpass-last "Z = 4N+1 ends running left and is refused" -body {
+    attempt 2 9 100 100 10 5
+} -match glob -result {1 {HOPCOIL GEOMETRY} {*Z = 9 ends running left*}}
+test geometry-underpass-next "Z = 4N+2 and 4N+3 beside it are accepted" -body {
+    list [lindex [attempt 2 10 100 100 10 5] 0] [lindex [attempt 2 11 100 100 10 5] 0] [lindex [attempt 2 8 100 100 10 5] 0]
+} -result {0 0 0}
+
 cleanupTests

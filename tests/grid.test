@@ -171,10 +171,10 @@ test grid-cli-infeasible "spiral exits non-zero on 40 nH in 100 um" -body {
 
 puts "grid: segment counts beyond whole turns"
 
-# Search Z = 16 to 19 at one size and compare with each point's own Q
+# Search Z = 16 to 19 at one size and compare with each point's own Q; Z = 17 is refused
 test grid-segments "the grid searches every segment offset and keeps the best" -body {
     set mine {}
-    foreach Z {16 17 18 19} {
+    foreach Z {16 18 19} {
         set geometry [hopcoil::geometry::spiral 4 $Z 230 230 13.6 1.6]
         set q [dict get [hopcoil::model::evaluate $geometry $process 2.4e9] q]
         if {$mine eq "" || $q > [lindex $mine 1]} { set mine [list $Z $q] }

@@ -189,8 +189,8 @@ test mutual-dipole-open-turn "the open Z = 4 turn misses the dipole value, closi
 puts "mutual: symmetry, limits and refusals"
 
 # Exchange two unequal spirals, one of them mirrored, in both orders
-set first [hopcoil::geometry::spiral 3 13 200 220 10 2]
-set second [hopcoil::geometry::place [hopcoil::geometry::spiral 2 9 150 150 10 3] 420 30 1]
+set first [hopcoil::geometry::spiral 3 14 200 220 10 2]
+set second [hopcoil::geometry::place [hopcoil::geometry::spiral 2 10 150 150 10 3] 420 30 1]
 set third [hopcoil::geometry::place [hopcoil::geometry::spiral 1 6 120 90 10 4] -15 260 0]
 foreach {name a b} [list first-second $first $second second-third $second $third] {
     test mutual-symmetric-$name "M is the same from either spiral, $name" -body {

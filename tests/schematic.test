@@ -87,6 +87,7 @@ proc expected_devices {} {
     set pfet sky130_fd_pr__pfet_01v8
     set mim sky130_fd_pr__cap_mim_m3_1
     set poly sky130_fd_pr__res_high_po
+    set xpoly sky130_fd_pr__res_xhigh_po
     set devices [list \
         XL1 hopcoil_spiral {vdd outp} {} \
         XL2 hopcoil_spiral {vdd outn} {} \
@@ -97,10 +98,14 @@ proc expected_devices {} {
         XR1 $poly {{nbias vdd} vss} {w bias_w l bias_l mult 1 m 1} \
         XM5 $nfet {vtune outp vtune vss} {w var_w l var_l nf var_nf mult 1 m 1} \
         XM6 $nfet {vtune outn vtune vss} {w var_w l var_l nf var_nf mult 1 m 1} \
-        XR2 $poly {{vb vdd} vss} {w vb_w l vb_top_l mult 1 m 1} \
-        XR3 $poly {{vb vss} vss} {w vb_w l vb_bottom_l mult 1 m 1} \
+        XR2 $xpoly {{vb vdd} vss} {w vb_w l vb_top_l mult 1 m 1} \
+        XR3 $xpoly {{vb vss} vss} {w vb_w l vb_bottom_l mult 1 m 1} \
+        XM7 ${nfet}_lvt {outp outp vdd vss} {w clamp_w l clamp_l nf clamp_nf mult 1 m 1} \
+        XM8 ${nfet}_lvt {outn outn vdd vss} {w clamp_w l clamp_l nf clamp_nf mult 1 m 1} \
+        XC40 $mim {outp outn} {w fix_cap_w l fix_cap_l mf 1 m 1} \
+        XC41 $mim {outn outp} {w fix_cap_w l fix_cap_l mf 1 m 1} \
         XC30 $mim {outp bin} {w buf_cap_w l buf_cap_l mf 1 m 1} \
-        XR30 $poly {{bin bmid} vss} {w buf_fb_w l buf_fb_l mult 1 m 1} \
+        XR30 $xpoly {{bin bmid} vss} {w buf_fb_w l buf_fb_l mult 1 m 1} \
         XM30 $pfet {bmid bin vdd_buf vdd_buf} {w buf1_wp l buf_l nf 1 mult 1 m 1} \
         XM31 $nfet {bmid bin vss vss} {w buf1_wn l buf_l nf 1 mult 1 m 1} \
         XM32 $pfet {clk bmid vdd_buf vdd_buf} {w buf2_wp l buf_l nf 1 mult 1 m 1} \
@@ -111,17 +116,23 @@ proc expected_devices {} {
             set units [expr {1 << $k}]
             lappend devices \
                 XC$side$k $mim [list $tank $node] [list w bank_cap_w l bank_cap_l mf $units m $units] \
-                XM$side$k $nfet [list $node band\[$k\] vss vss] \
-                    [list w bank_sw_w l bank_sw_l nf bank_sw_nf mult $units m $units] \
-                XR$side$k $poly [list [lsort [list $node vb]] vss] [list w bank_bias_w l bank_bias_l mult 1 m 1]
+                XR$side$k $xpoly [list [lsort [list $node vb]] vss] [list w bank_bias_w l bank_bias_l mult 1 m 1]
         }
+    }
+
+    # Float each bank switch between the two sides' bottom plates
+    foreach k {0 1 2 3} {
+        set units [expr {1 << $k}]
+        lappend devices XM1$k $nfet [list bp$k g$k bn$k vss] \
+            [list w bank_sw_w l bank_sw_l nf bank_sw_nf mult $units m $units] \
+            XR4$k $xpoly [list [lsort [list band\[$k\] g$k]] vss] [list w bank_gate_w l bank_gate_l$k mult 1 m 1]
     }
     return $devices
 }
 
 # Put the two ends of a resistor in sorted order
 proc comparable_nodes {model nodes} {
-    if {$model eq "sky130_fd_pr__res_high_po" && [llength $nodes] == 3} {
+    if {$model in {sky130_fd_pr__res_high_po sky130_fd_pr__res_xhigh_po} && [llength $nodes] == 3} {
         return [list [lsort [lrange $nodes 0 1]] [lindex $nodes 2]]
     }
     return $nodes

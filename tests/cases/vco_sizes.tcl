@@ -28,7 +28,7 @@ set vco(bank_sw_l) 0.15
 set vco(bank_sw_nf) 2
 set vco(bank_sw_w) 4
 set vco(bias_l) 6
-set vco(bias_w) 1
+set vco(bias_w) 1.41
 set vco(buf1_wn) 2
 set vco(buf1_wp) 4
 set vco(buf2_wn) 4
@@ -53,3 +53,13 @@ set vco(var_w) 20
 set vco(vb_bottom_l) 15
 set vco(vb_top_l) 15
 set vco(vb_w) 0.35
+set vco(clamp_l) 0.15
+set vco(clamp_nf) 4
+set vco(clamp_w) 20
+set vco(fix_cap_l) 3
+set vco(fix_cap_w) 3
+set vco(bank_gate_w) 0.35
+set vco(bank_gate_l0) 5.6
+set vco(bank_gate_l1) 2.8
+set vco(bank_gate_l2) 1.4
+set vco(bank_gate_l3) 0.7

@@ -1,0 +1,126 @@
+# Second calculations of the VCO's bench figures at tt
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set folder [scratch vco_second]
+set sizes_path [file join $root build sizes.tcl]
+set netlist [file join $root build spice hopcoil_vco.spice]
+set sizes [hopcoil::sizes::read $sizes_path]
+set corners [hopcoil::corners::read [file join $root signoff hopcoil.limits.toml]]
+set tt [hopcoil::corners::find $corners tt]
+hopcoil::characterise::configure -root [file join $root build characterise]
+
+# Run one bench at tt with the environment that signoff gives it
+proc run_bench {script} {
+    set dir [file join $::folder [file rootname $script]]
+    file mkdir $dir
+    set header [file join $dir header.spice]
+    set channel [open $header w]
+    puts $channel [hopcoil::corners::header $::tt]
+    close $channel
+    set begun [clock milliseconds]
+    set status [catch {exec env SIGNOFF_NETLIST=$::netlist SIGNOFF_HEADER=$header SIGNOFF_DIR=$dir \
+        SIGNOFF_CORNER=tt SIGNOFF_TEMP=27 SIGNOFF_VDD=1.8 SIGNOFF_RES=typ SIGNOFF_CAP=typ \
+        HOPCOIL_SIZES=$::sizes_path HOPCOIL_SPIRAL=sizes \
+        tclsh [file join $::root benches $script] 2>@1} output]
+    puts "vco_second: $script at tt took [format %.1f [expr {([clock milliseconds] - $begun) / 1000.0}]] s, exit status $status"
+    if {$status} {
+        puts $output
+    }
+    return $output
+}
+
+# Read one printed figure or fail naming it
+proc figure {output name} {
+    if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
+        error "no $name in the bench output"
+    }
+    return $value
+}
+
+puts "vco_second: running the startup and tune benches at tt"
+set startup [run_bench startup.tcl]
+set tune [run_bench tune.tcl]
+
+# Hold the sizing's gm R_tank against the startup bench
+test second-gm-rp "predicted gm_rp at tt within 30% of the startup bench" -body {
+    set got [figure $startup gm_rp]
+    set want [dict get $sizes predicted gm_rp_tt]
+    puts "vco_second: gm_rp predicted $want, startup bench $got"
+    near $got $want 0.30
+} -result ok
+
+# Hand frequency of band 15 at the top of vtune from the characterised capacitances
+test second-band-frequency "f of band 15 at vtune_high within 10% of 1/(2 pi sqrt(L C))" -body {
+    set vco [dict get $sizes vco]
+    set vdd 1.8
+    set f 2.2e9
+    set omega [expr {2.0 * acos(-1) * $f}]
+
+    # Take the spiral's Cs and Cp at the hot end
+    set geometry [hopcoil::geometry::spiral {*}[lmap key {N Z L1 L2 w s} {dict get $sizes spiral $key}]]
+    set process [hopcoil::stack::corner [hopcoil::stack::read]]
+    set model [hopcoil::model::evaluate $geometry $process $f]
+    set c [expr {[dict get $model cs] + [dict get $model cp]}]
+
+    # Add the pin load, the fixed pair of MIMs and every bank unit switched on
+    set stack [hopcoil::stack::read]
+    set mim [dict get $stack mim nom]
+    set unit [expr {[dict get $mim ca_f_per_um2] * pow([dict get $vco bank_cap_w] + [dict get $mim dw_um], 2)}]
+    set fixed [expr {[dict get $mim ca_f_per_um2] * pow([dict get $vco fix_cap_w] + [dict get $mim dw_um], 2)}]
+    set c [expr {$c + 50e-15 + 4.0 * $fixed + 15.0 * $unit}]
+
+    # Add the pair at the tail current of its operating point
+    set finger [expr {[dict get $vco pair_w] / [dict get $vco pair_nf]}]
+    set id [expr {[dict get $sizes predicted tail_ma_tt] * 1e-3 / 2.0 / [dict get $vco pair_nf]}]
+    set point [hopcoil::characterise::mos_at_current tt nfet_01v8 $finger [dict get $vco pair_l] diode -0.9 $id]
+    set c [expr {$c + [dict get $vco pair_nf] * ([dict get $point cgg] + 3.0 * [dict get $point cgd] + [dict get $point cdb])}]
+
+    # Add the varactor at the top of vtune, small-signal
+    set varactor [lindex [hopcoil::characterise::varactor tt [dict get $vco var_w] [dict get $vco var_l] [dict get $vco var_nf] \
+        $vdd [list [dict get $vco vtune_high]] $f] 0]
+    set c [expr {$c + [dict get $varactor c_par]}]
+
+    set l [expr {[dict get $model ls] - [dict get $vco m_ph] * 1e-12}]
+    set hand [expr {1.0 / (2.0 * acos(-1) * sqrt($l * $c)) * 1e-9}]
+    set got [figure $tune f_ghz_band15_high]
+    puts [format "vco_second: band 15 at vtune_high: tune bench %.4f GHz, by hand %.4f GHz from C = %.1f fF" $got $hand [expr {$c * 1e15}]]
+    near $got $hand 0.10
+} -result ok
+
+# Hold the predicted swing to the current-limited formula
+test second-swing "predicted swing at band 0 within 25% of (4/pi) I_tail R_tank" -body {
+    set predicted [expr {2.0 * [dict get $sizes predicted amplitude_band0_tt]}]
+    set hand [expr {4.0 / acos(-1) * [dict get $sizes predicted tail_ma_tt] * 1e-3 * [dict get $sizes predicted r_band0_tt]}]
+    puts [format "vco_second: swing at band 0, predicted %.3f V, (4/pi) I R = %.3f V" $predicted $hand]
+    near $predicted $hand 0.25
+} -result ok
+
+# Hold the supply current to the mirror ratio and the bias current
+test second-idd "idd_ma of the tune bench within 10% of the mirror's hand current" -body {
+    set vco [dict get $sizes vco]
+    set bias [hopcoil::tank::bias $tt $vco]
+    set iref [dict get $bias iref]
+    set ratio [expr {double([dict get $vco tail_nf]) / [dict get $vco mirror_nf]}]
+    set top [dict get [hopcoil::characterise::resistor tt res_xhigh_po [dict get $vco vb_w] [dict get $vco vb_top_l]] r]
+    set bottom [dict get [hopcoil::characterise::resistor tt res_xhigh_po [dict get $vco vb_w] [dict get $vco vb_bottom_l]] r]
+    set hand [expr {($ratio * $iref + $iref + 1.8 / ($top + $bottom)) * 1e3}]
+    set got [figure $tune idd_ma]
+    puts [format "vco_second: idd %.3f mA from the tune bench, %.3f mA by hand (ratio %g, Iref %.1f uA)" $got $hand $ratio [expr {$iref * 1e6}]]
+    near $got $hand 0.10
+} -result ok
+
+# Hold the largest stress to the varactor's gate over vtune_low
+test second-stress "stress_max_v within 0.1 V of vdd + A - vtune_low with A from the same run" -body {
+    set vco [dict get $sizes vco]
+    set most 0.0
+    foreach band {00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15} {
+        set most [expr {max($most, [figure $tune swing_vpk_band${band}_low] / 2.0)}]
+    }
+    set hand [expr {1.8 + $most - [dict get $vco vtune_low]}]
+    set got [figure $tune stress_max_v]
+    puts [format "vco_second: stress %.3f V from the tune bench, vdd + A - vtune_low = %.3f V" $got $hand]
+    expr {abs($got - $hand) <= 0.1 ? "ok" : "off by [expr {$got - $hand}] V"}
+} -result ok
+
+cleanupTests
