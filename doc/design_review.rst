@@ -17,14 +17,14 @@ The table holds each finding of the design review of the hopcoil plan, with the 
      - The tank was sized on the paper's Rp, which is the substrate branch only
      - high
      - 3 turns, 250 µm, w = 10 µm at 2.4 GHz: the winding loss as a parallel resistance is 336 Ω against Rp ≥ 1.6 kΩ, so a pair sized on Rp never starts
-     - ``hopcoil::model`` reports R_tank = Q ωLs from the full grounded-port Q, and the ``model`` bench prints it as ``rp_ohm``. Cs of the underpass is part of Q. The tank sizing that will use R_tank is not built yet (``unbuilt:tank_sizing``)
-     - ``model-r-tank-*`` and ``bench-run-2`` in ``make test``. The ``startup`` bench and the test of the predicted gm·R_tank are not built yet, so no test covers the sizing itself
+     - ``hopcoil tank`` takes the spiral's loss as the real part of the admittance of its grounded port, with Cs and the oxide branch of the hot end, and adds the bank, varactor, clamp and buffer losses. It sizes the pair for gm·R_tank at every corner at band 0 and band 15
+     - ``model-r-tank-*`` and ``bench-run-2``; ``second-gm-rp`` in ``tests/vco_second.test`` holds the predicted gm·R_tank at tt against the ``startup`` bench within 30%; ``gm_rp/schematic`` in the sign-off run at every corner
    * - 2
      - The MIM corner spread ignored the kit's edge term ``sw_cap_mim_dw``
      - high
      - a 3 µm unit grows 18% at the high corner (23.5 fF against 20.1 fF from ``sw_cap_mim_ca`` alone)
-     - ``hopcoil::stack`` reads ``ca`` and ``dw`` at the three corners. The bank and its characterisation are not built yet
-     - ``stack-mim-*`` cases of ``tests/stack.test`` for the values read. No test covers the unit's capacitance yet
+     - ``hopcoil::stack`` reads ``ca`` and ``dw`` at the three corners, and ``hopcoil tank`` takes every MIM by the kit's own expression at each corner, with each switch characterised by ngspice at every corner
+     - ``characterise-mim-kit`` (a 3 × 5 µm unit at ss_cold against ca·(w + dw)(l + dw)); ``band_low/schematic``, ``band_high/schematic`` and ``band_overlap/schematic`` in the sign-off run at every corner
    * - 3
      - The paper's 8 nH fixed-w, fixed-s case has no point inside the element bounds of its section 4
      - high
@@ -41,8 +41,8 @@ The table holds each finding of the design review of the hopcoil plan, with the 
      - gm of one pair transistor on the extracted netlist reads one finger
      - medium
      - an nf = 4 device extracts as four devices, so a 10-finger pair at gm·R = 3 reports 0.3
-     - Not built yet (``hopcoil:spec:gm_rp``)
-     - No test covers it yet
+     - The ``startup`` bench sums gm over every MOS device whose drain, gate and source are that side's nets, with ``NET__*`` pieces folded
+     - ``bench-vco-startup-flat`` (the stand-in netlist split into fingers with pieces of net names, within 5% of the hierarchical form). The VCO is not laid out yet, so no extracted netlist has been summed
    * - 6
      - A small MSB shrink is not caught by the overlap row
      - medium
@@ -93,8 +93,8 @@ The second round read the plan again before the VCO was designed. Findings 11 to
      - The varactor's gate oxide is overstressed
      - high
      - the tank sits at ``vdd`` and swings A on each side, so with ``vtune`` at 0 V the ``nfet_01v8`` varactor sees 1.8 V + A across its oxide, 2.1 V at the least swing the swing row allows and 2.4 V at a 1.2 V differential peak, while ngspice models no wear
-     - Not built yet. The tank sizing must set the low end of ``vtune`` to at least A − 0.15 V, bias each off switch's drain between A − 0.3 V and 1.95 V − A, and the ``tune`` bench must report the largest device voltage. The arithmetic of the case holds
-     - ``hopcoil:spec:stress`` and ``hopcoil:spec:body_forward`` in ``signoff/pending``. No test covers it yet
+     - ``hopcoil tank`` sets the low end of ``vtune`` from the largest predicted swing, biases the bank's bottom plates at 0.825 V, the middle of the window from A − 0.3 V to 1.95 V − A, and clamps the swing with two diode-connected low-threshold devices to ``vdd``. The ``tune`` bench reports the largest device voltage
+     - ``stress/schematic`` and ``body_forward/schematic`` in the sign-off run at every corner; ``second-stress`` in ``tests/vco_second.test`` against vdd + A − vtune_low; ``tank-built-vtune``
    * - 12
      - Calibration can keep a band that ``vtune`` cannot pull to the target
      - high
@@ -111,20 +111,20 @@ The second round read the plan again before the VCO was designed. Findings 11 to
      - The output pins have no load
      - medium
      - 50 fF on each side of a tank of about 1.47 pF lowers f by 1.7%, so a top band signed off unloaded at 2.50 GHz reaches about 2.46 GHz
-     - Not built yet. The pin table gives 50 fF on ``outp`` and ``outn`` and 20 fF on ``clk``, and the tank sizing, every VCO bench and the datasheet must carry them. The arithmetic of the case holds
-     - ``unbuilt:tank_sizing`` in ``signoff/pending``. No test covers it yet
+     - ``hopcoil tank`` counts 50 fF on each tank node and 20 fF on ``clk`` (in the buffer's input admittance), and the ``startup`` and ``tune`` benches place them as capacitors on the pins. The datasheet is not built yet
+     - the ``tune`` rows ``band_low/schematic`` and ``band_high/schematic`` at every corner; ``second-band-frequency`` counts the load in its hand sum
    * - 15
      - The two spirals' mutual inductance is ignored
      - medium
      - a coupling of k = M/Ls ≈ 0.017 between two 4-turn spirals 50 µm apart moves the differential inductance by 1.7% and f by about 0.9%, up or down with the winding senses
-     - Not built yet. The tank sizing must compute M of the two drawn spirals by the filament sum with its sign, size on 2(Ls − M), and couple the two model inductors in the bench netlist. The step from k to the frequency shift holds. The filament value of M itself was not computed here
-     - ``unbuilt:tank_sizing`` in ``signoff/pending``. No test covers it yet
+     - ``hopcoil::greenhouse::coupling`` sums M over the segments of both spirals, with the underpass, as the top cell places them mirrored 50 µm apart, and ``hopcoil tank`` sizes on Ls − M per side. The benches couple the two model inductors by k = M/Ls inside one subcircuit
+     - ``mutual-dipole-*`` (two closed turns ten sides apart against −μ0 A²/(4π d³) within 5%, and the sign flipped by a mirror), ``mutual-grover-*``, ``bench-vco-startup-coupling``
    * - 16
      - A stress bound between every two terminals can't be met
      - high
      - a pair drain at ``vdd`` + A over a body at ``vss`` exceeds 1.95 V for any A above 0.15 V
-     - Not built yet. The ``stress`` row holds the kit's ratings (VDS, VGS and VGD at most 1.95 V, VBS between +0.3 V and −1.95 V), and forward junction bias has its own row
-     - ``hopcoil:spec:stress`` and ``hopcoil:spec:body_forward``. No test covers it yet
+     - The ``stress`` row holds the kit's ratings (VDS, VGS and VGD at most 1.95 V, reverse VBS at most 1.95 V), and forward junction bias has its own row, both printed by the ``tune`` bench
+     - ``bench-vco-stress-*`` (hand voltages in both orders); ``stress/schematic`` and ``body_forward/schematic`` in the sign-off run
    * - 17
      - The CI budget was 1.7 to 2.5 times over
      - high
@@ -135,20 +135,20 @@ The second round read the plan again before the VCO was designed. Findings 11 to
      - The pair fault may not fail ``gm_rp``
      - medium
      - a pair in moderate inversion loses less than a third of its gm when its width is halved, so gm·Rp can stay above 2
-     - Not built yet. The design is not weakened to catch it, and if it passes it stays as a listed miss with the least gm·Rp it reached
-     - ``unbuilt:fault_pair_width_halved``. No test covers it yet
+     - The fault is the patch ``tests/faults/pair_width_halved.patch``, planted by ``signoff``. The design was not changed for it
+     - the ``pair_width_halved`` fault entry, which ``gm_rp/schematic`` catches at ss_hot
    * - 19
      - Starting the oscillator from ``.ic`` near its settled amplitude
      - low
      - an initial tank voltage away from the operating point forces a step of inductor current at the first time point
-     - Not built yet. The ``tune`` and ``cal`` benches must start from the operating point with a differential current pulse of about 1 ns and measure nothing in the first 5 ns
-     - ``hopcoil:spec:band_low`` and the other ``tune`` rows. No test covers it yet
+     - The ``tune`` bench starts from the operating point with a 0.5 mA differential current pulse of 1 ns and measures nothing in the first 5 ns. The ``cal`` bench is not built yet
+     - ``bench-vco-tune-standin`` and every ``tune`` row on the schematic
    * - 20
      - The calibration voltage had no defined source
      - low
      - a voltage read per corner from the ``tune`` sweep is one that a PLL's reset cannot know
-     - Not built yet. ``hopcoil tank`` must pick one value from the varactor's C-V at tt and write it to the size file
-     - ``unbuilt:tank_sizing`` and ``hopcoil:spec:cal_error``. No test covers it yet
+     - ``hopcoil tank`` picks ``vco(vtune_cal)`` at mid-capacitance of the varactor's small-signal C-V at tt, with its gate at ``vdd``, and writes it to the size file. The ``startup`` bench runs at it. The ``cal`` bench is not built yet
+     - ``tank-built-cal``; ``hopcoil:spec:cal_error`` stays in ``signoff/pending``
    * - 21
      - LVS does not hold the spiral's width and length
      - medium

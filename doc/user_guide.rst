@@ -1,7 +1,7 @@
 hopcoil user guide
 ==================
 
-hopcoil sizes a square met5 spiral on SKY130 from a lumped physical model and draws it. You give it a frequency, a target inductance and the largest side the spiral may take. It reads the metal stack from the kit, searches the spiral of best Q that meets the target and the rules with the genetic algorithm of its reference paper, and writes the result to ``build/sizes.tcl``. A brute-force grid over the same model is kept as a second method and as the yardstick of the optimiser. The xschem schematic and the Magic layout are generated from that file, and the ``signoff`` command checks the layout in DRC, LVS and extraction and measures the model of the drawn spiral at every corner.
+hopcoil sizes a square met5 spiral on SKY130 from a lumped physical model and draws it, and then sizes the tank and devices of a 2.4 GHz LC VCO around two such spirals. You give it a frequency, a target inductance and the largest side the spiral may take. It reads the metal stack from the kit, searches the spiral of best Q that meets the target and the rules with the genetic algorithm of its reference paper, and writes the result to ``build/sizes.tcl``. A brute-force grid over the same model is kept as a second method and as the yardstick of the optimiser. The xschem schematic and the Magic layout are generated from that file, and the ``signoff`` command checks the layout in DRC, LVS and extraction and measures the model of the drawn spiral at every corner.
 
 The model is the one of "An Optimization Technique for Planar Spiral Inductor Based on the Inductor's Physical Model and Genetic Algorithm" (Lin, Li and Chen), section 3.1, which in turn follows Yue and Wong. The optimiser is the genetic algorithm of section 4 of the same paper, and ``bin/hopcoil paper`` runs the paper's own 8 nH study with both searches.
 
@@ -13,7 +13,7 @@ Two commands cover normal use::
     make        # size the default spiral and draw it into build/
     make test   # run every test; the last line is "N passed, N failed"
 
-``make`` runs ``bin/hopcoil spiral -freq 2.4e9 -inductance 4e-9 -max-side 250``, netlists ``design/hopcoil_spiral.sch`` with xschem into ``build/spice/hopcoil_spiral.spice`` and draws ``build/gds/hopcoil_spiral.gds`` with ``layout/spiral.tcl`` in Magic. ``signoff run signoff/hopcoil.toml`` is the sign-off, and only a run that ends in ``SIGNOFF PASS`` is signed off.
+``make`` runs ``bin/hopcoil spiral -freq 2.4e9 -inductance 8e-9 -max-side 250`` and then ``bin/hopcoil tank`` on the same size file, netlists ``design/hopcoil_spiral.sch`` and ``design/hopcoil_vco.sch`` with xschem into ``build/spice/`` and draws ``build/gds/hopcoil_spiral.gds`` with ``layout/spiral.tcl`` in Magic. A ``tank`` run that cannot meet a row stops ``make`` and leaves no size file. ``signoff run signoff/hopcoil.toml`` is the sign-off, and only a run that ends in ``SIGNOFF PASS`` is signed off.
 
 The subcommands of ``bin/hopcoil`` are listed below. Each prints its options with ``-help``.
 
@@ -26,6 +26,7 @@ Command            Purpose
 ``netlist``        Write that model as a SPICE subcircuit with ports ``a b sub``
 ``stack``          Print the values that the model reads from the kit
 ``check-layout``   Rebuild the spiral from its GDS and compare it with the size file
+``tank``           Size the VCO's tank and devices from the spiral and write the ``vco`` block
 =================  ================================================================
 
 Spiral geometry
@@ -180,7 +181,7 @@ inductance tolerance    2%
 Sizing the default spiral
 -------------------------
 
-The default target is 4 nH in at most 250 µm × 250 µm at 2.4 GHz. The VCO places two single-ended spirals side by side with the core, the band bank, the bias and the buffer between them, and the whole cell must stay within 0.25 mm². Two spirals of 250 µm leave a strip of 500 µm × 250 µm for the rest, which closes the area at 1000 µm × 250 µm. The inductance sets the tank capacitance and the tank resistance. From C = 1/(ω²L), 4 nH resonates with 1.10 pF at 2.4 GHz, and the ends of the band need 1.20 pF (2.30 GHz) and 1.01 pF (2.50 GHz). With the spiral's own Cs + Cp of about 0.1 pF this leaves room for the bank, the varactor and the devices. A smaller inductance would give a lower tank resistance. The grid's best spirals at the nominal corner show the trade. Each line is from ``bin/hopcoil spiral -method grid -inductance L -max-side 250 -out build/trade/L.tcl`` on the default axes, run on 2026-12-25 with the fringe in Cox. At 2, 3 and 4 nH the grid picked the same spirals as before the fringe was added, at a lower Q, and at 5 nH it moved from four turns at 240 µm to five turns at 206 µm.
+The default target is 8 nH in at most 250 µm × 250 µm at 2.4 GHz. The VCO places two single-ended spirals side by side with the core, the band bank, the bias and the buffer between them, and the whole cell must stay within 0.25 mm². The inductance sets the tank resistance, and with it the tail current that the swing row needs at ss_hot. It also sets the capacitance left for the bank, the varactor and the devices. The grid's best spirals at the nominal corner show the trade. Each line is from ``bin/hopcoil spiral -method grid -inductance L -max-side 250 -out build/trade/L.tcl`` on the default axes, run on 2026-12-25 with the fringe in Cox and before Z = 4N + 1 was refused (below).
 
 =======  ====  ========  ======  ======  =====  =========
 Target   N     side      w       s       Q      R_tank
@@ -191,33 +192,35 @@ Target   N     side      w       s       Q      R_tank
 5 nH     5     206 µm    10.6    1.6     4.36   324 Ω
 =======  ====  ========  ======  ======  =====  =========
 
-At ss_hot the met5 resistance of the 4 nH spiral rises by 56% (``bin/hopcoil model -res high -cap high -temp 125`` on the grid's spiral), and R_tank of the 4 nH spiral falls to about 190 Ω (194 Ω for the grid's spiral and 192 Ω for the optimiser's spiral below, from the same command on the size files of 2026-12-25 with the fringe in Cox). A differential swing of 0.6 V then needs a tail current near 0.6 π / (4 · 190 Ω) ≈ 2.5 mA, inside the 4 mA core budget. At 2 nH, where R_tank at ss_hot is 126 Ω, the same swing would need about 3.7 mA, so 4 nH is chosen.
+The earlier default of 4 nH does not leave a tank that holds both the swing and the core current rows at every corner. The tank resistance at ss_hot in the lowest band is about a third of the one at ff_cold in the highest band, and the reference current of the tail mirror is 1.4 times larger at ff_cold than at ss_hot. At 4 nH the spiral's R_tank at ss_hot and 2.1 GHz is 174 Ω (``bin/hopcoil model -res high -cap high -temp 125 -freq 2.1e9`` on the 4 nH size file of 2026-12-25, before the fringe). Allowing 10% for the other losses, 0.6 V of swing needs 3.0 mA there, and 1.4 times that at ff_cold is about 4.3 mA with the bias branch, over the 4 mA row. In development runs of ``bin/hopcoil tank`` on 2026-12-25, made before the gate resistors and the final voltage margin were added, a 6 nH spiral needed 3.85 mA at ff_cold and the 8 nH spiral 3.25 mA, so 8 nH is chosen. A larger inductance also leaves less capacitance to the bank, and at 8 nH the fixed capacitor is already close to its least size.
 
 The chosen spiral
 ~~~~~~~~~~~~~~~~~
 
-``make`` sizes the spiral with the genetic optimiser at its defaults, with N from 1 to 6, both sides from 100 µm to 250 µm, w from 1.6 µm to 40 µm and s from 1.6 µm to 4 µm. The figures below are from a run of ``make`` on this machine on 2026-12-25 with the fringe in Cox, which ran ``bin/hopcoil spiral -freq 2.4e9 -inductance 4e-9 -max-side 250``. They are taken at the nominal corner and 27 °C.
+``make`` sizes the spiral with the genetic optimiser at its defaults, with N from 1 to 6, both sides from 100 µm to 250 µm, w from 1.6 µm to 40 µm and s from 1.6 µm to 4 µm. The figures below are from the ``make`` step of @@CIRUN@@, which ran ``bin/hopcoil spiral -freq 2.4e9 -inductance 8e-9 -max-side 250``. They are taken at the nominal corner and 27 °C.
 
 ====================  ===================
 Figure                Value
 ====================  ===================
-N, Z                  4, 17
-outer size            208.53 µm × 235.75 µm
-w, s                  13.42 µm, 1.74 µm
-centre-line length    2685.67 µm
-Ls                    3.920 nH
-Rs at 2.4 GHz         7.79 Ω
-Cox                   150.5 fF
-Q at 2.4 GHz          4.82
-Rp at 2.4 GHz         1054 Ω
-R_tank = Q ωLs        285 Ω
+N, Z                  6, 26
+outer size            177.84 µm × 196.00 µm
+w, s                  6.69 µm, 1.6 µm
+centre-line length    3492.22 µm
+Ls                    7.840 nH
+Rs at 2.4 GHz         20.33 Ω
+Cox                   110.5 fF
+Q at 2.4 GHz          3.52
+Rp at 2.4 GHz         1478 Ω
+R_tank = Q ωLs        416 Ω
 ====================  ===================
 
-The optimiser spent 15085 model evaluations (8503 draws for its start) in 18.8 s. Its spiral has four and a quarter turns, is not square and spaces its turns 1.74 µm apart, which the grid can't reach. Ls sits at the lower edge of the 2% tolerance, as every optimum found here does, because a shorter trace loses less.
+The optimiser spent 17604 model evaluations (28005 draws for its start) in 34.4 s.
 
-With Z = 4N + 1 the last segment runs left and ends at the inner end, so the met4 underpass, which leaves the inner end to the right, runs back beneath the whole last segment (89 µm). The model counts that overlap neither in Cs nor, through the opposite current in the underpass, in Ls. In the extraction of ``tests/fringe.test`` on 2026-12-25, Magic put 131 fF between the body and ``b``, where the model's Cs holds 37 fF for the three crossings.
+A spiral with Z = 4N + 1 ends with a segment that runs left into the inner end, so the met4 underpass, which leaves the inner end to the right, would run back beneath the whole last segment. The model counts that overlap neither in Cs nor, through the opposite current in the underpass, in Ls. In the extraction of ``tests/fringe.test`` on 2026-12-25, Magic put 131 fF between the body and ``b`` of such a 4 nH spiral, where the model's Cs held 37 fF. ``hopcoil::geometry::spiral`` therefore refuses Z = 4N + 1, and both searches treat it as infeasible. The paper's free case gives its start four times the draws, since the bounds and the refused segment counts leave few feasible points.
 
-The result depends on the seed, because the feasible set is a thin shell around the target Ls and the search does not always leave a local optimum. The table shows seeds 1 to 5 and the grid, each from ``bin/hopcoil spiral -freq 2.4e9 -inductance 4e-9 -max-side 250 -seed K`` (or ``-method grid``) run on this machine on 2026-12-25 with the fringe in Cox.
+The optimiser's seed study below was run at 4 nH with the fringe in Cox, before Z = 4N + 1 was refused. It is kept as the record of how the result depends on the seed.
+
+The result depends on the seed, because the feasible set is a thin shell around the target Ls and the search does not always leave a local optimum. The table shows seeds 1 to 5 and the grid at 4 nH, each from ``bin/hopcoil spiral -freq 2.4e9 -inductance 4e-9 -max-side 250 -seed K`` (or ``-method grid``) run on this machine on 2026-12-25 with the fringe in Cox.
 
 =======  ====  ====  =================  ======  ======  =======  ===========
 Search   N     Z     outer size (µm)    w       s       Q        evaluations
@@ -278,6 +281,86 @@ Q      5.8              6.17
 =====  ===============  ================
 
 hopcoil's free optimum sits at the least spacing the search allows and just inside RSi ≤ 500 Ω (491.7 Ω), which sets the least trace area. The paper's s = 3.2 µm suggests a spacing rule that the paper does not state. Without the element bounds the fixed case has no feasible point at all, since Cs ≤ 30 fF and Cox ≤ 180 fF allow at most 3.86 turns and 5.2 nH at w = 15 µm. ``hopcoil spiral -bounds paper`` on that case, by either search, stops with an error that names the constraint set.
+
+The VCO
+-------
+
+The VCO is an NMOS cross-coupled pair with a tail current source, loaded by two single-ended spirals whose cold ends (``a``) sit on ``vdd``. The tail is mirrored from a reference that a ``res_high_po`` resistor sets from ``vdd``. A 4-bit binary-weighted bank of ``cap_mim_m3_1`` units sets the band. Each bit has one MIM on each side, with an ``nfet_01v8`` switch that floats between the two bottom plates, so the switch sees the differential swing and no DC current. The bottom plates are held at ``vb`` (0.825 V from a ``res_xhigh_po`` divider) through their own resistors, and each switch's gate is driven from its ``band`` pin through a resistor. Two inversion-mode ``nfet_01v8`` varactors, gates on the tank and source and drain on ``vtune``, tune inside each band. A fixed pair of MIMs across the tank sets the top band, and two diode-connected ``nfet_01v8_lvt`` devices from each tank node to ``vdd`` clamp the top of the swing at the fast corners. A self-biased inverter on ``vdd_buf``, coupled to ``outp`` by a MIM, drives a second inverter onto ``clk``. The schematic is ``design/hopcoil_vco.sch`` with its symbol ``design/hopcoil_vco.sym``. Every size comes from the ``vco`` block of ``build/sizes.tcl``.
+
+======================  =========  ==========================================  ========
+Pin                     Direction  Function                                    Load
+======================  =========  ==========================================  ========
+``vdd``                 supply     1.8 V, spiral cold ends, core and bias
+``vdd_buf``             supply     1.8 V, clock buffer only
+``vss``                 ground     ground and substrate
+``vtune``               input      fine tuning from ``vco(vtune_low)`` to 1.8 V
+``band[3:0]``           input      band code, 1.8 V CMOS, band 0 has the least capacitance
+``outp``, ``outn``      inout      tank nodes                                   50 fF each
+``clk``                 output     buffered clock for an external prescaler     20 fF
+======================  =========  ==========================================  ========
+
+The loads stand for the next stage and its wiring. ``hopcoil tank`` counts them, and the ``startup`` and ``tune`` benches place them as capacitors on the pins.
+
+Every MOS device must stay within the kit's rating for 1.8 V devices, |VDS|, |VGS| and |VGD| at most 1.95 V and a reverse VBS of at most 1.95 V, with no source or drain junction forward biased by more than 0.3 V. The pair sees 2A from gate to drain and the varactor sees vdd + A − vtune, where A is the single-ended swing. The clamp keeps 2A under the rating at ff_cold, and ``vco(vtune_low)`` is set so that the varactor stays within it at the largest swing.
+
+Sizing the tank
+~~~~~~~~~~~~~~~
+
+``bin/hopcoil tank`` reads the spiral from the size file and the corners and row bounds from ``signoff/hopcoil.limits.toml``. It characterises the kit's devices with ngspice at every corner, one thread a run, and keeps every result in ``build/characterise/CORNER/``, keyed by the corner, the sizes, the biases and a checksum of the deck. A result file with a missing, garbled or non-finite value is run again once, and a result that is still bad stops the run with the file and line. The characterisation covers one pair finger over its source voltage, one pair finger at the peak of the swing over source voltage and amplitude, the bias branch with one tail finger over its drain voltage, one clamp finger over its excursion above ``vdd``, the switch at ``vb`` on and off, one varactor finger over gate and tuning voltage, the resistors and the input admittance of the clock buffer with its 20 fF load. MIMs are taken by the kit's own expression ca·(w + dw)(l + dw) at each corner.
+
+The mutual inductance M of the two spirals is summed over the segments of both, with the underpass, as the top cell will place them, mirror images with their facing outer edges 50 µm apart (``-gap``). Each side of the tank then sees Ls − M. Each state of the VCO, a band code and a tuning voltage at one corner, is solved as follows.
+
+- The resonance is where the susceptance of the spiral's grounded port and of everything else on the side crosses zero.
+- The spiral's loss is the real part of its grounded-port admittance, with Cs and the oxide and substrate branch of the hot end. The bank, varactor, clamp and buffer add their own loss, and the pin load its capacitance.
+- The single-ended swing A solves A = ((2/π) I_tail − I_clamp(A)) R(A), with the varactor's capacitance averaged over the swing. The pair's output conductance loads only the small signal, because each device is off for half of every period.
+- gm·R_tank takes gm of one side at its operating point and R_tank at the small signal, at band 0 and band 15 with ``vtune`` at ``vco(vtune_cal)``.
+
+The sizing repeats until the sizes stop changing: the fixed MIMs and the bank unit for band 0 at 2.50 GHz and band 15 at 2.30 GHz at every corner with a 1% edge margin, the tail for the swing row with 10% margin at ss_hot, the pair for gm·R_tank with 10% margin, the clamp for the device ratings with 0.12 V margin, and the varactor so that each side of ``vco(vtune_cal)`` reaches half the largest band step plus the count resolution of a 150-edge window, with 10% margin, and keeps the band overlap. Where the passes repeat in a cycle, every size takes its largest value of the cycle. ``vco(vtune_cal)`` is the voltage of mid-capacitance in the varactor's small-signal C-V at tt with its gate at ``vdd``, and every corner uses it. The bank switch's width follows from a quality factor of 8 of the unit at tt, and each gate resistor gives that bit's switch a gate time constant of 0.7 ns. The options that set the margins are printed by ``bin/hopcoil tank -help``. A row that the prediction cannot meet at some corner ends the run with an error that names the row and the corner.
+
+The sizes below are from ``build/sizes.tcl`` of the ``make`` step of @@CIRUN@@.
+
+======================  ===========================================================
+Group                   Sizes
+======================  ===========================================================
+pair M1, M2             W 60 µm in 20 fingers, L 0.15 µm
+tail M3, mirror M4      W 130 µm in 26 fingers and 5 µm, L 0.5 µm, so a ratio of 26
+bias R1                 ``res_high_po`` 1.41 µm × 37.64 µm, about 100 µA at tt
+bank unit               MIM 3.03 µm × 3.03 µm, switch 9.07 µm × 0.15 µm, 1, 2, 4, 8 units per bit
+bank bias               ``res_xhigh_po`` 0.35 µm × 1.36 µm per bottom plate, divider 0.35 µm × 3.31 µm over 2.80 µm
+gate resistors          ``res_xhigh_po`` 0.35 µm × 7.39, 3.69, 1.85 and 0.92 µm for bits 0 to 3
+varactor M5, M6         W 35 µm in 7 fingers, L 0.5 µm
+clamp M7, M8            ``nfet_01v8_lvt``, W 35 µm in 7 fingers, L 0.15 µm
+fixed MIMs C40, C41     2.16 µm × 2.16 µm each
+clock buffer            MIM 4 µm × 4 µm, feedback 0.35 µm × 20 µm, inverters 2/1 µm and 4/2 µm
+vtune                   0.90 V to 1.80 V, calibration voltage 1.12 V
+M, k                    67.7 pH, 0.0086
+======================  ===========================================================
+
+Benches
+~~~~~~~
+
+The kit has no inductor model, so the ``startup`` and ``tune`` benches read ``$SIGNOFF_NETLIST``, expand each ``hopcoil_spiral`` instance to its met5 resistor, and find the spiral of each side as the one ``res_generic_m5`` from ``vdd`` to ``outp`` (or ``outn``) whose width and length lie within 1% of the drawn spiral. No match, or more than one, stops the run with an error. Both resistors are replaced by one subcircuit that holds two copies of the model and couples their inductors by k = M/Ls, since ngspice cannot couple inductors in two different subcircuit instances. Each bench prints the rule and both replaced lines in its log.
+
+``startup`` runs ``.op`` and ``.ac`` at band 0 and band 15 with ``vtune`` at ``vco(vtune_cal)``. It sums gm of one side over every device whose drain, gate and source are that side's nets, finds the resonance where the imaginary part of the differential admittance rises through zero, takes the tank's conductance as its real part plus gm/2, and prints ``gm_rp``, the least of the two bands. ``tune`` runs one transient from the operating point with a 1 ns differential current pulse of 0.5 mA. It then steps every band code, each with ``vtune`` at ``vco(vtune_low)`` and at 1.8 V for 5 ns a state, and reads each state's frequency, swing and current over its last 2 ns. The device voltages are taken over the whole run after the first 5 ns, band switching included.
+
+Results on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The layout of the VCO is not drawn yet, so signoff holds each row on the schematic netlist (the ``ROW/schematic`` items). The figures are from the sign-off run of @@CIRUN@@ (``build/signoff/hopcoil/spec/``), beside the prediction that ``bin/hopcoil tank`` printed in the ``make`` step of the same run.
+
+========  ===============  ===============  ==========  ===============  ==========  ==============  ==========
+Corner    f low (GHz)      f high (GHz)     overlap %   swing (V)        idd (mA)    gm_rp           stress (V)
+========  ===============  ===============  ==========  ===============  ==========  ==============  ==========
+@@TABLE@@
+========  ===============  ===============  ==========  ===============  ==========  ==============  ==========
+
+Each cell gives the simulated figure and, in parentheses, the predicted one. Every row holds at every corner. The least margins are the stress row at ff_cold (@@STRESS@@), where the gate of a pair device rises over its source at the top of the clamped swing, gm_rp at ss_hot and the swing row at ss_hot. The prediction puts gm·R_tank about 15% higher than the startup bench, through a higher tank resistance whose cause was not found, and it puts the pair's peak gate to source voltage about 0.1 V low at ff_cold, which the 0.12 V margin covers. ``body_forward`` stays under 0.07 V at every corner, and the largest device voltage at most corners is the 1.85 V of the clock buffer's output, which rings above ``vdd_buf``.
+
+Without the gate resistors, a bank switch that opened mid-period left its bottom plates at the sampled tank voltage, and for under a nanosecond the switch saw up to 2.3 V across it and a junction forward bias of 0.48 V at ff_cold (development sign-off runs on 2026-12-25). Its settled voltages stayed under 1.45 V.
+
+The pair fault ``tests/faults/pair_width_halved.patch`` draws both pair devices at half the width with the same fingers. In that sign-off run, ``gm_rp`` fell to @@FAULT@@ at ss_hot under it, so ``gm_rp/schematic`` fails and the fault is caught.
+
+@@TIMES@@
 
 Layout check
 ------------

@@ -300,6 +300,19 @@ proc hopcoil::characterise::diffusion {w {shared 0}} {
     return "ad=$area as=$area pd=$perimeter ps=$perimeter nrd=[format %.6g [expr {0.29 / $w}]] nrs=[format %.6g [expr {0.29 / $w}]]"
 }
 
+# Diffusion areas and perimeters of a whole device of nf fingers, as xschem writes them
+proc hopcoil::characterise::geometry {w nf} {
+    set finger [expr {double($w) / $nf}]
+    set drains [expr {($nf + 1) / 2}]
+    set sources [expr {($nf + 2) / 2}]
+    set ad [format %.6g [expr {$drains * $finger * 0.29}]]
+    set as [format %.6g [expr {$sources * $finger * 0.29}]]
+    set pd [format %.6g [expr {2.0 * $drains * ($finger + 0.29)}]]
+    set ps [format %.6g [expr {2.0 * $sources * ($finger + 0.29)}]]
+    set nr [format %.6g [expr {0.29 / $w}]]
+    return "ad=$ad as=$as pd=$pd ps=$ps nrd=$nr nrs=$nr"
+}
+
 # Netlist of one finger with its drain at vds or tied to the gate
 proc hopcoil::characterise::finger {model w l vds vbs} {
     set drain [expr {$vds eq "diode" ? "g" : "d"}]
@@ -455,7 +468,7 @@ proc hopcoil::characterise::bank_unit {corner cap_w cap_l sw_w sw_l sw_nf vb rb 
 
     set lines [list \
         "Xc p d sky130_fd_pr__cap_mim_m3_1 w=$cap_w l=$cap_l" \
-        "Xs d g 0 0 sky130_fd_pr__nfet_01v8 w=$sw_w l=$sw_l nf=$sw_nf" \
+        "Xs d g 0 0 sky130_fd_pr__nfet_01v8 w=$sw_w l=$sw_l nf=$sw_nf [geometry $sw_w $sw_nf]" \
         "rb d bias $rb" \
         "vb bias 0 dc $vb" \
         "vg g 0 dc $vdd" \
@@ -492,7 +505,7 @@ proc hopcoil::characterise::varactor_grid {corner w l nf vgate_list vtune_list f
     set f [number $who f $f positive]
 
     set lines [list \
-        "Xv t g t 0 sky130_fd_pr__nfet_01v8 w=$w l=$l nf=$nf" \
+        "Xv t g t 0 sky130_fd_pr__nfet_01v8 w=$w l=$l nf=$nf [geometry $w $nf]" \
         "vg g 0 dc 0 ac 1" \
         "vt t 0 dc 0" \
         .control "set num_threads=1" "set numdgt=12"]

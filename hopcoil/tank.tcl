@@ -1217,6 +1217,7 @@ proc hopcoil::tank::predicted {result} {
             dict set block r_band${band}_$name [format %.6g [dict get $state r_small]]
             dict set block f_band${band}_$name [format %.6g [expr {[dict get $state f_small] * 1e-9}]]
             dict set block amplitude_band${band}_$name [format %.6g [dict get $state amplitude]]
+            dict set block r_large_band${band}_$name [format %.6g [dict get $state r]]
         }
         dict set block vb_$name [format %.6g [dict get $row states 0,cal vb]]
     }

@@ -5,7 +5,7 @@ set work [scratch genetic]
 set paper [dict get [hopcoil::stack::load [file join $root tests cases paper.stack]] process]
 set fixed_case {-freq 1.6e9 -inductance 8e-9 -max_side 400 -genes {N {1 10} L1 {100 400}}
     -fixed {w 15 s 5} -square 1}
-set free_case {-freq 1.6e9 -inductance 8e-9 -max_side 400 -min_width 1 -min_space 1
+set free_case {-freq 1.6e9 -inductance 8e-9 -max_side 400 -min_width 1 -min_space 1 -draws 400000
     -genes {N {1 10} L1 {100 400} L2 {100 400} w {1 30} s {1 10}}}
 
 # Run a search and return the status, error code and message
@@ -163,24 +163,24 @@ test genetic-repair "N and Z are rounded, lengths go to the step" -body {
 puts "genetic: each constraint at and just past its limit"
 
 # Take the elements of one feasible point of the fixed case
-set probe [hopcoil::model::evaluate [hopcoil::geometry::spiral 4 18 356 356 15 5] $paper 1.6e9]
+set probe [hopcoil::model::evaluate [hopcoil::geometry::spiral 4 18 347 347 15 5] $paper 1.6e9]
 set base {-freq 1.6e9 -inductance 8e-9 -max_side 400}
 foreach name {rs cs csi cox rsi} {
     foreach {label factor ok} {at 1.001 1 past 0.999 0} {
         test constraints-bound-$name-$label "bound on $name [expr {$ok ? "just above" : "just below"}] its value" -body {
             set set [hopcoil::constraints::new genetic $paper [concat $base \
                 [list -bounds [list $name [expr {[dict get $probe $name] * $factor}]]]]]
-            set check [hopcoil::constraints::check $set 4 17 356 356 15 5]
+            set check [hopcoil::constraints::check $set 4 18 347 347 15 5]
             list [dict get $check ok] [expr {$ok || [string match "*over its bound*" [dict get $check reason]]}]
         } -result [list $ok 1]
     }
 }
 
 # Put one side past the largest side, in both orders
-foreach {L1 L2 ok} {356 356 1 356.01 356 0 356 356.01 0} {
-    test constraints-side-$L1-$L2 "sides $L1 x $L2 against a largest side of 356 um" -body {
-        set set [hopcoil::constraints::new genetic $paper {-freq 1.6e9 -inductance 8e-9 -tolerance 0.1 -max_side 356}]
-        dict get [hopcoil::constraints::check $set 4 17 $L1 $L2 15 5] ok
+foreach {L1 L2 ok} {347 347 1 347.01 347 0 347 347.01 0} {
+    test constraints-side-$L1-$L2 "sides $L1 x $L2 against a largest side of 347 um" -body {
+        set set [hopcoil::constraints::new genetic $paper {-freq 1.6e9 -inductance 8e-9 -tolerance 0.1 -max_side 347}]
+        dict get [hopcoil::constraints::check $set 4 18 $L1 $L2 15 5] ok
     } -result $ok
 }
 
@@ -188,7 +188,7 @@ foreach {L1 L2 ok} {356 356 1 356.01 356 0 356 356.01 0} {
 foreach {rule value ok} {-min_width 15 1 -min_width 15.01 0 -min_space 5 1 -min_space 5.01 0} {
     test constraints-rule$rule-$value "rule $rule = $value against w = 15, s = 5" -body {
         set set [hopcoil::constraints::new genetic $paper [concat $base [list $rule $value]]]
-        dict get [hopcoil::constraints::check $set 4 17 356 356 15 5] ok
+        dict get [hopcoil::constraints::check $set 4 18 347 347 15 5] ok
     } -result $ok
 }
 
@@ -197,7 +197,7 @@ foreach {name ratio ok} {above-2.1 1.021 0 above-1.9 1.019 1 below-2.1 0.979 0 b
     test constraints-inductance-$name "point with L/target = $ratio" -body {
         set set [hopcoil::constraints::new genetic $paper \
             [list -freq 1.6e9 -inductance [expr {[dict get $probe ls] / $ratio}] -max_side 400]]
-        dict get [hopcoil::constraints::check $set 4 17 356 356 15 5] ok
+        dict get [hopcoil::constraints::check $set 4 18 347 347 15 5] ok
     } -result $ok
 }
 
@@ -207,7 +207,7 @@ puts "genetic: mutation with a bounded count of halvings"
 set layout [hopcoil::genetic::layout [dict merge $hopcoil::genetic::defaults \
     [dict create -genes {N {1 10} L1 {100 400}} -fixed {w 15 s 5} -square 1]]]
 set constraints [hopcoil::constraints::new genetic $paper {-freq 1.6e9 -inductance 8e-9 -max_side 400}]
-set parent {4 17 356}
+set parent {4 18 347}
 test genetic-mutate-parent "the parent of the mutation cases is feasible" -body {
     set count 0
     expr {[hopcoil::genetic::trial $layout $constraints $parent count] ne ""}

@@ -153,6 +153,16 @@ test tank-cli-garbled "the command line reports a garbled gap" -body {
     list $status [string match {*option -gap must be a positive number*} $output]
 } -result {1 1}
 
+puts "tank: an infeasible target names its row"
+
+test tank-infeasible-load "a 1 pF load on each tank node stops the run naming band_high" -body {
+    set path [file join $folder infeasible.tcl]
+    file copy -force [file join $root build sizes.tcl] $path
+    lassign [hopcoil_run tank -sizes $path -load-out 1e-12] status output
+    puts "tank: infeasible run exit status $status"
+    list $status [regexp {band_high: band 0 misses 2.50 GHz} $output]
+} -result {1 1}
+
 puts "tank: the size file that make wrote"
 
 set built [hopcoil::sizes::read [file join $root build sizes.tcl]]

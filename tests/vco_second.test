@@ -88,12 +88,20 @@ test second-band-frequency "f of band 15 at vtune_high within 10% of 1/(2 pi sqr
     near $got $hand 0.10
 } -result ok
 
-# Hold the predicted swing to the current-limited formula
-test second-swing "predicted swing at band 0 within 25% of (4/pi) I_tail R_tank" -body {
-    set predicted [expr {2.0 * [dict get $sizes predicted amplitude_band0_tt]}]
-    set hand [expr {4.0 / acos(-1) * [dict get $sizes predicted tail_ma_tt] * 1e-3 * [dict get $sizes predicted r_band0_tt]}]
-    puts [format "vco_second: swing at band 0, predicted %.3f V, (4/pi) I R = %.3f V" $predicted $hand]
-    near $predicted $hand 0.25
+# Hold the predicted swing to the current-limited formula where the clamp is off
+test second-swing "predicted swing at ss_hot, band 15, within 5% of (4/pi) I_tail R_tank" -body {
+    set predicted [expr {2.0 * [dict get $sizes predicted amplitude_band15_ss_hot]}]
+    set hand [expr {4.0 / acos(-1) * [dict get $sizes predicted tail_ma_ss_hot] * 1e-3 * [dict get $sizes predicted r_large_band15_ss_hot]}]
+    puts [format "vco_second: swing at ss_hot, band 15, predicted %.3f V, (4/pi) I R = %.3f V" $predicted $hand]
+    near $predicted $hand 0.05
+} -result ok
+
+# Hold the predicted least swing at tt to the tune bench
+test second-swing-bench "predicted least swing at tt within 20% of the tune bench" -body {
+    set got [figure $tune swing_min_vpk]
+    set want [dict get $sizes predicted swing_tt]
+    puts "vco_second: least swing at tt, predicted $want V, tune bench $got V"
+    near $got $want 0.20
 } -result ok
 
 # Hold the supply current to the mirror ratio and the bias current
@@ -110,17 +118,28 @@ test second-idd "idd_ma of the tune bench within 10% of the mirror's hand curren
     near $got $hand 0.10
 } -result ok
 
-# Hold the largest stress to the varactor's gate over vtune_low
-test second-stress "stress_max_v within 0.1 V of vdd + A - vtune_low with A from the same run" -body {
+# Hold the varactor's largest gate voltage to vdd + A - vtune_low
+#
+# The tune bench logs the largest VGS of every device in the order it
+# lists them, and A is half the largest differential swing at vtune_low.
+test second-stress "varactor VGS within 0.1 V of vdd + A - vtune_low with A from the same run" -body {
     set vco [dict get $sizes vco]
     set most 0.0
     foreach band {00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15} {
         set most [expr {max($most, [figure $tune swing_vpk_band${band}_low] / 2.0)}]
     }
     set hand [expr {1.8 + $most - [dict get $vco vtune_low]}]
-    set got [figure $tune stress_max_v]
-    puts [format "vco_second: stress %.3f V from the tune bench, vdd + A - vtune_low = %.3f V" $got $hand]
-    expr {abs($got - $hand) <= 0.1 ? "ok" : "off by [expr {$got - $hand}] V"}
-} -result ok
+    if {![regexp -line {checking \d+ MOS devices for stress: (.*)$} $tune -> list]} {
+        error "no device list in the tune bench output"
+    }
+    set index [lsearch -exact [split [string map {{, } ,} $list] ,] xdut.xm5]
+    set log [hopcoil::slurp [file join $folder tune tune.log] TEST test]
+    if {$index < 0 || ![regexp -line "^s${index}_gs = (\\S+)" $log -> got]} {
+        error "no VGS of xdut.xm5 in the tune log"
+    }
+    set largest [figure $tune stress_max_v]
+    puts [format "vco_second: varactor VGS %.3f V from the tune bench, vdd + A - vtune_low = %.3f V, stress_max_v %.3f V" $got $hand $largest]
+    list [expr {abs($got - $hand) <= 0.1 ? "ok" : "off by [expr {$got - $hand}] V"}] [expr {$largest >= $got}]
+} -result {ok 1}
 
 cleanupTests

@@ -1,22 +1,23 @@
 # hopcoil
 
-hopcoil sizes on-chip square spirals and LC tanks on SKY130. It evaluates the lumped physical model of a spiral (Greenhouse inductance, skin-effect series resistance, oxide and substrate branches) and picks the geometry with the best Q at a target inductance, by the genetic algorithm of its reference paper or by a brute-force grid. Every schematic and layout is generated from the size file it writes, so a new sizing run rebuilds the whole cell. The sizes are proved on a trimmed 2.4 GHz LC VCO, which later releases add.
+hopcoil sizes on-chip square spirals and LC tanks on SKY130. It evaluates the lumped physical model of a spiral (Greenhouse inductance, skin-effect series resistance, oxide and substrate branches) and picks the geometry with the best Q at a target inductance, by the genetic algorithm of its reference paper or by a brute-force grid. It then sizes the tank and devices of a 2.4 GHz NMOS cross-coupled VCO from that spiral and from ngspice characterisation of the kit's devices at every corner. Every schematic and layout is generated from the size file it writes, so a new sizing run rebuilds the whole cell. The VCO has a schematic and its benches, and its layout comes in a later release.
 
 ## Quick start
 
 ```
-make        # size the default 4 nH spiral and draw it into build/
+make        # size the default 8 nH spiral and the VCO's tank, netlist and draw them into build/
 make test   # run every test; the last line is "N passed, N failed"
 make paper  # write the paper's 8 nH study to build/paper.txt
 ```
 
-`make` writes `build/sizes.tcl`, the xschem netlist `build/spice/hopcoil_spiral.spice` and the layout `build/gds/hopcoil_spiral.gds`. The user guide in `doc/user_guide.rst` explains the model, the choice of the default spiral and the figures of the last runs.
+`make` writes `build/sizes.tcl`, the xschem netlists `build/spice/hopcoil_spiral.spice` and `build/spice/hopcoil_vco.spice` and the layout `build/gds/hopcoil_spiral.gds`. The user guide in `doc/user_guide.rst` explains the model, the choice of the default spiral and the figures of the last runs.
 
 ## Commands
 
 | Command | Purpose |
 |---|---|
 | `bin/hopcoil spiral -inductance L -max-side S` | Size a spiral by the genetic optimiser (or `-method grid`) and write `build/sizes.tcl` |
+| `bin/hopcoil tank` | Size the VCO's tank and devices from the spiral in the size file, print the predicted rows at every corner and write the `vco` block |
 | `bin/hopcoil paper` | Run the reference paper's 8 nH study with both searches and print it beside the paper's Table 1 |
 | `bin/hopcoil model` | Print the model of the spiral in the size file at one corner |
 | `bin/hopcoil netlist` | Write that model as a SPICE subcircuit |
