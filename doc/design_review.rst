@@ -53,7 +53,7 @@ The table holds each finding of the design review of the hopcoil plan, with the 
      - The bench budget broke the 60-minute CI limit
      - high
      - cal 51 runs × 3 min and tune 7 × 5 min make 188 core-minutes
-     - Every bench is a command bench on one thread. The ``model`` bench runs in about a second a corner, and the user guide keeps the measured time of ``make``, ``make test`` and the sign-off run. ``.ci/run`` prints its own total. The long benches are not built yet
+     - Every bench is a command bench on one thread. The ``model`` bench runs in about a second a corner and the ``tune`` bench in about 29 s a corner on the schematic, and the user guide keeps the measured time of ``make``, ``make test``, the sign-off run and each bench run. ``.ci/run`` prints its own total. The ``cal`` bench is not built yet
      - The run times in the user guide and the total that ``.ci/run`` prints
    * - 8
      - The transcription prints t_eff = δ (1 − e^(−l/δ))
@@ -99,8 +99,8 @@ The second round read the plan again before the VCO was designed. Findings 11 to
      - Calibration can keep a band that ``vtune`` cannot pull to the target
      - high
      - codes that truly give 200.1 and 198.15 counts can both read as a tie, and keeping the lower leaves the loop 0.93% low on a band whose varactor reaches only about ±0.61% at a 0.975% step with 20% overlap
-     - Not built yet. The varactor must cover half the largest step plus the count resolution on each side of the one calibration voltage, and the ``cal`` bench must step ``vtune`` to both ends after settling and report ``reach_pct``. The arithmetic of the case holds
-     - ``hopcoil:spec:cal_reach`` in ``signoff/pending``. No test covers it yet
+     - ``hopcoil tank`` sizes the varactor so that each side of ``vco(vtune_cal)`` reaches half the largest predicted band step plus the resolution of a 150-edge window, with 10% margin, at every corner, and prints the reach and the need. The ``cal`` bench that must step ``vtune`` to both ends after settling and report ``reach_pct`` is not built yet
+     - ``hopcoil:spec:cal_reach`` in ``signoff/pending``, and the reach and need columns that ``bin/hopcoil tank`` prints for every corner. No test covers the loop yet
    * - 13
      - The band-select counter cannot run at the VCO frequency
      - high
@@ -129,7 +129,7 @@ The second round read the plan again before the VCO was designed. Findings 11 to
      - The CI budget was 1.7 to 2.5 times over
      - high
      - 51 ``cal`` runs with 200-count windows at ratio 2 need several hundred ns each before the slowdown of the extracted netlist
-     - Not built yet. The ``cal`` run must fit 140 ns by counting both edges at ratio 1 with short first windows, and each kind of run's time and the slowdown k must be measured and written in the user guide
+     - The ``tune`` run simulates 165 ns in about 29 s on the schematic, 0.17 s per simulated ns, written in the user guide with its run. The ``cal`` run must fit 140 ns by counting both edges at ratio 1 with short first windows, and the slowdown k of the extracted netlist must be measured once it exists
      - ``hopcoil:spec:cal_error`` and the run times in the user guide. No test covers it yet
    * - 18
      - The pair fault may not fail ``gm_rp``

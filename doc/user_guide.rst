@@ -197,7 +197,7 @@ The earlier default of 4 nH does not leave a tank that holds both the swing and 
 The chosen spiral
 ~~~~~~~~~~~~~~~~~
 
-``make`` sizes the spiral with the genetic optimiser at its defaults, with N from 1 to 6, both sides from 100 µm to 250 µm, w from 1.6 µm to 40 µm and s from 1.6 µm to 4 µm. The figures below are from the ``make`` step of @@CIRUN@@, which ran ``bin/hopcoil spiral -freq 2.4e9 -inductance 8e-9 -max-side 250``. They are taken at the nominal corner and 27 °C.
+``make`` sizes the spiral with the genetic optimiser at its defaults, with N from 1 to 6, both sides from 100 µm to 250 µm, w from 1.6 µm to 40 µm and s from 1.6 µm to 4 µm. The figures below are from the ``make`` step of the CI run of 2026-12-25 on commit 96faa56 (``.ci/run`` on a clean clone of main with an empty HOME), which ran ``bin/hopcoil spiral -freq 2.4e9 -inductance 8e-9 -max-side 250``. They are taken at the nominal corner and 27 °C.
 
 ====================  ===================
 Figure                Value
@@ -240,7 +240,7 @@ The paper's 8 nH study
 
 ``bin/hopcoil paper`` runs the study of section 3.2.2 of the reference paper on the paper's own process. That process is not a kit on this machine, so it is read from the stack file ``tests/cases/paper.stack`` with ``-stack``. The file gives t = 2 µm, t_ox = 5 µm, t_ox12 = 1 µm and a 10 Ω·cm substrate as the paper does. It assumes the resistivity of bulk aluminium (2.65e-8 Ω·m), the same 100 µm substrate depth as the SKY130 derivation, and a least width and spacing of 1 µm for the free case, because the paper gives none of these. A stack file must hold every one of its keys, and a missing, repeated, unknown or garbled key stops the run.
 
-The fixed case holds w = 15 µm and s = 5 µm, a square outer size of at most 400 µm and 8 nH within 2%, and searches N from 1 to 10, Z from 4N to 4N + 3 and the side from 100 µm to 400 µm. The grid steps the side by 1 µm. Both searches run at 0.6, 1.0, 1.6 and 3.0 GHz. The figures are from ``build/tests/paper/paper.txt`` of the CI run of 2026-12-25 (``.ci/run`` on a clean clone of main with an empty HOME), which ``tests/paper.test`` writes.
+The fixed case holds w = 15 µm and s = 5 µm, a square outer size of at most 400 µm and 8 nH within 2%, and searches N from 1 to 10, Z from 4N to 4N + 3 and the side from 100 µm to 400 µm. The grid steps the side by 1 µm. Both searches run at 0.6, 1.0, 1.6 and 3.0 GHz. The figures are from ``build/tests/paper/paper.txt`` of the CI run of 2026-12-25 on commit 96faa56 (``.ci/run`` on a clean clone of main with an empty HOME), which ``tests/paper.test`` writes.
 
 =======  ========  ===========  =================  ====================  ========================
 f        grid Q    genetic Q    grid evaluations   genetic evaluations   genetic within 1% after
@@ -251,7 +251,7 @@ f        grid Q    genetic Q    grid evaluations   genetic evaluations   genetic
 3.0 GHz  2.08607   2.09075      5884               16764                 3987
 =======  ========  ===========  =================  ====================  ========================
 
-The optimiser reaches the grid's best Q within 1% at every frequency and ends slightly above it, because its side is continuous while the grid's steps by 1 µm. Over a whole run it spends 2.7 to 2.9 times the grid's model evaluations. It is within 1% of the grid already after its start population at three of the four frequencies and after the first generation at 3.0 GHz, at 0.67 to 0.68 times the grid's count. This case has a single continuous gene, which a grid covers cheaply, so it does not show the saving that section 3.2.1 of the paper claims. The saving appears when every gene is free. A grid of the free case at 1 µm steps of both sides and 0.1 µm steps of w and s would hold 10 × 4 × 301² × 291 × 91 ≈ 9.6e10 points, where the optimiser spends 12400 evaluations.
+The optimiser reaches the grid's best Q within 1% at every frequency and ends slightly above it, because its side is continuous while the grid's steps by 1 µm. Over a whole run it spends 2.7 to 2.9 times the grid's model evaluations. It is within 1% of the grid already after its start population at three of the four frequencies and after the first generation at 3.0 GHz, at 0.67 to 0.68 times the grid's count. This case has a single continuous gene, which a grid covers cheaply, so it does not show the saving that section 3.2.1 of the paper claims. The saving appears when every gene is free. A grid of the free case at 1 µm steps of both sides and 0.1 µm steps of w and s would hold 10 × 4 × 301² × 291 × 91 ≈ 9.6e10 points, where the optimiser spends 11766 evaluations.
 
 ``hopcoil paper`` then prints Table 1 of the paper beside hopcoil's points, as a comparison only. The paper's figures come from ``tests/fixtures/paper_table1.csv``, which ``tests/extract_paper.tcl`` extracted from the reference text.
 
@@ -273,35 +273,35 @@ Gene   paper's optimum  hopcoil
 =====  ===============  ================
 N      4                4
 Z      16               18
-L1     344.7 µm         240.3 µm
-L2     328.3 µm         298.7 µm
-w      12.2 µm          10.32 µm
+L1     344.7 µm         233.2 µm
+L2     328.3 µm         305.5 µm
+w      12.2 µm          10.25 µm
 s      3.2 µm           1 µm
-Q      5.8              6.17
+Q      5.8              6.15
 =====  ===============  ================
 
-hopcoil's free optimum sits at the least spacing the search allows and just inside RSi ≤ 500 Ω (491.7 Ω), which sets the least trace area. The paper's s = 3.2 µm suggests a spacing rule that the paper does not state. Without the element bounds the fixed case has no feasible point at all, since Cs ≤ 30 fF and Cox ≤ 180 fF allow at most 3.86 turns and 5.2 nH at w = 15 µm. ``hopcoil spiral -bounds paper`` on that case, by either search, stops with an error that names the constraint set.
+hopcoil's free optimum sits at the least spacing the search allows and just inside RSi ≤ 500 Ω (494.8 Ω), which sets the least trace area. The paper's s = 3.2 µm suggests a spacing rule that the paper does not state. Without the element bounds the fixed case has no feasible point at all, since Cs ≤ 30 fF and Cox ≤ 180 fF allow at most 3.86 turns and 5.2 nH at w = 15 µm. ``hopcoil spiral -bounds paper`` on that case, by either search, stops with an error that names the constraint set.
 
 The VCO
 -------
 
 The VCO is an NMOS cross-coupled pair with a tail current source, loaded by two single-ended spirals whose cold ends (``a``) sit on ``vdd``. The tail is mirrored from a reference that a ``res_high_po`` resistor sets from ``vdd``. A 4-bit binary-weighted bank of ``cap_mim_m3_1`` units sets the band. Each bit has one MIM on each side, with an ``nfet_01v8`` switch that floats between the two bottom plates, so the switch sees the differential swing and no DC current. The bottom plates are held at ``vb`` (0.825 V from a ``res_xhigh_po`` divider) through their own resistors, and each switch's gate is driven from its ``band`` pin through a resistor. Two inversion-mode ``nfet_01v8`` varactors, gates on the tank and source and drain on ``vtune``, tune inside each band. A fixed pair of MIMs across the tank sets the top band, and two diode-connected ``nfet_01v8_lvt`` devices from each tank node to ``vdd`` clamp the top of the swing at the fast corners. A self-biased inverter on ``vdd_buf``, coupled to ``outp`` by a MIM, drives a second inverter onto ``clk``. The schematic is ``design/hopcoil_vco.sch`` with its symbol ``design/hopcoil_vco.sym``. Every size comes from the ``vco`` block of ``build/sizes.tcl``.
 
-======================  =========  ==========================================  ========
-Pin                     Direction  Function                                    Load
-======================  =========  ==========================================  ========
-``vdd``                 supply     1.8 V, spiral cold ends, core and bias
-``vdd_buf``             supply     1.8 V, clock buffer only
-``vss``                 ground     ground and substrate
-``vtune``               input      fine tuning from ``vco(vtune_low)`` to 1.8 V
-``band[3:0]``           input      band code, 1.8 V CMOS, band 0 has the least capacitance
-``outp``, ``outn``      inout      tank nodes                                   50 fF each
-``clk``                 output     buffered clock for an external prescaler     20 fF
-======================  =========  ==========================================  ========
+====================  =========  ========================================================  ==========
+Pin                   Direction  Function                                                  Load
+====================  =========  ========================================================  ==========
+``vdd``               supply     1.8 V, spiral cold ends, core and bias
+``vdd_buf``           supply     1.8 V, clock buffer only
+``vss``               ground     ground and substrate
+``vtune``             input      fine tuning from ``vco(vtune_low)`` to 1.8 V
+``band[3:0]``         input      band code, 1.8 V CMOS, band 0 has the least capacitance
+``outp``, ``outn``    inout      tank nodes                                                50 fF each
+``clk``               output     buffered clock for an external prescaler                  20 fF
+====================  =========  ========================================================  ==========
 
 The loads stand for the next stage and its wiring. ``hopcoil tank`` counts them, and the ``startup`` and ``tune`` benches place them as capacitors on the pins.
 
-Every MOS device must stay within the kit's rating for 1.8 V devices, |VDS|, |VGS| and |VGD| at most 1.95 V and a reverse VBS of at most 1.95 V, with no source or drain junction forward biased by more than 0.3 V. The pair sees 2A from gate to drain and the varactor sees vdd + A − vtune, where A is the single-ended swing. The clamp keeps 2A under the rating at ff_cold, and ``vco(vtune_low)`` is set so that the varactor stays within it at the largest swing.
+Every MOS device must stay within the kit's rating for 1.8 V devices, with VDS, VGS and VGD at most 1.95 V in magnitude and a reverse VBS of at most 1.95 V, with no source or drain junction forward biased by more than 0.3 V. The pair sees 2A from gate to drain and the varactor sees vdd + A − vtune, where A is the single-ended swing. The clamp keeps 2A under the rating at ff_cold, and ``vco(vtune_low)`` is set so that the varactor stays within it at the largest swing.
 
 Sizing the tank
 ~~~~~~~~~~~~~~~
@@ -317,7 +317,7 @@ The mutual inductance M of the two spirals is summed over the segments of both, 
 
 The sizing repeats until the sizes stop changing: the fixed MIMs and the bank unit for band 0 at 2.50 GHz and band 15 at 2.30 GHz at every corner with a 1% edge margin, the tail for the swing row with 10% margin at ss_hot, the pair for gm·R_tank with 10% margin, the clamp for the device ratings with 0.12 V margin, and the varactor so that each side of ``vco(vtune_cal)`` reaches half the largest band step plus the count resolution of a 150-edge window, with 10% margin, and keeps the band overlap. Where the passes repeat in a cycle, every size takes its largest value of the cycle. ``vco(vtune_cal)`` is the voltage of mid-capacitance in the varactor's small-signal C-V at tt with its gate at ``vdd``, and every corner uses it. The bank switch's width follows from a quality factor of 8 of the unit at tt, and each gate resistor gives that bit's switch a gate time constant of 0.7 ns. The options that set the margins are printed by ``bin/hopcoil tank -help``. A row that the prediction cannot meet at some corner ends the run with an error that names the row and the corner.
 
-The sizes below are from ``build/sizes.tcl`` of the ``make`` step of @@CIRUN@@.
+The sizes below are from ``build/sizes.tcl`` of the ``make`` step of the CI run of 2026-12-25 on commit 96faa56 (``.ci/run`` on a clean clone of main with an empty HOME).
 
 ======================  ===========================================================
 Group                   Sizes
@@ -346,21 +346,27 @@ The kit has no inductor model, so the ``startup`` and ``tune`` benches read ``$S
 Results on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The layout of the VCO is not drawn yet, so signoff holds each row on the schematic netlist (the ``ROW/schematic`` items). The figures are from the sign-off run of @@CIRUN@@ (``build/signoff/hopcoil/spec/``), beside the prediction that ``bin/hopcoil tank`` printed in the ``make`` step of the same run.
+The layout of the VCO is not drawn yet, so signoff holds each row on the schematic netlist (the ``ROW/schematic`` items). The figures are from the sign-off run of the CI run of 2026-12-25 on commit 96faa56 (``.ci/run`` on a clean clone of main with an empty HOME) (``build/signoff/hopcoil/spec/``), beside the prediction that ``bin/hopcoil tank`` printed in the ``make`` step of the same run.
 
-========  ===============  ===============  ==========  ===============  ==========  ==============  ==========
-Corner    f low (GHz)      f high (GHz)     overlap %   swing (V)        idd (mA)    gm_rp           stress (V)
-========  ===============  ===============  ==========  ===============  ==========  ==============  ==========
-@@TABLE@@
-========  ===============  ===============  ==========  ===============  ==========  ==============  ==========
+========  ===============  ===============  ============  ===============  ============  ==============  ==========
+Corner    f low (GHz)      f high (GHz)     overlap %     swing (V)        idd (mA)      gm_rp           stress (V)
+========  ===============  ===============  ============  ===============  ============  ==============  ==========
+tt        2.096 (2.080)    2.750 (2.784)    78.9 (78.1)   1.213 (1.217)    2.79 (2.74)   3.45 (3.98)     1.854
+tt_cold   2.107 (2.101)    2.752 (2.793)    75.5 (76.7)   1.396 (1.430)    2.84 (2.78)   4.08 (4.93)     1.864
+tt_hot    2.066 (2.047)    2.748 (2.769)    81.0 (79.9)   0.990 (0.980)    2.67 (2.64)   2.75 (3.05)     1.843
+ss_cold   2.024 (1.980)    2.732 (2.696)    73.4 (74.2)   0.968 (0.955)    2.51 (2.44)   3.32 (3.81)     1.849
+ss_hot    1.913 (1.903)    2.709 (2.653)    75.6 (78.1)   0.654 (0.663)    2.37 (2.33)   2.10 (2.26)     1.823
+ff_cold   2.160 (2.213)    2.748 (2.870)    82.2 (79.5)   1.719 (1.708)    3.29 (3.25)   4.75 (6.06)     1.936
+ff_hot    2.151 (2.185)    2.747 (2.860)    84.0 (81.1)   1.417 (1.416)    3.08 (3.06)   3.51 (4.03)     1.848
+========  ===============  ===============  ============  ===============  ============  ==============  ==========
 
-Each cell gives the simulated figure and, in parentheses, the predicted one. Every row holds at every corner. The least margins are the stress row at ff_cold (@@STRESS@@), where the gate of a pair device rises over its source at the top of the clamped swing, gm_rp at ss_hot and the swing row at ss_hot. The prediction puts gm·R_tank about 15% higher than the startup bench, through a higher tank resistance whose cause was not found, and it puts the pair's peak gate to source voltage about 0.1 V low at ff_cold, which the 0.12 V margin covers. ``body_forward`` stays under 0.07 V at every corner, and the largest device voltage at most corners is the 1.85 V of the clock buffer's output, which rings above ``vdd_buf``.
+Each cell gives the simulated figure and, in parentheses, the predicted one. The stress column is simulated only, since the prediction holds the clamp's own reverse VBS of 1.8 V as its largest term at most corners. Every row holds at every corner. The least margins are the stress row at ff_cold (1.936 V against 1.95 V), where the gate of a pair device rises over its source at the top of the clamped swing, gm_rp at ss_hot and the swing row at ss_hot. The prediction puts gm·R_tank about 15% higher than the startup bench, through a higher tank resistance whose cause was not found, and it puts the pair's peak gate to source voltage about 0.1 V low at ff_cold, which the 0.12 V margin covers. ``body_forward`` stays under 0.07 V at every corner, and the largest device voltage at most corners is the 1.85 V of the clock buffer's output, which rings above ``vdd_buf``.
 
 Without the gate resistors, a bank switch that opened mid-period left its bottom plates at the sampled tank voltage, and for under a nanosecond the switch saw up to 2.3 V across it and a junction forward bias of 0.48 V at ff_cold (development sign-off runs on 2026-12-25). Its settled voltages stayed under 1.45 V.
 
-The pair fault ``tests/faults/pair_width_halved.patch`` draws both pair devices at half the width with the same fingers. In that sign-off run, ``gm_rp`` fell to @@FAULT@@ at ss_hot under it, so ``gm_rp/schematic`` fails and the fault is caught.
+The pair fault ``tests/faults/pair_width_halved.patch`` draws both pair devices at half the width with the same fingers. In that sign-off run, ``gm_rp`` fell to 1.57 at ss_hot under it, so ``gm_rp/schematic`` fails and the fault is caught.
 
-@@TIMES@@
+One ``startup`` run, both bands, took 0.8 s, and one ``tune`` run, 165 ns of simulated time, took 28.7 s at tt, about 0.17 s per simulated ns (a run of ``tclsh tests/vco_second.test`` on this machine on 2026-12-25, with no other job running). The sign-off run of the CI run above, which runs the seven corners of both benches in parallel, took 40 s in all.
 
 Layout check
 ------------
@@ -370,7 +376,7 @@ Layout check
 Sign-off
 --------
 
-``signoff/hopcoil.toml`` includes the specification table, lists ``hopcoil_spiral`` with its layout and ``hopcoil_vco``, which has no layout yet, and defines the command bench ``model``. The kit has no inductor model, so the spiral reaches the bench as its extracted met5 resistor. The bench reads the GDS back as ``check-layout`` does, rebuilds the geometry, and replaces the one ``sky130_fd_pr__res_generic_m5`` whose width and length lie within 1% of the drawn spiral by the model subcircuit at the corner's resistance, capacitance and temperature. It stops with an error when no resistor or more than one matches. The rest of the extraction is kept, with the body's own capacitance on its separate tied-off net. The bench grounds ``b``, drives ``a`` with an AC current at 2.4 GHz in ngspice and prints the following figures.
+``signoff/hopcoil.toml`` includes the specification table, lists ``hopcoil_spiral`` with its layout and ``hopcoil_vco``, which has no layout yet, and defines the command benches ``model``, ``startup`` and ``tune``. The VCO's benches are described under the VCO. The kit has no inductor model, so the spiral reaches the bench as its extracted met5 resistor. The bench reads the GDS back as ``check-layout`` does, rebuilds the geometry, and replaces the one ``sky130_fd_pr__res_generic_m5`` whose width and length lie within 1% of the drawn spiral by the model subcircuit at the corner's resistance, capacitance and temperature. It stops with an error when no resistor or more than one matches. The rest of the extraction is kept, with the body's own capacitance on its separate tied-off net. The bench grounds ``b``, drives ``a`` with an AC current at 2.4 GHz in ngspice and prints the following figures.
 
 ==========  ==============================================================
 Figure      Meaning
@@ -380,41 +386,39 @@ Figure      Meaning
 ``rp_ohm``  q ωLs, the equivalent parallel resistance used for the tank
 ==========  ==============================================================
 
-The stretch row ``spiral_q`` asks for a Q of at least 6. The signoff run of the CI run of 2026-12-25 (``.ci/run`` on a clean clone of main with an empty HOME) gave the values below for the optimiser's spiral, which ``.ci/run`` prints from ``build/signoff/hopcoil/spec/values.csv``. That run came before the fringe was added to Cox, so the table holds the earlier spiral (N = 3, Z = 15, 233.41 µm × 247.99 µm, w = 14.31 µm) with Cox of its area alone, and it has not been run again since.
+The stretch row ``spiral_q`` asks for a Q of at least 6. The sign-off run of the CI run of 2026-12-25 on commit 96faa56 (``.ci/run`` on a clean clone of main with an empty HOME) gave the values below for the 8 nH spiral, which ``.ci/run`` prints from ``build/signoff/hopcoil/spec/values.csv``.
 
 =========  ================  =========
 Corner     res, cap, temp    ``q``
 =========  ================  =========
-tt         nom, nom, 27      5.213
-tt_cold    nom, nom, −40     6.154
-tt_hot     nom, nom, 125     4.298
-ss_cold    high, high, −40   4.938
-ss_hot     high, high, 125   3.424
-ff_cold    low, low, −40     7.826
-ff_hot     low, low, 125     5.594
+tt         nom, nom, 27      3.506
+tt_cold    nom, nom, −40     4.102
+tt_hot     nom, nom, 125     2.913
+ss_cold    high, high, −40   3.386
+ss_hot     high, high, 125   2.367
+ff_cold    low, low, −40     5.100
+ff_hot     low, low, 125     3.731
 =========  ================  =========
 
-The row is met only at tt_cold and ff_cold. The optimiser's spiral raised every corner by 0.4% to 1.4% over the grid's square spiral, which gave 5.160 at tt and 3.387 at ss_hot in the CI run before it. The bench's ``q`` at tt lies 0.4% below the model's 5.232 because the extraction adds the capacitance of the terminals. With the fringe in Cox the model's Q of the new default spiral is 4.82 at tt, so the row is further off. A Q of 6 needs a smaller inductance (the 2 nH spiral reaches 6.33 at the nominal corner with the fringe) and still falls below 6 at ss_hot (4.19 from ``bin/hopcoil model -res high -cap high -temp 125`` on the 2 nH size file of 2026-12-25).
+The row is met at no corner. An 8 nH spiral in 250 µm has a long, narrow trace, and the model's Q at tt is 3.52. A Q of 6 needs a smaller inductance (the 2 nH spiral reaches 6.33 at the nominal corner with the fringe), which the tank cannot use within the core current row, and even then falls below 6 at ss_hot (4.19 from ``bin/hopcoil model -res high -cap high -temp 125`` on the 2 nH size file of 2026-12-25).
 
 Run times
 ---------
 
-Times are wall-clock seconds from the CI run of 2026-12-25 (``.ci/run`` on a clean clone of main with an empty HOME), on this machine, where nproc reports 8 cores.
+Times are wall-clock seconds from the CI run of 2026-12-25 on commit 96faa56 (``.ci/run`` on a clean clone of main with an empty HOME), on this machine, where nproc reports 8 cores.
 
 ==============================================  =======
 Step                                            Time
 ==============================================  =======
-``make`` (of which the optimiser 11.5 s)        12 s
-``make test``                                   221 s
-``signoff run signoff/hopcoil.toml``            12 s
-whole ``.ci/run``                               245 s
+``make`` (of which the optimiser 38.2 s)        237 s
+``make test``                                   255 s
+``signoff run signoff/hopcoil.toml``            40 s
+whole ``.ci/run``                               532 s
 ==============================================  =======
 
-With the fringe in Cox, ``make`` took 19 s, of which the optimiser 18.8 s, in a run of ``make`` from a removed ``build/sizes.tcl`` on this machine on 2026-12-25 while other jobs shared it. The optimiser now sorts the outline of every spiral it models into edges.
-
-Most of ``make test`` is the full optimiser runs of ``tests/genetic.test`` and the one run of ``bin/hopcoil paper`` in ``tests/paper.test``, which took 104 s in a run of ``tclsh tests/all.tcl paper.test`` on 2026-12-25 while other jobs shared the machine.
+Most of ``make`` is ``bin/hopcoil tank``, which characterises the seven corners and then repeats its passes, each of which solves the swing of many states at every corner. Most of ``make test`` is the full optimiser runs of ``tests/genetic.test``, the one run of ``bin/hopcoil paper`` in ``tests/paper.test`` and the benches of ``tests/vco_second.test``.
 
 Tests
 -----
 
-``make test`` runs the tcltest files in ``tests/`` and ends with ``N passed, N failed``. ``tests/genetic.test`` holds the optimiser's hand cases (rank fitness, roulette, crossover, rounding and mutation), a full run of the paper's fixed case at 1.6 GHz whose every generation is checked for a falling best Q and every individual against every constraint by its own code, the same for the free case with the element bounds, two runs of one seed, the infeasible constraint sets and garbled options. ``tests/paper.test`` runs ``bin/hopcoil paper`` once and holds the optimiser within 1% of the grid at each frequency. ``tests/extract.test`` covers the extraction of Table 1. ``tests/fringe.test`` holds Cox against one Magic run of its own, as described under the fringe capacitance. A case that fails and stays in is listed with its reason in ``tests/misses``, and is reported as a listed miss without failing the run. The planted faults are patches in ``tests/faults/`` that ``signoff`` applies to a copy of the project: ``turn_dropped.patch`` drops the innermost turn, which ``check-layout`` must catch, and ``met5_spacing.patch`` cuts a met5 spacing to 0.8 µm, which DRC must catch.
+``make test`` runs the tcltest files in ``tests/`` and ends with ``N passed, N failed``. ``tests/genetic.test`` holds the optimiser's hand cases (rank fitness, roulette, crossover, rounding and mutation), a full run of the paper's fixed case at 1.6 GHz whose every generation is checked for a falling best Q and every individual against every constraint by its own code, the same for the free case with the element bounds, two runs of one seed, the infeasible constraint sets and garbled options. ``tests/paper.test`` runs ``bin/hopcoil paper`` once and holds the optimiser within 1% of the grid at each frequency. ``tests/extract.test`` covers the extraction of Table 1. ``tests/fringe.test`` holds Cox against one Magic run of its own, as described under the fringe capacitance. ``tests/mutual.test`` holds M of two closed square turns ten sides apart against the dipole value within 5%, with the sign flipped by a mirror, and two straight filaments against Grover's formula. ``tests/characterise.test`` covers the corner reader, the model headers, the cache (a garbled result is run again, and one that stays bad stops the run) and hand checks of the characterised devices. ``tests/tank.test`` holds every row the sizing enforces just inside and just past its bound, the worst corner and the least overlap in both orders, garbled options, a size file with no spiral and an infeasible load that must name ``band_high``. ``tests/schematic.test`` netlists the VCO from a size file in ``tests/cases/`` and checks every device, net and size, and that no ideal element is in the block. ``tests/bench_vco.test`` covers the spiral substitution, the parsers and the pickers of the benches on a stand-in netlist. ``tests/vco_second.test`` runs ``startup`` and ``tune`` at tt on the built schematic and holds them to second calculations: the predicted gm·R_tank within 30%, the frequency of band 15 at 1.8 V within 10% of 1/(2π√(LC)) from the characterised capacitances, the predicted swing within 5% of (4/π) I_tail R_tank where the clamp is off and within 20% of the bench, ``idd_ma`` within 10% of the mirror ratio times the reference current, and the varactor's largest VGS within 0.1 V of vdd + A − vtune_low. A case that fails and stays in is listed with its reason in ``tests/misses``, and is reported as a listed miss without failing the run. The planted faults are patches in ``tests/faults/`` that ``signoff`` applies to a copy of the project: ``turn_dropped.patch`` drops the innermost turn, which ``check-layout`` must catch, ``met5_spacing.patch`` cuts a met5 spacing to 0.8 µm, which DRC must catch, and ``pair_width_halved.patch`` halves the width of the cross-coupled pair, which ``gm_rp`` must catch.

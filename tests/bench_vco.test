@@ -88,12 +88,16 @@ append tt_header "\n.option seed=1\n.temp 27\n.param vdd=1.8"
 proc run_bench {script name netlist sizes_path} {
     set dir [file join $::folder $name]
     file mkdir $dir
+    # Select the kit's compatibility mode as signoff's runs do
+    set channel [open [file join $dir .spiceinit] w]
+    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck"
+    close $channel
     set header [file join $dir header.spice]
     set channel [open $header w]
     puts $channel [string map [list PDK_ROOT $::env(PDK_ROOT)] $::tt_header]
     close $channel
     set begun [clock milliseconds]
-    set status [catch {exec env SIGNOFF_NETLIST=$netlist SIGNOFF_HEADER=$header SIGNOFF_DIR=$dir \
+    set status [catch {exec env SPICE_USERINIT_DIR=$dir SIGNOFF_NETLIST=$netlist SIGNOFF_HEADER=$header SIGNOFF_DIR=$dir \
         SIGNOFF_CORNER=tt SIGNOFF_TEMP=27 SIGNOFF_VDD=1.8 SIGNOFF_RES=typ SIGNOFF_CAP=typ \
         HOPCOIL_SIZES=$sizes_path HOPCOIL_SPIRAL=sizes \
         tclsh [file join $::root benches $script] 2>@1} output]
