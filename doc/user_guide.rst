@@ -104,7 +104,7 @@ Neighbouring turns 1.6 µm apart keep 12.7% of their fringe at the nominal corne
 
 The rule was found by extracting simple met5 shapes with the kit's Magic 8.3.629 on 2026-12-25, in a one-off series of runs not kept in the project. An isolated 100 µm × 10 µm trace gave exactly its area and full perimeter terms. Two such bars lost the same share of their facing fringe whether they were one net or two, at gaps from 0.8 µm to 7.9 µm and at the nominal, high and low capacitance corners, and lost none at 8.1 µm and 12 µm. Two bars of different nets also couple by ``defaultsidewall`` (155 aF/µm divided by the gap plus 0.5 µm at the nominal corner), which Magic does not add between parts of one net, so the turns of a spiral do not couple to each other by it. A copy of the tech file with ``sidehalo`` set to 4 µm no longer shielded bars 5 µm apart, and one with ``fringeshieldhalo`` set to 2 µm changed nothing, so ``sidehalo`` sets the reach. Five spirals drawn as plain met5 (one node, no underpass) matched C_5 times their drawn area plus C_f P within 0.01%.
 
-``tests/fringe.test`` repeats part of this in one Magic run of its own. It holds 2·Cox against Magic within 0.1% for the isolated trace, for bar pairs 1.6 µm, 7.99 µm and 8.01 µm apart and for the built spiral drawn as plain met5, and within 5% against the body capacitance of the built spiral. The body capacitance is what Magic puts from the two nodes of met5 alone, the ``rm5`` body and the outer terminal ``a``, to the substrate. The inner end square shares node ``b`` with the met4 underpass and is left out. In the run of ``tclsh tests/all.tcl fringe.test`` on 2026-12-25, 2·Cox of the default spiral was 300.96 fF (227.78 fF of area term) against 288.87 fF in Magic, 4.2% above. The trace drawn as plain met5, without the underpass and with the terminals joined to the body, gave 302.09 fF in Magic, so the rest of the difference is met5 over the met4 underpass, which Magic counts as capacitance to met4, and the inner end square.
+``tests/fringe.test`` repeats part of this in one Magic run of its own. It holds 2·Cox against Magic within 0.1% for the isolated trace, for bar pairs 1.6 µm, 7.99 µm and 8.01 µm apart and for the built spiral drawn as plain met5, and within 5% against the body capacitance of the built spiral. The body capacitance is what Magic puts from the two nodes of met5 alone, the ``rm5`` body and the outer terminal ``a``, to the substrate. The inner end square shares node ``b`` with the met4 underpass and is left out. In the run of ``tclsh tests/all.tcl fringe.test`` on 2026-12-25 on the 4 nH spiral of that day (Z = 17), 2·Cox was 300.96 fF (227.78 fF of area term) against 288.87 fF in Magic, 4.2% above. The trace drawn as plain met5, without the underpass and with the terminals joined to the body, gave 302.09 fF in Magic, so the rest of the difference is met5 over the met4 underpass, which Magic counts as capacitance to met4, and the inner end square. On today's 8 nH spiral, a run of ``tclsh tests/fringe.test`` on 2026-12-25 gave 2·Cox of 221.06 fF (147.65 fF of area term) against a body capacitance of 217.51 fF in Magic, 1.6% above, and 221.35 fF in Magic for the trace drawn as plain met5.
 
 The paper's stack file has no fringe, so the paper's study keeps Cox = ½ l w C_ox exactly.
 
