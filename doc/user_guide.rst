@@ -117,17 +117,17 @@ The kit's files give no substrate resistivity, so Gsub and Csub are derived. Und
 
 and their ratio is the dielectric relaxation time ρ_sub ε_Si, which does not depend on d. hopcoil takes ρ_sub = 10 Ω·cm, the substrate of the reference paper's process in section 3.2.2, and d = 100 µm, about half the side of a 230 µm spiral, because the substrate current spreads from under the trace to the taps around the cell over a path of that order. With ε_Si = 11.9 ε0 this gives Gsub = 1.0e-7 S/µm² and Csub = 1.05e-3 fF/µm², which set RSi = 555 Ω and CSi = 19.0 fF for the default spiral.
 
-Both numbers are assumptions, so the Q of the default spiral is shown with Gsub halved and doubled. The figures are from ``bin/hopcoil model -gsub-scale K`` at the nominal corner and 27 °C on the size file that ``make`` wrote on 2026-12-25 with the fringe in Cox (the spiral chosen by the optimiser, below).
+Both numbers are assumptions, so the Q of the default spiral is shown with Gsub halved and doubled. The figures are from ``bin/hopcoil model -sizes build/sizes.tcl -gsub-scale K`` at the nominal corner and 27 °C on the size file that ``make`` wrote on 2026-12-25 for the 8 nH spiral chosen by the optimiser (below).
 
 =====================  =======  ========  ========
 Gsub                   RSi (Ω)  Rp (Ω)    Q
 =====================  =======  ========  ========
-halved                 1110     1583      5.52
-as derived             555      1054      4.82
-doubled                277      1052      4.61
+halved                 1712     2325      4.14
+as derived             856      1478      3.52
+doubled                428      1370      3.20
 =====================  =======  ========  ========
 
-Rp passes through its least value between the derived and the doubled Gsub, so halving Gsub raises Q by 15% and doubling it lowers Q by 4%.
+Halving Gsub raises Q by 18% and doubling it lowers Q by 9%.
 
 Searching the spiral
 --------------------
