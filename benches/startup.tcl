@@ -53,14 +53,10 @@ proc startup_band {settings sizes cells pair band} {
 }
 
 if {[catch {
-    set settings [vcobench::settings]
-    vcobench::say "startup bench at corner [dict get $settings corner] ([dict get $settings temp] C, vdd [dict get $settings vdd] V) on [dict get $settings netlist]"
-    set sizes [vcobench::sizes $settings]
-    set spiral [vcobench::spiral $settings $sizes]
-    set swap [vcobench::cells $settings $sizes $spiral]
+    set prepared [vcobench::prepare startup]
+    dict with prepared {}
 
     # Find the pair devices of each side
-    set devices [vcobench::devices [dict get $swap text]]
     foreach side {p n} {
         dict set pair $side [vcobench::pair_side $devices $side]
         vcobench::say "gm of side $side sums [join [lmap device [dict get $pair $side] {dict get $device gm}] {, }]"

@@ -42,12 +42,8 @@ proc staircase {name node levels} {
 }
 
 if {[catch {
-    set settings [vcobench::settings]
-    vcobench::say "tune bench at corner [dict get $settings corner] ([dict get $settings temp] C, vdd [dict get $settings vdd] V) on [dict get $settings netlist]"
-    set sizes [vcobench::sizes $settings]
-    set spiral [vcobench::spiral $settings $sizes]
-    set swap [vcobench::cells $settings $sizes $spiral]
-    set devices [vcobench::devices [dict get $swap text]]
+    set prepared [vcobench::prepare tune]
+    dict with prepared {}
     vcobench::say "checking [llength $devices] MOS devices for stress: [join [lmap device $devices {dict get $device name}] {, }]"
     set folder [dict get $settings folder]
     set vdd [dict get $settings vdd]

@@ -138,6 +138,17 @@ proc vcobench::cells {settings sizes spiral} {
     return $swap
 }
 
+# Read the settings, substitute the spirals and list the devices of one bench
+proc vcobench::prepare {bench} {
+    set settings [settings]
+    say "$bench bench at corner [dict get $settings corner] ([dict get $settings temp] C, vdd [dict get $settings vdd] V) on [dict get $settings netlist]"
+    set sizes [sizes $settings]
+    set spiral [spiral $settings $sizes]
+    set swap [cells $settings $sizes $spiral]
+    set devices [devices [dict get $swap text]]
+    return [dict create settings $settings sizes $sizes spiral $spiral swap $swap devices $devices]
+}
+
 # Check the pin order
 proc vcobench::ports {text} {
     variable cell

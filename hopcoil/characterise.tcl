@@ -331,16 +331,17 @@ proc hopcoil::characterise::drain {who vds} {
     return [number $who vds $vds]
 }
 
+# Check the arguments that every finger run shares
+proc hopcoil::characterise::finger_arguments {who corner model w l vds vbs arguments} {
+    set options [options $who $arguments]
+    return [list $options [corner $who $corner $options] [model $who $model] [number $who w $w positive] \
+        [number $who l $l positive] [drain $who $vds] [number $who vbs $vbs]]
+}
+
 # Operating points of one finger over a list of gate voltages
 proc hopcoil::characterise::mos {corner model w l vds vbs vgs_list args} {
     set who mos
-    set options [options $who $args]
-    set corner [corner $who $corner $options]
-    set model [model $who $model]
-    set w [number $who w $w positive]
-    set l [number $who l $l positive]
-    set vds [drain $who $vds]
-    set vbs [number $who vbs $vbs]
+    lassign [finger_arguments $who $corner $model $w $l $vds $vbs $args] options corner model w l vds vbs
     set vgs_list [numbers $who vgs_list $vgs_list]
 
     set lines [finger $model $w $l $vds $vbs]
@@ -376,13 +377,7 @@ proc hopcoil::characterise::mos_at_current {corner model w l vds vbs id args} {
         set range [dict get $args -range]
         set args [dict remove $args -range]
     }
-    set options [options $who $args]
-    set corner [corner $who $corner $options]
-    set model [model $who $model]
-    set w [number $who w $w positive]
-    set l [number $who l $l positive]
-    set vds [drain $who $vds]
-    set vbs [number $who vbs $vbs]
+    lassign [finger_arguments $who $corner $model $w $l $vds $vbs $args] options corner model w l vds vbs
     set id [number $who id $id positive]
     if {$range eq ""} {
         set top [dict get $corner vdd]
