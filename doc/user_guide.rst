@@ -360,7 +360,7 @@ ff_cold   2.160 (2.213)    2.748 (2.870)    82.2 (79.5)   1.719 (1.708)    3.29 
 ff_hot    2.151 (2.185)    2.747 (2.860)    84.0 (81.1)   1.417 (1.416)    3.08 (3.06)   3.51 (4.03)     1.848
 ========  ===============  ===============  ============  ===============  ============  ==============  ==========
 
-Each cell gives the simulated figure and, in parentheses, the predicted one. The stress column is simulated only, since the prediction holds the clamp's own reverse VBS of 1.8 V as its largest term at most corners. Every row holds at every corner. The least margins are the stress row at ff_cold (1.936 V against 1.95 V), where the gate of a pair device rises over its source at the top of the clamped swing, gm_rp at ss_hot and the swing row at ss_hot. The prediction puts gm·R_tank about 15% higher than the startup bench, through a higher tank resistance whose cause was not found, and it puts the pair's peak gate to source voltage about 0.1 V low at ff_cold, which the 0.12 V margin covers. ``body_forward`` stays under 0.07 V at every corner, and the largest device voltage at most corners is the 1.85 V of the clock buffer's output, which rings above ``vdd_buf``.
+Each cell gives the simulated figure and, in parentheses, the predicted one. The stress column is simulated only, since the prediction holds the clamp's own reverse VBS of 1.8 V as its largest term at most corners. Every row holds at every corner. The least margins are the stress row at ff_cold (1.936 V against 1.95 V), where the gate of a pair device rises over its source at the top of the clamped swing, gm_rp at ss_hot and the swing row at ss_hot. The prediction puts gm·R_tank 8% (ss_hot) to 28% (ff_cold) higher than the startup bench, through a higher tank resistance whose cause was not found, and it puts the pair's peak gate to source voltage about 0.1 V low at ff_cold, which the 0.12 V margin covers. ``body_forward`` stays under 0.07 V at every corner, and the largest device voltage at most corners is the 1.85 V of the clock buffer's output, which rings above ``vdd_buf``.
 
 Without the gate resistors, a bank switch that opened mid-period left its bottom plates at the sampled tank voltage, and for under a nanosecond the switch saw up to 2.3 V across it and a junction forward bias of 0.48 V at ff_cold (development sign-off runs on 2026-12-25). Its settled voltages stayed under 1.45 V.
 
