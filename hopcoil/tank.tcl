@@ -758,25 +758,6 @@ proc hopcoil::tank::ceiling {value grid} {
     return [format %.4g [expr {ceil($value / $grid - 1e-9) * $grid}]]
 }
 
-# Solve a monotonic function for a target by bisection on a bracket
-proc hopcoil::tank::solve {script low high target rising what} {
-    set flow [uplevel 1 [list apply $script $low]]
-    set fhigh [uplevel 1 [list apply $script $high]]
-    if {$rising ? ($flow > $target || $fhigh < $target) : ($flow < $target || $fhigh > $target)} {
-        fail [format "%s: the target %.6g is outside %.6g to %.6g over %.6g to %.6g" $what $target $flow $fhigh $low $high]
-    }
-    for {set i 0} {$i < 40} {incr i} {
-        set middle [expr {($low + $high) / 2.0}]
-        set value [uplevel 1 [list apply $script $middle]]
-        if {($value < $target) == $rising} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    return [expr {($low + $high) / 2.0}]
-}
-
 # Size the fixed and bank capacitors so that the bands cover the row at every corner
 #
 # Band 0 at vtune_cal must reach the band_high row and band 15 the
