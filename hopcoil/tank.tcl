@@ -38,20 +38,19 @@ proc hopcoil::tank::rows {path} {
     variable held
     set text [hopcoil::slurp $path TANK tank]
     set rows {}
-    set current ""
+    set inside 0
     set number 0
     foreach line [split $text \n] {
         incr number
         set line [string trim $line]
-        if {[regexp {^\[\[?([\w.-]+)\]\]?} $line -> table]} {
-            set current [expr {$line eq {[[spec]]} ? [dict create] : ""}]
+        if {[regexp {^\[\[?[\w.-]+\]\]?} $line]} {
             set inside [expr {$line eq {[[spec]]}}]
             if {$inside} {
                 lappend rows {}
             }
             continue
         }
-        if {![info exists inside] || !$inside || $line eq "" || [string index $line 0] eq "#"} {
+        if {!$inside || $line eq "" || [string index $line 0] eq "#"} {
             continue
         }
         if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
