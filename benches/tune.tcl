@@ -2,16 +2,26 @@
 
 source [file join [file dirname [file normalize [info script]]] vco.tcl]
 
-# Time the 32 states
+# Pick the states
 #
-# The start takes 5 ns and each state 5 ns more. State s is band code
-# s/2 with vtune at its low end for even s and its high end for odd s.
-# Each state is read over its last 2 ns.
+# By default state s is band code s/2 with vtune at its low end for even
+# s and its high end for odd s. With the argument cal, state s is band
+# code s with vtune at the calibration voltage.
+set mode [lindex $argv 0]
+if {$mode ni {"" cal}} {
+    puts stderr "tune bench: the argument is '$mode', not cal or none"
+    exit 1
+}
+set states [expr {$mode eq "cal" ? 16 : 32}]
+
+# Time the states
+#
+# The start takes 5 ns and each state 5 ns more. Each state is read over
+# its last 2 ns.
 set start 5e-9
 set hold 5e-9
 set read 2e-9
 set edge 50e-12
-set states 32
 set stop [expr {$start + $states * $hold}]
 
 # Step at most 4 ps
@@ -52,15 +62,19 @@ if {[catch {
 
     # Step the band code and vtune
     set tunes {}
+    set codes {}
     for {set s 0} {$s < $states} {incr s} {
-        lappend tunes [expr {$s % 2 ? $high : $low}]
+        if {$mode eq "cal"} {
+            lappend tunes [dict get $sizes vco vtune_cal]
+            lappend codes $s
+        } else {
+            lappend tunes [expr {$s % 2 ? $high : $low}]
+            lappend codes [expr {$s / 2}]
+        }
     }
     set sources [list [staircase Bvtune vtune $tunes]]
     for {set k 0} {$k < 4} {incr k} {
-        set levels {}
-        for {set s 0} {$s < $states} {incr s} {
-            lappend levels [expr {(($s / 2) >> $k) & 1 ? $vdd : 0}]
-        }
+        set levels [lmap code $codes {expr {($code >> $k) & 1 ? $vdd : 0}}]
         lappend sources [staircase Bband$k band$k $levels]
     }
 
@@ -88,7 +102,7 @@ if {[catch {
     for {set s 0} {$s < $states} {incr s} {
         set t1 [expr {$start + ($s + 1) * $hold}]
         set t0 [expr {$t1 - $read}]
-        set code [expr {$s / 2}]
+        set code [lindex $codes $s]
         if {[catch {vcobench::frequency $times $vd $t0 $t1} f]} {
             vcobench::fail "band $code at vtune [lindex $tunes $s] V: $f"
         }
@@ -105,18 +119,20 @@ if {[catch {
     }
     close $channel
 
-    # Pick the worst states
-    set freqs [lmap row $rows {lindex $row 3}]
-    lassign [vcobench::extreme $freqs least] f_low at_low
-    lassign [vcobench::extreme $freqs greatest] f_high at_high
-    lassign [vcobench::extreme [lmap row $rows {lindex $row 4}] least] swing_min at_swing
-    lassign [vcobench::extreme [lmap row $rows {lindex $row 5}] greatest] idd_max at_idd
-    set ranges {}
-    for {set code 0} {$code < $states / 2} {incr code} {
-        lappend ranges [list [lindex $freqs [expr {2 * $code}]] [lindex $freqs [expr {2 * $code + 1}]]]
+    # Pick the worst states of the default run
+    if {$mode ne "cal"} {
+        set freqs [lmap row $rows {lindex $row 3}]
+        lassign [vcobench::extreme $freqs least] f_low at_low
+        lassign [vcobench::extreme $freqs greatest] f_high at_high
+        lassign [vcobench::extreme [lmap row $rows {lindex $row 4}] least] swing_min at_swing
+        lassign [vcobench::extreme [lmap row $rows {lindex $row 5}] greatest] idd_max at_idd
+        set ranges {}
+        for {set code 0} {$code < $states / 2} {incr code} {
+            lappend ranges [list [lindex $freqs [expr {2 * $code}]] [lindex $freqs [expr {2 * $code + 1}]]]
+        }
+        lassign [vcobench::overlap $ranges] overlap at_overlap
+        set picked [vcobench::stress_pick $devices [vcobench::figures $output [vcobench::stress_names $devices]]]
     }
-    lassign [vcobench::overlap $ranges] overlap at_overlap
-    set picked [vcobench::stress_pick $devices [vcobench::figures $output [vcobench::stress_names $devices]]]
 } message]} {
     vcobench::stop tune $message
 }
@@ -124,10 +140,13 @@ if {[catch {
 # Print each state, then the figures
 foreach row $rows {
     lassign $row s code tune f swing current
-    set label [format "band%02d_%s" $code [expr {$s % 2 ? "high" : "low"}]]
+    set label [format "band%02d_%s" $code [expr {$mode eq "cal" ? "cal" : $s % 2 ? "high" : "low"}]]
     puts [format "f_ghz_%s = %.6g" $label [expr {$f / 1e9}]]
     puts [format "swing_vpk_%s = %.6g" $label $swing]
     puts [format "idd_ma_%s = %.6g" $label [expr {$current * 1e3}]]
+}
+if {$mode eq "cal"} {
+    exit 0
 }
 foreach {name at} [list f_low_ghz $at_low f_high_ghz $at_high swing_min_vpk $at_swing idd_ma $at_idd] {
     puts [format "%s is set by band %d with vtune at %.4g V" $name [lindex $rows $at 1] [lindex $rows $at 2]]
