@@ -10,11 +10,15 @@ FREQ ?= 2.4e9
 INDUCTANCE ?= 8e-9
 MAX_SIDE ?= 250
 
+# Build the FSM's model here; a test may build its own copy
+COSIM_DIR ?= build/cosim
+COSIM_SOURCE ?= rtl/band_select.v
+
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 PACKAGE := $(wildcard hopcoil/*.tcl)
 
-all: build/sizes.tcl build/spice/hopcoil_spiral.spice build/spice/hopcoil_vco.spice build/gds/hopcoil_spiral.gds
+all: build/sizes.tcl build/spice/hopcoil_spiral.spice build/spice/hopcoil_vco.spice build/gds/hopcoil_spiral.gds $(COSIM_DIR)/band_select.so
 
 # Size spiral, then tank, so that a failed tank leaves no size file
 build/sizes.tcl: $(PACKAGE) bin/hopcoil signoff/hopcoil.limits.toml
@@ -57,6 +61,19 @@ build/gds/hopcoil_spiral.gds: layout/spiral.tcl build/sizes.tcl $(PACKAGE)
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/spiral.tcl > build/gds/hopcoil_spiral.magic.log 2>&1 || (cat build/gds/hopcoil_spiral.magic.log; exit 1)
 	test -s $@
+
+# Build the band-select FSM for d_cosim with Verilator through ngspice's vlnggen
+# vlnggen ends without an error status when Verilator fails, so the rule checks for the library itself.
+# The flags file records the parameters that the cal bench must find.
+$(COSIM_DIR)/band_select.so: $(COSIM_SOURCE) rtl/band_select.tcl hopcoil/cosim.tcl bin/hopcoil
+	@command -v verilator > /dev/null || { echo "$@: verilator is not on PATH, and ngspice's vlnggen needs it to build the FSM"; exit 1; }
+	@command -v ngspice > /dev/null || { echo "$@: ngspice is not on PATH, and its vlnggen builds the FSM"; exit 1; }
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	bin/hopcoil cosim-flags -settings rtl/band_select.tcl > $(COSIM_DIR)/band_select.flags.part
+	cd $(COSIM_DIR) && ngspice vlnggen -- $$(cat band_select.flags.part) $(abspath $(COSIM_SOURCE)) < /dev/null > vlnggen.log 2>&1
+	@test -s $@ || { echo "$@: vlnggen built no library; the end of $(COSIM_DIR)/vlnggen.log:"; tail -n 20 $(COSIM_DIR)/vlnggen.log; exit 1; }
+	mv $(COSIM_DIR)/band_select.flags.part $(COSIM_DIR)/band_select.flags
 
 test: all
 	tclsh tests/all.tcl
