@@ -291,7 +291,8 @@ proc vcobench::ngspice {deck log} {
     set patterns {^\s*(?:Error|ERROR|Fatal|FATAL)\M(?!\s*=) error: {simulation\(s\) aborted}
         {interrupted due to error} {Timestep too small} {no such command} {is not a valid .* line}
         {^Undefined parameter} {Unable to open input file} {could not find a valid modelname}
-        {^Too (?:few|many) parameters for subcircuit} {no such vector} {vector .* is not available}}
+        {^Too (?:few|many) parameters for subcircuit} {no such vector} {vector .* is not available}
+        {Cannot open shared library} {failed to load}}
     foreach line [split $output \n] {
         foreach pattern $patterns {
             if {[regexp -nocase -- $pattern $line]} {
@@ -501,6 +502,21 @@ proc vcobench::overlap {ranges} {
         lappend percents [expr {100.0 * $common / $narrow}]
     }
     return [extreme $percents least]
+}
+
+# Measure how far both ends of vtune bracket a target
+#
+# Returns the smaller distance from the target to either end, as a
+# percentage of the target. It is negative when the target lies outside.
+proc vcobench::reach {target f_low f_high} {
+    foreach value [list $target $f_low $f_high] {
+        if {![hopcoil::finite $value] || $value <= 0} {
+            fail "reach needs positive frequencies, not '$value'"
+        }
+    }
+    set bottom [expr {min($f_low, $f_high)}]
+    set top [expr {max($f_low, $f_high)}]
+    return [expr {100.0 * min($target - $bottom, $top - $target) / $target}]
 }
 
 # Write the stress lines

@@ -485,4 +485,25 @@ test bench-vco-tune-standin {one tune run on the stand-in prints every figure an
     list $status $figures $brackets $rows [string match "*stress_max_v is set by *" $output]
 } -result {0 {1 1 1 1 1 1 1} {1 1} 33 1}
 
+# Hold the reach of vtune by hand
+test bench-vco-reach-inside "a target 1% above the low end and 3% below the high end reaches 1%" -body {
+    format %.6g [vcobench::reach 2.4e9 2.376e9 2.472e9]
+} -result 1
+
+test bench-vco-reach-swapped "the two ends count in either order" -body {
+    format %.6g [vcobench::reach 2.4e9 2.472e9 2.376e9]
+} -result 1
+
+test bench-vco-reach-high-side "the high end sets the reach when it lies nearer" -body {
+    format %.6g [vcobench::reach 2.4e9 2.328e9 2.424e9]
+} -result 1
+
+test bench-vco-reach-outside "a target above both ends reaches a negative share" -body {
+    format %.6g [vcobench::reach 2.4e9 2.3e9 2.376e9]
+} -result -1
+
+test bench-vco-reach-garbled "a garbled frequency stops the reach" -body {
+    vcobench::reach 2.4e9 abc 2.5e9
+} -returnCodes error -match glob -result "*positive frequencies*"
+
 cleanupTests

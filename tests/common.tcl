@@ -34,3 +34,22 @@ proc near {got want tolerance} {
     return [format "got %.6g, want %.6g within %.3g%% (off by %.3g%%)" $got $want \
         [expr {$tolerance * 100}] [expr {$off * 100}]]
 }
+
+# Give a VCO bench at tt the environment that signoff gives it
+#
+# The folder gets a .spiceinit that selects the kit's compatibility
+# mode, as signoff's runs do, and the corner's model header.
+proc bench_environment {dir} {
+    file mkdir $dir
+    set channel [open [file join $dir .spiceinit] w]
+    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck"
+    close $channel
+    set corners [hopcoil::corners::read [file join $::root signoff hopcoil.limits.toml]]
+    set header [file join $dir header.spice]
+    set channel [open $header w]
+    puts $channel [hopcoil::corners::header [hopcoil::corners::find $corners tt]]
+    close $channel
+    return [list SPICE_USERINIT_DIR=$dir SIGNOFF_NETLIST=[file join $::root build spice hopcoil_vco.spice] \
+        SIGNOFF_HEADER=$header SIGNOFF_DIR=$dir SIGNOFF_CORNER=tt SIGNOFF_TEMP=27 SIGNOFF_VDD=1.8 \
+        SIGNOFF_RES=typ SIGNOFF_CAP=typ HOPCOIL_SIZES=[file join $::root build sizes.tcl] HOPCOIL_SPIRAL=sizes]
+}

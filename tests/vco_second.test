@@ -4,7 +4,6 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set folder [scratch vco_second]
 set sizes_path [file join $root build sizes.tcl]
-set netlist [file join $root build spice hopcoil_vco.spice]
 set sizes [hopcoil::sizes::read $sizes_path]
 set corners [hopcoil::corners::read [file join $root signoff hopcoil.limits.toml]]
 set tt [hopcoil::corners::find $corners tt]
@@ -13,20 +12,8 @@ hopcoil::characterise::configure -root [file join $root build characterise]
 # Run one bench at tt with the environment that signoff gives it
 proc run_bench {script} {
     set dir [file join $::folder [file rootname $script]]
-    file mkdir $dir
-    # Select the kit's compatibility mode as signoff's runs do
-    set channel [open [file join $dir .spiceinit] w]
-    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck"
-    close $channel
-    set header [file join $dir header.spice]
-    set channel [open $header w]
-    puts $channel [hopcoil::corners::header $::tt]
-    close $channel
     set begun [clock milliseconds]
-    set status [catch {exec env SPICE_USERINIT_DIR=$dir SIGNOFF_NETLIST=$::netlist SIGNOFF_HEADER=$header SIGNOFF_DIR=$dir \
-        SIGNOFF_CORNER=tt SIGNOFF_TEMP=27 SIGNOFF_VDD=1.8 SIGNOFF_RES=typ SIGNOFF_CAP=typ \
-        HOPCOIL_SIZES=$::sizes_path HOPCOIL_SPIRAL=sizes \
-        tclsh [file join $::root benches $script] 2>@1} output]
+    set status [catch {exec env {*}[bench_environment $dir] tclsh [file join $::root benches $script] 2>@1} output]
     puts "vco_second: $script at tt took [format %.1f [expr {([clock milliseconds] - $begun) / 1000.0}]] s, exit status $status"
     if {$status} {
         puts $output
