@@ -184,4 +184,39 @@ test cosim-worst-none "no target stops the judgement" -body {
     hopcoil::cosim::worst $small $whole {}
 } -returnCodes error -match glob -result "*no target*"
 
+# Run the window study on two band tables of 1% steps
+proc states {name freqs} {
+    set path [file join $::folder $name]
+    set channel [open $path w]
+    puts $channel "state  band  vtune_v  f_ghz      swing_vpk  idd_ma"
+    set code 0
+    foreach f $freqs {
+        puts $channel [format "%-6d %-5d 1.12     %-10.6g 1.2        2.8" $code $code [expr {$f / 1e9}]]
+        incr code
+    }
+    close $channel
+    return $path
+}
+set steady [lmap f $whole {expr {$f + 0.5e9}}]
+set study [file join $root doc window_study.tcl]
+
+test cosim-study-runs "the window study judges seven pairs of windows" -body {
+    set output [exec tclsh $study [states a.txt $steady] [states b.txt [lmap f $steady {expr {$f * 1.01}}]]]
+    puts $output
+    llength [regexp -all -inline -line {^WINDOW .* over any target$} $output]
+} -result 7
+
+test cosim-study-garbled "a garbled band table stops the study" -body {
+    set path [states c.txt $steady]
+    set text [string map {"1.12     2.7 " "1.12     fast"} [hopcoil::slurp $path STATES test]]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    list [catch {exec tclsh $study $path 2>@1} output] [string match "*garbled line*" $output]
+} -result {1 1}
+
+test cosim-study-none "the study without a table stops" -body {
+    catch {exec tclsh $study 2>@1}
+} -result 1
+
 cleanupTests
