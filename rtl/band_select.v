@@ -28,6 +28,8 @@ module band_select #(
             $fatal(1, "band_select: RATIO must be 1 or even, not %0d", RATIO);
         if (SHORT < 1 || WINDOW < 1 || SETTLE < 1 || CLOSE < 1 || SHORT_STEPS < 0 || SHORT_STEPS > 4)
             $fatal(1, "band_select: windows and waits must be at least one reference cycle");
+        if (SHORT >= 1 << TIMER || WINDOW >= 1 << TIMER || SETTLE >= 1 << TIMER || CLOSE >= 1 << TIMER)
+            $fatal(1, "band_select: windows and waits must stay below %0d reference cycles", 1 << TIMER);
     end
 
     // Divide clk
