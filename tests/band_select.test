@@ -1,7 +1,6 @@
 # Icarus tests of the band-select FSM
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
-source [file join $root rtl band_select.tcl]
 
 set folder [scratch band_select]
 set tables 0
@@ -9,22 +8,17 @@ set testbench [file join $root tests rtl band_select_tb.v]
 set design [file join $root rtl band_select.v]
 
 # Take the bench setting from the cal bench and scale it to silicon
-set bench [dict create]
-foreach key {RATIO BOTH_EDGES WINDOW SHORT SHORT_STEPS SETTLE CLOSE WIDTH} {
-    dict set bench $key $cosim($key)
-}
-set silicon [dict merge $bench [dict create RATIO 16 BOTH_EDGES 0]]
-foreach key {WINDOW SHORT SETTLE CLOSE} {
-    dict set silicon $key [expr {16 * $cosim($key)}]
-}
-set period(bench) $cosim(ref_period_ns)
-set period(silicon) [expr {2.0 * $cosim(ref_period_ns)}]
+set settings [hopcoil::cosim::settings [file join $root rtl band_select.tcl]]
+set bench [dict remove $settings ref_period_ns]
+set silicon [dict remove [hopcoil::cosim::silicon $settings] ref_period_ns]
+set period(bench) [dict get $settings ref_period_ns]
+set period(silicon) [dict get [hopcoil::cosim::silicon $settings] ref_period_ns]
 
 # Convert a count at the full window to GHz, the same in both settings
 #
 # The bench counts both edges over WINDOW cycles, so a band of f GHz
 # counts f times this many nanoseconds.
-set span [expr {2.0 * $cosim(WINDOW) * $cosim(ref_period_ns)}]
+set span [expr {2.0 * [dict get $settings WINDOW] * [dict get $settings ref_period_ns]}]
 
 # Report progress as the tests run
 proc report {text} {
