@@ -35,8 +35,8 @@ The table holds each finding of the design review of the hopcoil plan, with the 
      - Calibration to 2.50 GHz missed at ss
      - high
      - with ``vtune`` at mid-rail the varactor sits near its maximum, and a 4-step search ending at code 0 never counts code 0
-     - Not built yet (``unbuilt:band_select_fsm``, ``hopcoil:spec:cal_error``)
-     - No test covers it yet
+     - ``vtune`` is held at ``vco(vtune_cal)``, the varactor's mid-capacitance at tt, and ``hopcoil tank`` sizes band 0 and band 15 at that voltage to reach 2.50 GHz and 2.30 GHz at every corner. After the search, ``rtl/band_select.v`` counts the found code and its neighbour over the full window and keeps the nearer, so code 0 and code 15 can be chosen
+     - ``band-select-above-band-0``, ``band-select-just-inside-band-0``, ``band-select-just-outside-band-0`` and the same three for band 15, and ``band-select-neighbour-of-0`` and ``-of-15`` in ``tests/band_select.test``; ``cal-band0_inside``, ``cal-band0_outside`` and ``cal-band15_outside`` in ``tests/cal.test`` on the transistor VCO (``cal-band15_inside`` is a listed miss, since one count there is wider than the target's distance from its nearest band); ``cal_error/schematic`` at 2.30, 2.40 and 2.50 GHz at every corner in the sign-off run, with ss_hot at 2.50 GHz settling on code 1 at −0.16%
    * - 5
      - gm of one pair transistor on the extracted netlist reads one finger
      - medium
@@ -53,7 +53,7 @@ The table holds each finding of the design review of the hopcoil plan, with the 
      - The bench budget broke the 60-minute CI limit
      - high
      - cal 51 runs × 3 min and tune 7 × 5 min make 188 core-minutes
-     - Every bench is a command bench on one thread. The ``model`` bench runs in about a second a corner and the ``tune`` bench in about 29 s a corner on the schematic, and the user guide keeps the measured time of ``make``, ``make test``, the sign-off run and each bench run. ``.ci/run`` prints its own total. The ``cal`` bench is not built yet
+     - Every bench is a command bench on one thread. The ``model`` bench runs in about a second a corner and the ``tune`` bench in about 29 s a corner on the schematic, and the user guide keeps the measured time of ``make``, ``make test``, the sign-off run and each bench run. ``.ci/run`` prints its own total. The ``cal`` bench simulates 222 ns a run, more than the 140 ns that the plan budgets, as finding 17 explains
      - The run times in the user guide and the total that ``.ci/run`` prints
    * - 8
      - The transcription prints t_eff = δ (1 − e^(−l/δ))
@@ -77,7 +77,7 @@ The table holds each finding of the design review of the hopcoil plan, with the 
 Second round
 ------------
 
-The second round read the plan again before the VCO was designed. Findings 11 to 15 are the cases of the open issue "Cases from a second review of the plan", each of which held for the plan when it was worked through. Findings 16 to 21 came from a further reader and from the sign-off command's description of its LVS. Every one of them concerns a part that is not built yet, except 21, so each names the pending row that carries it.
+The second round read the plan again before the VCO was designed. Findings 11 to 15 are the cases of the open issue "Cases from a second review of the plan", each of which held for the plan when it was worked through. Findings 16 to 21 came from a further reader and from the sign-off command's description of its LVS. When the second round was written, every one of them concerned a part that was not built yet, except 21. The table now names the test or run that covers each, or the pending row that carries it.
 
 .. list-table::
    :header-rows: 1
@@ -99,14 +99,14 @@ The second round read the plan again before the VCO was designed. Findings 11 to
      - Calibration can keep a band that ``vtune`` cannot pull to the target
      - high
      - codes that truly give 200.1 and 198.15 counts can both read as a tie, and keeping the lower leaves the loop 0.93% low on a band whose varactor reaches only about ±0.61% at a 0.975% step with 20% overlap
-     - ``hopcoil tank`` sizes the varactor so that each side of ``vco(vtune_cal)`` reaches half the largest predicted band step plus the resolution of a 150-edge window, with 10% margin, at every corner, and prints the reach and the need. The ``cal`` bench that must step ``vtune`` to both ends after settling and report ``reach_pct`` is not built yet
-     - ``hopcoil:spec:cal_reach`` in ``signoff/pending``, and the reach and need columns that ``bin/hopcoil tank`` prints for every corner. No test covers the loop yet
+     - ``hopcoil tank`` sizes the varactor so that each side of ``vco(vtune_cal)`` reaches half the largest predicted band step plus the resolution of a 150-edge window, with 10% margin, at every corner, and prints the reach and the need. After ``done`` the ``cal`` bench steps ``vtune`` to both ends at the settled code and prints ``reach_pct``
+     - ``cal_reach/schematic`` in the sign-off run at every corner and target; ``cal-second-reach`` in ``tests/cal.test`` holds ``reach_pct`` at 2.40 GHz against the ``tune`` bench's two ends of the same band; ``bench-vco-reach-*`` hold the reach by hand in both orders of the ends
    * - 13
      - The band-select counter cannot run at the VCO frequency
      - high
      - the kit's Liberty of ``sky130_fd_sc_hd__dfxtp_1`` gives 0.27 ns from clock to Q at the lightest load and 0.05 ns of setup at tt (``tt_025C_1v80``), and 0.61 ns and 0.12 ns at ss (``ss_n40C_1v60``), read at the smallest slew and load of each table. The kit has no ss Liberty at 1.8 V, so the 1.60 V figures overstate the ss delay somewhat. A toggle stage needs 0.32 ns and 0.73 ns before any counter logic, against 0.40 ns at 2.5 GHz
-     - Not built yet. The divide ratio and window must be Verilog parameters, with a silicon setting of ratio 16 and a 16 times longer window behind an external prescaler that the Icarus tests run, and the short setting kept for the transistor transient only
-     - ``unbuilt:band_select_fsm`` in ``signoff/pending``. No test covers it yet
+     - The divide ratio, the edges counted and every window are Verilog parameters. The Verilog's defaults are the silicon setting, ratio 16 on rising edges with every time 16 times longer and a reference at half the bench's rate, and the divide-by-16 must be a prescaler outside the synthesised logic. The cal bench's short setting (ratio 1, both edges) serves the transistor transient only. The user guide gives both settings and says that the VCO block holds no divider
+     - ``band-select-silicon-*`` in ``tests/band_select.test`` (the silicon setting against the bench setting on the same band tables, window by window, and the Verilog's defaults), ``band-select-counts-silicon``, ``cosim-silicon-counts`` and ``cosim-silicon-defaults`` in ``tests/cosim.test``. No gate-level timing of the counter was run
    * - 14
      - The output pins have no load
      - medium
@@ -129,8 +129,8 @@ The second round read the plan again before the VCO was designed. Findings 11 to
      - The CI budget was 1.7 to 2.5 times over
      - high
      - 51 ``cal`` runs with 200-count windows at ratio 2 need several hundred ns each before the slowdown of the extracted netlist
-     - The ``tune`` run simulates 165 ns in about 29 s on the schematic, 0.17 s per simulated ns, written in the user guide with its run. The ``cal`` run must fit 140 ns by counting both edges at ratio 1 with short first windows, and the slowdown k of the extracted netlist must be measured once it exists
-     - ``hopcoil:spec:cal_error`` and the run times in the user guide. No test covers it yet
+     - The ``tune`` run simulates 165 ns in about 29 s on the schematic, 0.17 s per simulated ns, written in the user guide with its run. The ``cal`` run counts both edges at ratio 1 with short first windows, but the smallest band step of 0.43% forces coarse windows of 10 cycles against a full window of 25, so a run simulates 222 ns, not 140 ns. The window study in the user guide gives the error of each shorter pair. The slowdown k of the extracted netlist must be measured once it exists
+     - the run times in the user guide and the total that ``.ci/run`` prints; ``cal-windows-any-target`` in ``tests/cal.test`` holds the chosen windows over every target between bands 15 and 0 at tt. The budget is not met
    * - 18
      - The pair fault may not fail ``gm_rp``
      - medium
@@ -141,14 +141,14 @@ The second round read the plan again before the VCO was designed. Findings 11 to
      - Starting the oscillator from ``.ic`` near its settled amplitude
      - low
      - an initial tank voltage away from the operating point forces a step of inductor current at the first time point
-     - The ``tune`` bench starts from the operating point with a 0.5 mA differential current pulse of 1 ns and measures nothing in the first 5 ns. The ``cal`` bench is not built yet
-     - ``bench-vco-tune-standin`` and every ``tune`` row on the schematic
+     - The ``tune`` and ``cal`` benches start from the operating point with a 0.5 mA differential current pulse of 1 ns and measure nothing in the first 5 ns. The FSM's first window opens at 5 ns
+     - ``bench-vco-tune-standin``, every ``tune`` row and every ``cal`` row on the schematic
    * - 20
      - The calibration voltage had no defined source
      - low
      - a voltage read per corner from the ``tune`` sweep is one that a PLL's reset cannot know
-     - ``hopcoil tank`` picks ``vco(vtune_cal)`` at mid-capacitance of the varactor's small-signal C-V at tt, with its gate at ``vdd``, and writes it to the size file. The ``startup`` bench runs at it. The ``cal`` bench is not built yet
-     - ``tank-built-cal``; ``hopcoil:spec:cal_error`` stays in ``signoff/pending``
+     - ``hopcoil tank`` picks ``vco(vtune_cal)`` at mid-capacitance of the varactor's small-signal C-V at tt, with its gate at ``vdd``, and writes it to the size file. The ``startup`` bench runs at it, and the ``cal`` bench holds ``vtune`` at it at every corner until ``done``
+     - ``tank-built-cal``; ``cal_error/schematic`` and ``cal_reach/schematic`` at every corner with that one value
    * - 21
      - LVS does not hold the spiral's width and length
      - medium

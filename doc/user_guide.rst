@@ -27,6 +27,7 @@ Command            Purpose
 ``stack``          Print the values that the model reads from the kit
 ``check-layout``   Rebuild the spiral from its GDS and compare it with the size file
 ``tank``           Size the VCO's tank and devices from the spiral and write the ``vco`` block
+``cosim-flags``    Print the Verilator parameters of the band-select FSM from its settings file
 =================  ================================================================
 
 Spiral geometry
@@ -368,6 +369,104 @@ The pair fault ``tests/faults/pair_width_halved.patch`` draws both pair devices 
 
 One ``startup`` run, both bands, took 0.8 s, and one ``tune`` run, 165 ns of simulated time, took 28.7 s at tt, about 0.17 s per simulated ns (a run of ``tclsh tests/vco_second.test`` on this machine on 2026-12-25, with no other job running). The sign-off run of the CI run above, which runs the seven corners of both benches in parallel, took 40 s in all.
 
+Band calibration
+----------------
+
+The band-select FSM in ``rtl/band_select.v`` picks the band code for a target frequency. It counts edges of the VCO's clock over a window of reference cycles and runs a 4-step binary search on ``band``. It then counts the code it found and that code's neighbour over the full window and keeps the one whose count lies nearer the target, so code 0 and code 15 can both be chosen. During calibration ``vtune`` is held at ``vco(vtune_cal)`` from the size file, the same voltage at every corner, as a PLL's reset voltage would be. The VCO block itself contains no divider and no FSM.
+
+=================  =========  =====  =====================================================================
+Port               Direction  Width  Function
+=================  =========  =====  =====================================================================
+``clk``            input      1      clock to be counted, divided by ``RATIO`` inside the FSM
+``refclk``         input      1      reference clock; every step and window is a count of its cycles
+``rst_n``          input      1      asynchronous reset, active low; sets ``band`` to 8 and clears ``done``
+``start``          input      1      a rising edge, sampled on ``refclk`` without a synchroniser, starts a search
+``target``         input      12     edge count that the target frequency gives over the full window
+``band``           output     4      band code to the VCO's ``band[3:0]`` pins
+``done``           output     1      high once the code has settled, until the next start
+=================  =========  =====  =====================================================================
+
+A search runs six counts. The first four try codes 8, then 4 or 12, and so on, and step k keeps its bit when count × ``WINDOW`` > ``target`` × window. Because a higher code adds capacitance, a count above the target means the code is still too fast. The found code is then counted over the full window, and its neighbour is the next code up when that count lies above the target and the next code down otherwise (14 for code 15 and 1 for code 0). The nearer of the two counts wins, and on a tie the lower code is kept. Each count waits ``SETTLE`` reference cycles after the band changes and is read ``CLOSE`` cycles after the window shuts. Both edge counters have their own two-flop synchroniser of the gate, so the rising and the falling count cover the same span and counting both edges doubles the resolution. A reset in the middle of a search returns the FSM to code 8 and waits for a new start.
+
+The parameters have two settings. The cal bench uses the short one to keep the transistor transient short. Silicon uses the Verilog's defaults.
+
+=================  ===================================================  =========  =========
+Parameter          Meaning                                              cal bench  silicon
+=================  ===================================================  =========  =========
+``RATIO``          division of ``clk`` before counting (1 or even)      1          16
+``BOTH_EDGES``     count both edges (1) or rising edges only (0)        1          0
+``WINDOW``         full window, in reference cycles                     25         400
+``SHORT``          window of the first ``SHORT_STEPS`` search steps     10         160
+``SHORT_STEPS``    search steps that use the short window               4          4
+``SETTLE``         cycles from a band change to the window              1          16
+``CLOSE``          cycles from the end of a window to its reading       1          16
+``WIDTH``          bits of ``target`` and of each count                 12         12
+reference          rate of ``refclk``                                   500 MHz    250 MHz
+=================  ===================================================  =========  =========
+
+The target count is f × (2 with both edges, else 1) / ``RATIO`` × ``WINDOW`` × T_ref, rounded. Both settings give 240 for 2.40 GHz, because silicon divides by 16, counts one edge instead of two and runs 16 times as many cycles of a reference at half the rate. A search takes 102 reference cycles from the start edge, 204 ns in the cal bench and 6.5 µs in silicon. The bench's settings are in ``rtl/band_select.tcl``, which ``make`` turns into Verilator parameters (``bin/hopcoil cosim-flags``).
+
+In silicon the divide-by-16 must be a prescaler outside the synthesised logic, for example a current-mode divider, because a SKY130 standard-cell flip-flop cannot toggle at 2.5 GHz. The FSM's counters then run at about 150 MHz. Neither the VCO block nor this release contains that prescaler. ``CLOSE`` must also span three periods of the divided clock, 20 ns in silicon against the 64 ns that 16 cycles of 4 ns give.
+
+The cal bench
+~~~~~~~~~~~~~
+
+``make`` builds the FSM with the bench's settings into ``build/cosim/band_select.so`` through ngspice's ``vlnggen`` script, which runs Verilator. It stops with an error when Verilator is missing or builds no library, and writes the parameters beside the library in ``band_select.flags``. The ``cal`` bench refuses a library whose flags differ from ``rtl/band_select.tcl``, and it first runs the FSM alone for 4 ns and checks that reset leaves code 8, because ngspice runs on without the model when ``d_cosim`` cannot load it.
+
+The bench substitutes the spirals and places the pin loads as the ``tune`` bench does. It takes the target from the row's ``at`` (``SIGNOFF_TARGET_GHZ``) and ties the target count's bits to ``vdd`` or ground. ``clk``, ``refclk``, ``rst_n``, ``start`` and the target reach ``d_cosim`` through an ``adc_bridge`` at ``vdd``/2, and ``band`` and ``done`` come back through a ``dac_bridge`` with 50 ps edges. The transient starts from the operating point with the same 1 ns kick as the ``tune`` bench. Reset is released and ``start`` rises at 2 ns, so the first window opens at 5 ns. The bench checks that ``done`` rises at the time that the settings give (207 ns), holds the settled code at ``vco(vtune_cal)`` for 5 ns, then steps ``vtune`` to ``vco(vtune_low)`` and to ``vco(vtune_high)`` for 5 ns each. Each state is read over its last 2 ns. It prints the following figures.
+
+=====================  ======================================================================
+Figure                 Meaning
+=====================  ======================================================================
+``code``               settled band code
+``f_cal_ghz``          frequency at the settled code with ``vtune`` at ``vco(vtune_cal)``
+``offset_pct``         that frequency's signed distance from the target, in % of the target
+``error_pct``          the magnitude of ``offset_pct``
+``reach_pct``          the smaller distance by which the two ends of ``vtune`` bracket the target, in % of the target, negative when the target lies outside
+=====================  ======================================================================
+
+Choosing the windows
+~~~~~~~~~~~~~~~~~~~~
+
+A count reads one edge above or below its mean, depending on the phase of the clock at the window's ends. ``hopcoil::cosim::outcomes`` follows both readings of every count through the search and the final comparison and returns every code that the FSM can settle on, and ``doc/window_study.tcl`` takes the worst error over those codes. The band tables came from the ``tune`` bench in its ``cal`` mode (``tclsh benches/tune.tcl cal``, every band at ``vco(vtune_cal)``) at the seven corners, in development runs of 2026-12-25 on commit 6285412. At ``vco(vtune_cal)`` the band step runs from 0.43% (bands 7 to 8 at tt_cold, where bit 3 is short of 8 units) to 2.04% (ss_hot).
+
+=================  ===============  ===================  ===============
+WINDOW, SHORT      Search (ns)      At 2.30, 2.40, 2.50  Any target
+=================  ===============  ===================  ===============
+17, 6              140              2.21%                2.21%
+17, 8              156              1.44%                1.63%
+21, 8              172              0.98%                1.61%
+23, 10             196              1.07%                1.47%
+25, 8              188              0.98%                1.52%
+25, 10             204              1.07%                1.32%
+27, 10             212              0.98%                1.32%
+=================  ===============  ===================  ===============
+
+No line fits the plan's 140 ns of simulated time for a whole run, which also holds the 3 ns start and the 15 ns after ``done``. The first line's search alone takes 140 ns, and it can miss the 1.5% row at 2.30 GHz. A coarse window must resolve the smallest band step to move the result by no more than one code, and at 0.43% that step leaves the coarse windows little shorter than the full one. The bench uses 25 and 10, the shortest pair in the study that keeps every target from 2.30 to 2.50 GHz within 1.5% with some margin, and a run simulates 222 ns.
+
+Calibration on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures are from the sign-off run of the CI run of 2026-12-25 on commit 1607c91 (``.ci/run`` on a clean clone of main with an empty HOME). Each cell gives the settled code, ``offset_pct`` and ``reach_pct``.
+
+========  =====================  =====================  =====================
+Corner    2.30 GHz               2.40 GHz               2.50 GHz
+========  =====================  =====================  =====================
+tt        9, −0.34%, 2.30%       5, +0.48%, 1.55%       2, +0.58%, 1.52%
+tt_cold   9, −0.24%, 2.00%       5, +0.42%, 1.39%       2, +0.56%, 1.36%
+tt_hot    8, +0.22%, 2.09%       5, −0.05%, 2.29%       2, +0.25%, 2.10%
+ss_cold   8, −0.55%, 2.98%       5, −0.30%, 2.68%       2, +0.31%, 2.05%
+ss_hot    5, +0.40%, 2.48%       3, −0.01%, 2.94%       1, −0.16%, 3.16%
+ff_cold   10, +0.09%, 1.41%      6, +0.17%, 1.45%       3, −0.32%, 2.03%
+ff_hot    10, −0.11%, 1.82%      6, −0.04%, 1.84%       3, −0.54%, 2.41%
+========  =====================  =====================  =====================
+
+``cal_error`` is at most 0.58% (tt at 2.50 GHz) against 1.5%, and ``cal_reach`` at least 1.36% (tt_cold at 2.50 GHz) against 0. In the 30 mismatch samples at tt and 2.40 GHz the loop settled on code 5 in 26 and on code 6 in 4, with ``offset_pct`` from −0.64% to +0.83% (``cal_error_mc`` at most 0.83%, sample 11) and ``reach_pct`` at least 1.26%. Every calibration row holds on the schematic.
+
+A count reads one edge either side of its mean, 0.47% at 2.14 GHz, so the final comparison cannot separate two codes whose distances from the target differ by less than about two counts. In ``tests/cal.test`` a target 0.2% above band 15 at tt settled on code 14, 0.76% away, because the two final windows read 215 and 213 edges against a target of 214 and the tie went to the lower code. That case stays in as a listed miss.
+
+One ``cal`` run at tt and 2.40 GHz simulates 222 ns, and ngspice took 36.3 s of the bench's 37.3 s, about 0.16 s per simulated ns (``benches/cal.tcl`` in the sign-off environment on commit 4fe7fef on 2026-12-25, with no other job running). The plan budgets 140 ns a run. At the measured rate, 51 runs take about 32 core-minutes on the schematic, and the sign-off run above took 342 s for its spec group on 8 cores. With the plan's slowdown of k = 3 for the extracted netlist they would take about 95 core-minutes against the 57 that the plan allows, so the budget must be recomputed once k is measured.
+
 Layout check
 ------------
 
@@ -376,7 +475,7 @@ Layout check
 Sign-off
 --------
 
-``signoff/hopcoil.toml`` includes the specification table, lists ``hopcoil_spiral`` with its layout and ``hopcoil_vco``, which has no layout yet, and defines the command benches ``model``, ``startup`` and ``tune``. The VCO's benches are described under the VCO. The kit has no inductor model, so the spiral reaches the bench as its extracted met5 resistor. The bench reads the GDS back as ``check-layout`` does, rebuilds the geometry, and replaces the one ``sky130_fd_pr__res_generic_m5`` whose width and length lie within 1% of the drawn spiral by the model subcircuit at the corner's resistance, capacitance and temperature. It stops with an error when no resistor or more than one matches. The rest of the extraction is kept, with the body's own capacitance on its separate tied-off net. The bench grounds ``b``, drives ``a`` with an AC current at 2.4 GHz in ngspice and prints the following figures.
+``signoff/hopcoil.toml`` includes the specification table, lists ``hopcoil_spiral`` with its layout and ``hopcoil_vco``, which has no layout yet, and defines the command benches ``model``, ``startup``, ``tune`` and ``cal``. The VCO's benches are described under the VCO and under band calibration. The kit has no inductor model, so the spiral reaches the bench as its extracted met5 resistor. The bench reads the GDS back as ``check-layout`` does, rebuilds the geometry, and replaces the one ``sky130_fd_pr__res_generic_m5`` whose width and length lie within 1% of the drawn spiral by the model subcircuit at the corner's resistance, capacitance and temperature. It stops with an error when no resistor or more than one matches. The rest of the extraction is kept, with the body's own capacitance on its separate tied-off net. The bench grounds ``b``, drives ``a`` with an AC current at 2.4 GHz in ngspice and prints the following figures.
 
 ==========  ==============================================================
 Figure      Meaning
@@ -405,20 +504,20 @@ The row is met at no corner. An 8 nH spiral in 250 µm has a long, narrow trace,
 Run times
 ---------
 
-Times are wall-clock seconds from the CI run of 2026-12-25 on commit 96faa56 (``.ci/run`` on a clean clone of main with an empty HOME), on this machine, where nproc reports 8 cores.
+Times are wall-clock seconds from the CI run of 2026-12-25 on commit 1607c91 (``.ci/run`` on a clean clone of main with an empty HOME), on this machine, where nproc reports 8 cores.
 
 ==============================================  =======
 Step                                            Time
 ==============================================  =======
-``make`` (of which the optimiser 38.2 s)        237 s
-``make test``                                   255 s
-``signoff run signoff/hopcoil.toml``            40 s
-whole ``.ci/run``                               532 s
+``make``                                        331 s
+``make test``                                   306 s
+``signoff run signoff/hopcoil.toml``            351 s
+whole ``.ci/run``                               988 s
 ==============================================  =======
 
-Most of ``make`` is ``bin/hopcoil tank``, which characterises the seven corners and then repeats its passes, each of which solves the swing of many states at every corner. Most of ``make test`` is the full optimiser runs of ``tests/genetic.test``, the one run of ``bin/hopcoil paper`` in ``tests/paper.test`` and the benches of ``tests/vco_second.test``.
+Most of ``make`` is ``bin/hopcoil tank``, which characterises the seven corners and then repeats its passes, each of which solves the swing of many states at every corner. The Verilator build of the FSM takes about 8 s of it. Most of ``make test`` is the full optimiser runs of ``tests/genetic.test``, the one run of ``bin/hopcoil paper`` in ``tests/paper.test`` and the benches of ``tests/vco_second.test`` and ``tests/cal.test``. Most of the sign-off run is the 51 ``cal`` runs.
 
 Tests
 -----
 
-``make test`` runs the tcltest files in ``tests/`` and ends with ``N passed, N failed``. ``tests/genetic.test`` holds the optimiser's hand cases (rank fitness, roulette, crossover, rounding and mutation), a full run of the paper's fixed case at 1.6 GHz whose every generation is checked for a falling best Q and every individual against every constraint by its own code, the same for the free case with the element bounds, two runs of one seed, the infeasible constraint sets and garbled options. ``tests/paper.test`` runs ``bin/hopcoil paper`` once and holds the optimiser within 1% of the grid at each frequency. ``tests/extract.test`` covers the extraction of Table 1. ``tests/fringe.test`` holds Cox against one Magic run of its own, as described under the fringe capacitance. ``tests/mutual.test`` holds M of two closed square turns ten sides apart against the dipole value within 5%, with the sign flipped by a mirror, and two straight filaments against Grover's formula. ``tests/characterise.test`` covers the corner reader, the model headers, the cache (a garbled result is run again, and one that stays bad stops the run) and hand checks of the characterised devices. ``tests/tank.test`` holds every row the sizing enforces just inside and just past its bound, the worst corner and the least overlap in both orders, garbled options, a size file with no spiral and an infeasible load that must name ``band_high``. ``tests/schematic.test`` netlists the VCO from a size file in ``tests/cases/`` and checks every device, net and size, and that no ideal element is in the block. ``tests/bench_vco.test`` covers the spiral substitution, the parsers and the pickers of the benches on a stand-in netlist. ``tests/vco_second.test`` runs ``startup`` and ``tune`` at tt on the built schematic and holds them to second calculations: the predicted gm·R_tank within 30%, the frequency of band 15 at 1.8 V within 10% of 1/(2π√(LC)) from the characterised capacitances, the predicted swing within 5% of (4/π) I_tail R_tank where the clamp is off and within 20% of the bench, ``idd_ma`` within 10% of the mirror ratio times the reference current, and the varactor's largest VGS within 0.1 V of vdd + A − vtune_low. A case that fails and stays in is listed with its reason in ``tests/misses``, and is reported as a listed miss without failing the run. The planted faults are patches in ``tests/faults/`` that ``signoff`` applies to a copy of the project: ``turn_dropped.patch`` drops the innermost turn, which ``check-layout`` must catch, ``met5_spacing.patch`` cuts a met5 spacing to 0.8 µm, which DRC must catch, and ``pair_width_halved.patch`` halves the width of the cross-coupled pair, which ``gm_rp`` must catch.
+``make test`` runs the tcltest files in ``tests/`` and ends with ``N passed, N failed``. ``tests/genetic.test`` holds the optimiser's hand cases (rank fitness, roulette, crossover, rounding and mutation), a full run of the paper's fixed case at 1.6 GHz whose every generation is checked for a falling best Q and every individual against every constraint by its own code, the same for the free case with the element bounds, two runs of one seed, the infeasible constraint sets and garbled options. ``tests/paper.test`` runs ``bin/hopcoil paper`` once and holds the optimiser within 1% of the grid at each frequency. ``tests/extract.test`` covers the extraction of Table 1. ``tests/fringe.test`` holds Cox against one Magic run of its own, as described under the fringe capacitance. ``tests/mutual.test`` holds M of two closed square turns ten sides apart against the dipole value within 5%, with the sign flipped by a mirror, and two straight filaments against Grover's formula. ``tests/characterise.test`` covers the corner reader, the model headers, the cache (a garbled result is run again, and one that stays bad stops the run) and hand checks of the characterised devices. ``tests/tank.test`` holds every row the sizing enforces just inside and just past its bound, the worst corner and the least overlap in both orders, garbled options, a size file with no spiral and an infeasible load that must name ``band_high``. ``tests/schematic.test`` netlists the VCO from a size file in ``tests/cases/`` and checks every device, net and size, and that no ideal element is in the block. ``tests/bench_vco.test`` covers the spiral substitution, the parsers and the pickers of the benches on a stand-in netlist. ``tests/vco_second.test`` runs ``startup`` and ``tune`` at tt on the built schematic and holds them to second calculations: the predicted gm·R_tank within 30%, the frequency of band 15 at 1.8 V within 10% of 1/(2π√(LC)) from the characterised capacitances, the predicted swing within 5% of (4/π) I_tail R_tank where the clamp is off and within 20% of the bench, ``idd_ma`` within 10% of the mirror ratio times the reference current, and the varactor's largest VGS within 0.1 V of vdd + A − vtune_low. ``tests/cosim.test`` covers the FSM's settings file (garbled, missing and unknown keys, an odd ratio, a target one count past the counter's width), the target count of 2.40 GHz by hand, the cycle count of a search, the silicon setting's counts and the Verilog's defaults, and ``hopcoil::cosim::outcomes`` and ``worst`` on band tables whose counts come out whole, with a tie and the worst target in both orders. ``tests/band_select.test`` runs the FSM in Icarus against a behavioural oscillator whose band counts are given: targets that end on code 0 and code 15 just inside and just outside the range, a target exactly between bands 7 and 8 found from either side by the phase of the oscillator (both end on 7), a coarse decision that drops bit 3 on a band above the target and is corrected by the final comparison, a reset during step 2 followed by a new start that repeats the clean run window by window, the silicon setting against the bench setting on the same tables, garbled targets and band files, a ratio of 3 and a window past the FSM's 16-bit timer, which must stop at the start of simulation. ``tests/cal.test`` runs the ``tune`` bench in both modes and five ``cal`` runs at tt. It holds the code at 2.40 GHz to one that the ``tune`` bench's band table allows and its frequency to that band's within 0.25%, ``offset_pct`` and its sign and ``reach_pct`` to the ``tune`` bench's figures, the chosen windows over every target between bands 15 and 0 to 1.5%, and targets just inside and just outside bands 0 and 15 to codes 0 and 15. It also makes the bench fail on a garbled target, a target count past 12 bits and a missing, stale or unloadable FSM model, and makes ``make`` fail without Verilator on ``PATH`` and on Verilog that Verilator rejects. A case that fails and stays in is listed with its reason in ``tests/misses``, and is reported as a listed miss without failing the run. The planted faults are patches in ``tests/faults/`` that ``signoff`` applies to a copy of the project: ``turn_dropped.patch`` drops the innermost turn, which ``check-layout`` must catch, ``met5_spacing.patch`` cuts a met5 spacing to 0.8 µm, which DRC must catch, and ``pair_width_halved.patch`` halves the width of the cross-coupled pair, which ``gm_rp`` must catch.

@@ -1,6 +1,6 @@
 # hopcoil
 
-hopcoil sizes on-chip square spirals and LC tanks on SKY130. It evaluates the lumped physical model of a spiral (Greenhouse inductance, skin-effect series resistance, oxide and substrate branches) and picks the geometry with the best Q at a target inductance, by the genetic algorithm of its reference paper or by a brute-force grid. It then sizes the tank and devices of a 2.4 GHz NMOS cross-coupled VCO from that spiral and from ngspice characterisation of the kit's devices at every corner. Every schematic and layout is generated from the size file it writes, so a new sizing run rebuilds the whole cell. The VCO has a schematic and its benches, and its layout comes in a later release.
+hopcoil sizes on-chip square spirals and LC tanks on SKY130. It evaluates the lumped physical model of a spiral (Greenhouse inductance, skin-effect series resistance, oxide and substrate branches) and picks the geometry with the best Q at a target inductance, by the genetic algorithm of its reference paper or by a brute-force grid. It then sizes the tank and devices of a 2.4 GHz NMOS cross-coupled VCO from that spiral and from ngspice characterisation of the kit's devices at every corner. Every schematic and layout is generated from the size file it writes, so a new sizing run rebuilds the whole cell. The VCO has a schematic and its benches, and its layout comes in a later release. A band-select FSM in Verilog calibrates the band code, and the `cal` bench runs it against the transistor VCO through ngspice's `d_cosim`.
 
 ## Quick start
 
@@ -10,7 +10,7 @@ make test   # run every test; the last line is "N passed, N failed"
 make paper  # write the paper's 8 nH study to build/paper.txt
 ```
 
-`make` writes `build/sizes.tcl`, the xschem netlists `build/spice/hopcoil_spiral.spice` and `build/spice/hopcoil_vco.spice` and the layout `build/gds/hopcoil_spiral.gds`. The user guide in `doc/user_guide.rst` explains the model, the choice of the default spiral and the figures of the last runs.
+`make` writes `build/sizes.tcl`, the xschem netlists `build/spice/hopcoil_spiral.spice` and `build/spice/hopcoil_vco.spice`, the layout `build/gds/hopcoil_spiral.gds` and the FSM's Verilator model `build/cosim/band_select.so`. The user guide in `doc/user_guide.rst` explains the model, the choice of the default spiral and the figures of the last runs.
 
 ## Commands
 
@@ -23,9 +23,10 @@ make paper  # write the paper's 8 nH study to build/paper.txt
 | `bin/hopcoil netlist` | Write that model as a SPICE subcircuit |
 | `bin/hopcoil stack` | Print the kit values the model reads |
 | `bin/hopcoil check-layout` | Rebuild the spiral from its GDS and compare it with the size file |
+| `bin/hopcoil cosim-flags` | Print the Verilator parameters of the FSM from `rtl/band_select.tcl` |
 
 The package loads with `package require hopcoil` in tclsh and in Magic once the repository root is on `auto_path`.
 
 ## Tools
 
-hopcoil needs `tclsh` 8.6 with tcllib, Magic, xschem, ngspice, Netgen and KLayout, the sky130A kit under `$PDK_ROOT`, and the `signoff` command. `signoff run signoff/hopcoil.toml` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. Items that are not met yet are listed in `signoff/pending`. `.ci/run` builds everything, runs `make test` and the whole sign-off, and prints that list.
+hopcoil needs `tclsh` 8.6 with tcllib, Magic, xschem, ngspice with its `vlnggen` script, Verilator and g++, Icarus Verilog (`iverilog` and `vvp`), Netgen and KLayout, the sky130A kit under `$PDK_ROOT`, and the `signoff` command. `signoff run signoff/hopcoil.toml` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. Items that are not met yet are listed in `signoff/pending`. `.ci/run` builds everything, runs `make test` and the whole sign-off, and prints that list.
