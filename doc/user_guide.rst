@@ -386,7 +386,7 @@ Port               Direction  Width  Function
 ``done``           output     1      high once the code has settled, until the next start
 =================  =========  =====  =====================================================================
 
-A search runs six counts. The first four try codes 8, then 4 or 12, and so on, and step k keeps its bit when count × ``WINDOW`` > ``target`` × window. Because a higher code adds capacitance, a count above the target means the code is still too fast. The found code is then counted over the full window, and its neighbour is the next code up when that count lies above the target and the next code down otherwise (14 for code 15 and 1 for code 0). The nearer of the two counts wins, and on a tie the lower code is kept. Each count waits ``SETTLE`` reference cycles after the band changes and is read ``CLOSE`` cycles after the window shuts. Both edge counters have their own two-flop synchroniser of the gate, so the rising and the falling count cover the same span and counting both edges doubles the resolution. A reset in the middle of a search returns the FSM to code 8 and waits for a new start.
+A search runs six counts. The first four try codes 8, then 4 or 12, and so on, and step k keeps its bit when count × ``WINDOW`` > ``target`` × window. Because a higher code adds capacitance, a count above the target means the code is still too fast. The found code is then counted over the full window, and its neighbour is the next code up when that count lies above the target and the next code down otherwise (14 for code 15 and 1 for code 0). The nearer of the two counts wins, and on a tie the lower code is kept. Each count waits ``SETTLE`` reference cycles after the band changes and is read ``CLOSE`` cycles after the window shuts. Both edge counters have their own two-flop synchroniser of the gate, so the rising and the falling count cover the same span and counting both edges doubles the resolution. A reset in the middle of a search returns the FSM to code 8. The next search begins at the next rising edge of ``start``, or at the first reference edge after the reset when ``start`` is already high, as in the cal bench.
 
 The parameters have two settings. The cal bench uses the short one to keep the transistor transient short. Silicon uses the Verilog's defaults.
 
@@ -447,7 +447,7 @@ No line fits the plan's 140 ns of simulated time for a whole run, which also hol
 Calibration on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures are from the sign-off run of the CI run of 2026-12-25 on commit 1607c91 (``.ci/run`` on a clean clone of main with an empty HOME). Each cell gives the settled code, ``offset_pct`` and ``reach_pct``.
+The figures are from the sign-off run of the CI run of 2026-12-25 on commit 0737122 (``.ci/run`` on a clean clone of main with an empty HOME), whose ``values.csv`` was identical to that of the CI run on commit 1607c91. Each cell gives the settled code, ``offset_pct`` and ``reach_pct``.
 
 ========  =====================  =====================  =====================
 Corner    2.30 GHz               2.40 GHz               2.50 GHz
@@ -465,7 +465,7 @@ ff_hot    10, −0.11%, 1.82%      6, −0.04%, 1.84%       3, −0.54%, 2.41%
 
 A count reads one edge either side of its mean, 0.47% at 2.14 GHz, so the final comparison cannot separate two codes whose distances from the target differ by less than about two counts. In ``tests/cal.test`` a target 0.2% above band 15 at tt settled on code 14, 0.76% away, because the two final windows read 215 and 213 edges against a target of 214 and the tie went to the lower code. That case stays in as a listed miss.
 
-One ``cal`` run at tt and 2.40 GHz simulates 222 ns, and ngspice took 36.3 s of the bench's 37.3 s, about 0.16 s per simulated ns (``benches/cal.tcl`` in the sign-off environment on commit 4fe7fef on 2026-12-25, with no other job running). The plan budgets 140 ns a run. At the measured rate, 51 runs take about 32 core-minutes on the schematic, and the sign-off run above took 342 s for its spec group on 8 cores. With the plan's slowdown of k = 3 for the extracted netlist they would take about 95 core-minutes against the 57 that the plan allows, so the budget must be recomputed once k is measured.
+One ``cal`` run at tt and 2.40 GHz simulates 222 ns, and ngspice took 36.3 s of the bench's 37.3 s, about 0.16 s per simulated ns (``benches/cal.tcl`` in the sign-off environment on commit 4fe7fef on 2026-12-25, with no other job running). The plan budgets 140 ns a run. At the measured rate, 51 runs take about 32 core-minutes on the schematic, and the sign-off run above took 291 s for its spec group on 8 cores. With the plan's slowdown of k = 3 for the extracted netlist they would take about 95 core-minutes against the 57 that the plan allows, so the budget must be recomputed once k is measured.
 
 Layout check
 ------------
@@ -504,15 +504,15 @@ The row is met at no corner. An 8 nH spiral in 250 µm has a long, narrow trace,
 Run times
 ---------
 
-Times are wall-clock seconds from the CI run of 2026-12-25 on commit 1607c91 (``.ci/run`` on a clean clone of main with an empty HOME), on this machine, where nproc reports 8 cores.
+Times are wall-clock seconds from the CI run of 2026-12-25 on commit 0737122 (``.ci/run`` on a clean clone of main with an empty HOME), on this machine, where nproc reports 8 cores.
 
 ==============================================  =======
 Step                                            Time
 ==============================================  =======
-``make``                                        331 s
-``make test``                                   306 s
-``signoff run signoff/hopcoil.toml``            351 s
-whole ``.ci/run``                               988 s
+``make``                                        239 s
+``make test``                                   320 s
+``signoff run signoff/hopcoil.toml``            300 s
+whole ``.ci/run``                               859 s
 ==============================================  =======
 
 Most of ``make`` is ``bin/hopcoil tank``, which characterises the seven corners and then repeats its passes, each of which solves the swing of many states at every corner. The Verilator build of the FSM takes about 8 s of it. Most of ``make test`` is the full optimiser runs of ``tests/genetic.test``, the one run of ``bin/hopcoil paper`` in ``tests/paper.test`` and the benches of ``tests/vco_second.test`` and ``tests/cal.test``. Most of the sign-off run is the 51 ``cal`` runs.
