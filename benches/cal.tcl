@@ -168,7 +168,7 @@ if {[catch {
             [expr {$done_at * 1e9}] [expr {$done * 1e9}]]
     }
 
-    # Log the code at the end of every step
+    # Log the code and frequency of every window
     lassign [vcobench::table $table {vd v(band3) v(band2) v(band1) v(band0) v(done)}] times vd b3 b2 b1 b0 done_v
     set bands [list $b3 $b2 $b1 $b0]
     set at $begin
