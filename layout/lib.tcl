@@ -1,0 +1,161 @@
+# Layout helpers of the VCO blocks
+
+namespace eval lay {
+    variable sizes {}
+    variable sizes_path ""
+}
+
+proc lay::fail {message} {
+    return -code error -errorcode {HOPCOIL LAYOUT} $message
+}
+
+# Read the size file strictly
+proc lay::read_sizes {path} {
+    variable sizes
+    variable sizes_path
+    set sizes [hopcoil::sizes::read $path]
+    set sizes_path $path
+    return $sizes
+}
+
+# Fetch one size, which must be a positive number
+proc lay::size {block key} {
+    variable sizes
+    variable sizes_path
+    set value [hopcoil::sizes::get $sizes $block $key $sizes_path]
+    if {![hopcoil::finite $value] || $value <= 0} {
+        fail "sizes: $block\($key\) in $sizes_path must be a positive number, not '$value'"
+    }
+    return $value
+}
+
+# Fetch one whole count
+proc lay::count {block key} {
+    set value [size $block $key]
+    if {$value != round($value)} {
+        fail "sizes: $block\($key\) in $::lay::sizes_path must be a whole number, not '$value'"
+    }
+    return [expr {int(round($value))}]
+}
+
+# Round a length in um to the 0.005 um grid
+proc lay::grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+# Set the box in um
+proc lay::area {x1 y1 x2 y2} {
+    magic::box [format %.3fum [grid $x1]] [format %.3fum [grid $y1]] [format %.3fum [grid $x2]] [format %.3fum [grid $y2]]
+}
+
+# Paint a rectangle in um
+proc lay::rect {layer x1 y1 x2 y2} {
+    area [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+# Draw one contact of the kit at the box centre
+#
+# The kit's procedures paint the cut layer with the metal around it, so
+# each contact is given the least size that they accept.
+proc lay::contact {kind x y {width 0} {height 0}} {
+    set least [dict get {mcon 0.17 via1 0.26 via2 0.28 via3 0.32 via4 1.18} $kind]
+    set width [expr {max($width, $least)}]
+    set height [expr {max($height, $least)}]
+    area [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+    sky130::${kind}_draw
+}
+
+# Stack contacts from one metal to another at a point
+proc lay::stack {from to x y {width 0} {height 0}} {
+    set layers {li m1 m2 m3 m4 m5}
+    set cuts {mcon via1 via2 via3 via4}
+    set low [lsearch $layers $from]
+    set high [lsearch $layers $to]
+    if {$low < 0 || $high < 0 || $low >= $high} {
+        fail "layout: no contact stack from $from to $to"
+    }
+    for {set i $low} {$i < $high} {incr i} {
+        contact [lindex $cuts $i] $x $y $width $height
+    }
+}
+
+# Make a device with the kit's Magic generator
+#
+# The generator prints its errors and goes on, so an empty cell is
+# caught here. Magic does not load another cell while a cell is
+# selected, so the selection is cleared first.
+proc lay::device {type args} {
+    set cell [magic::gencell_makecell sky130::$type {*}$args]
+    set here [cellname list self]
+    load $cell -silent
+    select top cell
+    lassign [magic::box values] x1 y1 x2 y2
+    select clear
+    load $here -silent
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        fail "layout: the kit's generator drew nothing for $type with $args"
+    }
+    return $cell
+}
+
+# Place a cell with its origin at a point in um
+#
+# Orientation h mirrors the cell about its vertical axis.
+proc lay::place {cell name x y {orient 0}} {
+    magic::box 0 0 0 0
+    set child "child 0 0 parent [format %.3fum [grid $x]] [format %.3fum [grid $y]]"
+    if {$orient eq "0"} {
+        getcell $cell {*}$child
+    } else {
+        getcell $cell $orient {*}$child
+    }
+    identify $name
+    return $name
+}
+
+# Label a pin on metal and make it a port
+proc lay::pin {name layer x1 y1 x2 y2 index {class inout}} {
+    area $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+    port $name class $class
+}
+
+# Start an empty cell
+proc lay::start {cell} {
+    load $cell -silent
+    select top cell
+    erase *
+    foreach child [cellname list children $cell] {
+        # Clear instances left from an earlier drawing
+        catch {select cell $child; delete}
+    }
+    return $cell
+}
+
+# Write a cell's GDS and check it is there
+proc lay::write {cell path} {
+    load $cell -silent
+    file mkdir [file dirname $path]
+    gds write $path
+    if {![file exists $path] || [file size $path] == 0} {
+        fail "layout: Magic wrote no GDS to $path"
+    }
+    puts "wrote $cell to $path"
+}
+
+# Find the bounding box of one layer of a cell in um
+proc lay::extent {cell layer} {
+    set here [cellname list self]
+    load $cell -silent
+    select top cell
+    select area $layer
+    set found [select bbox]
+    select clear
+    load $here -silent
+    if {[llength $found] != 4} {
+        fail "layout: cell $cell has no $layer"
+    }
+    return [lmap value $found {expr {$value * 0.005}}]
+}
