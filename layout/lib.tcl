@@ -58,10 +58,16 @@ proc lay::rect {layer x1 y1 x2 y2} {
 #
 # The kit's procedures paint the cut layer with the metal around it, so
 # each contact is given the least size that they accept.
+#
+# The centre goes on the grid and each size up to a whole 0.01 um, so
+# that rounding never leaves a contact under its least size, which the
+# kit's procedures skip with no more than a message.
 proc lay::contact {kind x y {width 0} {height 0}} {
     set least [dict get {mcon 0.17 via1 0.26 via2 0.28 via3 0.32 via4 1.18} $kind]
-    set width [expr {max($width, $least)}]
-    set height [expr {max($height, $least)}]
+    set width [expr {ceil(max($width, $least) * 100.0 - 1e-6) / 100.0}]
+    set height [expr {ceil(max($height, $least) * 100.0 - 1e-6) / 100.0}]
+    set x [grid $x]
+    set y [grid $y]
     area [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
     sky130::${kind}_draw
 }
@@ -158,4 +164,47 @@ proc lay::extent {cell layer} {
         fail "layout: cell $cell has no $layer"
     }
     return [lmap value $found {expr {$value * 0.005}}]
+}
+
+# Make a multi-finger MOS and measure it
+#
+# Returns the cell, the finger pitch, the offset that centres the
+# diffusion on the placing point and the gate pad rows above (top) and
+# below (bottom) the diffusion centre, each as a y range of the poly
+# contact. Diffusion j of a placed cell lies at x + (j - nf/2) pitch.
+proc lay::mos {type w l nf {top 1} {bottom 1}} {
+    set cell [device $type w $w l $l nf $nf guard 0 topc $top botc $bottom full_metal 1]
+    set contact [expr {[string match *pfet* $type] ? "pdiffc" : "ndiffc"}]
+    lassign [extent $cell $contact] x1 y1 x2 y2
+    if {$nf > 1} {
+        set pitch [expr {($x2 - $x1 - 0.17) / $nf}]
+    } else {
+        set pitch [expr {$x2 - $x1 - 0.17}]
+    }
+    set centre [expr {($y1 + $y2) / 2.0}]
+    lassign [extent $cell polycont] - p1 - p2
+    return [dict create cell $cell pitch $pitch dy [expr {-$centre}] nf $nf w $w \
+        top [list [expr {$p2 - 0.17 - $centre}] [expr {$p2 - $centre}]] \
+        bottom [list [expr {$p1 - $centre}] [expr {$p1 + 0.17 - $centre}]]]
+}
+
+# Place a measured MOS with its diffusion centred on a point
+#
+# Returns the x of every diffusion from left to right.
+proc lay::put {mos name x y {orient 0}} {
+    place [dict get $mos cell] $name $x [expr {$y + [dict get $mos dy]}] $orient
+    set nf [dict get $mos nf]
+    set found {}
+    for {set j 0} {$j <= $nf} {incr j} {
+        lappend found [expr {$x + ($j - $nf / 2.0) * [dict get $mos pitch]}]
+    }
+    return $found
+}
+
+# Find the inner limit for devices beside the axis
+#
+# Devices keep 8 um from the spirals' facing edges, and the substrate
+# ring takes the outer 0.7 um of what is left.
+proc lay::edge {} {
+    return [expr {[size vco gap_um] / 2.0 - 8.0 - 0.7}]
 }
