@@ -28,7 +28,7 @@ proc startup_band {settings sizes cells pair band} {
     set table [file join $folder startup_band$band.ac.txt]
     set control [list op]
     foreach side {p n} {
-        lappend control "let gm_$side = [join [lmap device [dict get $pair $side] {dict get $device gm}] { + }]"
+        lappend control "let gm_$side = [vcobench::gm_sum [dict get $pair $side]]"
     }
     lappend control "print gm_p gm_n" "ac lin $points $fmin $fmax" \
         "let y = 1 / (v(outp) - v(outn))" "let y_re = real(y)" "let y_im = imag(y)" \

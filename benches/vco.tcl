@@ -9,6 +9,8 @@ namespace eval vcobench {
     variable pins {vdd vdd_buf vss vtune band[3] band[2] band[1] band[0] outp outn clk}
     variable nets {vdd vdd_buf 0 vtune band3 band2 band1 band0 outp outn clk}
     variable loads {outp 50e-15 outn 50e-15 clk 20e-15}
+    # Name the pins that every bench drives by a source
+    variable driven {vdd vdd_buf vss vtune band[3] band[2] band[1] band[0]}
 }
 
 proc vcobench::fail {message} {
@@ -100,17 +102,19 @@ proc vcobench::spiral {settings sizes} {
         -temp [dict get $settings temp]]
     set freq [dict get $sizes spiral freq]
     set model [hopcoil::model::evaluate $geometry $process $freq]
-    return [dict create geometry $geometry model $model source $source freq $freq]
+    return [dict create geometry $geometry model $model source $source freq $freq stack $stack]
 }
 
 # Write the substituted cells
 proc vcobench::cells {settings sizes spiral} {
     variable cell
+    variable driven
     set text [hopcoil::slurp [dict get $settings netlist] NETLIST "vco bench"]
     set geometry [dict get $spiral geometry]
     set k [dict get $sizes vco k]
+    set wire [hopcoil::netlist::wire_factor [dict get $spiral stack] [dict get $settings res] [dict get $settings temp]]
     set swap [hopcoil::netlist::pair $text $cell [dict get $geometry w] [dict get $geometry body_length] \
-        $k [dict get $spiral model]]
+        $k [dict get $spiral model] [dict get $wire factor] $driven]
     ports [dict get $swap text]
 
     # Log the substitution
@@ -121,13 +125,9 @@ proc vcobench::cells {settings sizes spiral} {
         [expr {[dict get $spiral freq] / 1e9}] [dict get $settings res] [dict get $settings cap] [dict get $settings temp] \
         [expr {[dict get $model ls] * 1e9}] [dict get $model rs] [expr {[dict get $model cs] * 1e15}] \
         [expr {[dict get $model cox] * 1e15}] [expr {[dict get $model csi] * 1e15}] [dict get $model rsi] $k]
-    foreach pair [dict get $swap expanded] {
-        say "expanded: [lindex $pair 0] -> [lindex $pair 1]"
+    foreach line [summary $swap $wire] {
+        say $line
     }
-    say "match rule: [dict get $swap rule]"
-    say "replaced on side p: [dict get $swap replaced_p]"
-    say "replaced on side n: [dict get $swap replaced_n]"
-    say "replaced by: [dict get $swap instance] (ports a_p b_p a_n b_n sub)"
 
     set path [file join [dict get $settings folder] cells_with_pair.spice]
     set channel [open $path w]
@@ -136,6 +136,45 @@ proc vcobench::cells {settings sizes spiral} {
     say "cells with the spiral pair written to $path"
     dict set swap path $path
     return $swap
+}
+
+# Describe the substitution for the log
+proc vcobench::summary {swap wire} {
+    variable cell
+    variable driven
+    set lines {}
+    if {[dict get $swap extraction]} {
+        lappend lines "netlist: an extraction, since it defines no hopcoil_spiral subcircuit"
+    } else {
+        lappend lines "netlist: a schematic, since it defines hopcoil_spiral"
+    }
+    foreach pair [dict get $swap expanded] {
+        lappend lines "expanded: [lindex $pair 0] -> [lindex $pair 1]"
+    }
+    lappend lines "match rule: [dict get $swap rule]"
+    lappend lines "replaced on side p: [dict get $swap replaced_p]"
+    lappend lines "replaced on side n: [dict get $swap replaced_n]"
+    lappend lines "replaced by: [dict get $swap instance] (ports a_p b_p a_n b_n sub, sub on vss)"
+
+    # Report each body net
+    lappend lines "body net rule: [dict get $swap body_rule]"
+    dict for {side body} [dict get $swap bodies] {
+        if {[dict get $body net] eq ""} {
+            lappend lines "body net of side $side: none, as a schematic has none; deleted 0 capacitors"
+            continue
+        }
+        set ties [dict get $body ties]
+        lappend lines [format "body net of side %s: deleted %s with %d capacitors of %.4g fF in all and %s" \
+            $side [dict get $body net] [llength [dict get $body capacitors]] [expr {[dict get $body farads] * 1e15}] \
+            [expr {[llength $ties] ? "the float tie [join $ties {, }]" : "no float tie"}]]
+    }
+
+    # Report the scaling and the DC check
+    lappend lines [format "scaled %d wire resistors by %.6g: met5 sheet %.4g over %.4g ohm/sq at res %s, times rho at %s C over rho at 27 C, %.6g" \
+        [llength [dict get $swap scaled]] [dict get $swap scale] [dict get $wire sheet] [dict get $wire nominal] \
+        [dict get $wire res] [dict get $wire temp] [dict get $wire rho]]
+    lappend lines "DC paths: all [dict get $swap nodes] nodes of $cell reach [join $driven {, }] or ground without the float ties"
+    return $lines
 }
 
 # Read the settings, substitute the spirals and list the devices of one bench
@@ -251,6 +290,14 @@ proc vcobench::pair_side {devices side} {
         fail "netlist: no nfet of side $side has its drain on $tank, its gate on $gate and its source on tail"
     }
     return $found
+}
+
+# Sum gm over one side's devices
+proc vcobench::gm_sum {devices} {
+    if {[llength $devices] == 0} {
+        fail "no device to sum gm over"
+    }
+    return [join [lmap device $devices {dict get $device gm}] { + }]
 }
 
 # Write a bench deck

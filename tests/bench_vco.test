@@ -10,13 +10,15 @@ set sizes [hopcoil::sizes::read [file join $cases vco_sizes_standin.tcl]]
 set w [dict get $sizes spiral w]
 set body [dict get $sizes spiral body_length]
 set model {ls 3.9e-9 rs 7.4 cs 2e-14 cox 1.2e-13 csi 3e-14 rsi 400}
+set driven $vcobench::driven
 
 # Write the stand-in as Magic and signoff would extract it
 #
 # Spirals become met5 resistors with a piece on their vdd end, side n
-# written from its tank end. Every finger of every multiple becomes a
-# device of its own, with drain and source swapped on every other one,
-# and each pair finger's source sits on its own piece of tail.
+# written from its tank end, and each gets a body net that couples to
+# its tank and to vss. Every finger of every multiple becomes a device
+# of its own, with drain and source swapped on every other one, and each
+# pair finger's source sits on its own piece of tail.
 proc flatten {text} {
     set lines [hopcoil::netlist::lines $text]
     set cells [hopcoil::netlist::subcircuits $lines]
@@ -38,6 +40,9 @@ proc flatten {text} {
             set piece "vdd__m5_10_20n$count"
             set ends [expr {[lindex $nodes 1] eq "outn" ? "[lindex $nodes 1] $piece" : "$piece [lindex $nodes 1]"}]
             lappend result "R$count $ends sky130_fd_pr__res_generic_m5 w=14.31 l=2.70603k" "Rw$count $piece vdd 0.01"
+            set net "net_${count}_0_m5"
+            lappend result "Cw${count}a $net [lindex $nodes 1] 3.03791e-14" "Cw${count}b $net vss 2.1656e-13" \
+                "Rfloat$count $net 0 1e15"
             incr count
             continue
         }
@@ -116,34 +121,34 @@ proc figure {output name} {
 puts "substitution"
 
 test bench-vco-pair-hierarchical {both spiral instances of the schematic are replaced by one pair} -body {
-    set swap [hopcoil::netlist::pair $standin hopcoil_vco $w $body 0.01 $model]
+    set swap [hopcoil::netlist::pair $standin hopcoil_vco $w $body 0.01 $model 1.0 $driven]
     list [dict get $swap replaced_p] [dict get $swap replaced_n] [dict get $swap instance] \
         [llength [dict get $swap expanded]] [regexp -all -line {^R1_XL} [dict get $swap text]]
 } -result [list "R1_XL1 vdd outp sky130_fd_pr__res_generic_m5 W=14.31 L=2706.03 m=1" \
     "R1_XL2 vdd outn sky130_fd_pr__res_generic_m5 W=14.31 L=2706.03 m=1" \
-    "Xspiral_pair vdd outp vdd outn 0 hopcoil_spiral_pair" 2 0]
+    "Xspiral_pair vdd outp vdd outn vss hopcoil_spiral_pair" 2 0]
 
 test bench-vco-pair-flat {the flat form's resistors are found over their pieces and in either order} -body {
-    set swap [hopcoil::netlist::pair [flatten $standin] hopcoil_vco $w $body 0.01 $model]
+    set swap [hopcoil::netlist::pair [flatten $standin] hopcoil_vco $w $body 0.01 $model 1.0 $driven]
     list [dict get $swap instance] [llength [dict get $swap expanded]]
-} -result [list "Xspiral_pair vdd__m5_10_20n0 outp vdd__m5_10_20n1 outn 0 hopcoil_spiral_pair" 0]
+} -result [list "Xspiral_pair vdd__m5_10_20n0 outp vdd__m5_10_20n1 outn vss hopcoil_spiral_pair" 0]
 
 test bench-vco-pair-none {no spiral of the drawn size fails and names the rule and what was found} -body {
-    hopcoil::netlist::pair $standin hopcoil_vco $w [expr {$body * 1.011}] 0.01 $model
+    hopcoil::netlist::pair $standin hopcoil_vco $w [expr {$body * 1.011}] 0.01 $model 1.0 $driven
 } -returnCodes error -match glob -result "*side p matched no resistor by the rule *L within 1% of 2735.8*R1_XL1 vdd outp*"
 
 test bench-vco-pair-width-inside {a width 0.9% off still matches} -body {
-    dict get [hopcoil::netlist::pair $standin hopcoil_vco [expr {$w * 1.009}] $body 0.01 $model] instance
-} -result "Xspiral_pair vdd outp vdd outn 0 hopcoil_spiral_pair"
+    dict get [hopcoil::netlist::pair $standin hopcoil_vco [expr {$w * 1.009}] $body 0.01 $model 1.0 $driven] instance
+} -result "Xspiral_pair vdd outp vdd outn vss hopcoil_spiral_pair"
 
 test bench-vco-pair-two {two spirals on side n fail and show both} -body {
     set text [string map {"XL2 vdd outn hopcoil_spiral" "XL2 vdd outn hopcoil_spiral\nXL3 outn vdd hopcoil_spiral"} $standin]
-    hopcoil::netlist::pair $text hopcoil_vco $w $body 0.01 $model
+    hopcoil::netlist::pair $text hopcoil_vco $w $body 0.01 $model 1.0 $driven
 } -returnCodes error -match glob -result "*side n matched 2 resistors, not one*R1_XL2 vdd outn*R1_XL3 outn vdd*"
 
 test bench-vco-pair-multiple {a spiral with m=2 does not match} -body {
     set text [string map {"R1 a b sky130_fd_pr__res_generic_m5 W=14.31 L=2706.03 m=1" "R1 a b sky130_fd_pr__res_generic_m5 W=14.31 L=2706.03 m=2"} $standin]
-    hopcoil::netlist::pair $text hopcoil_vco $w $body 0.01 $model
+    hopcoil::netlist::pair $text hopcoil_vco $w $body 0.01 $model 1.0 $driven
 } -returnCodes error -match glob -result "*side p matched no resistor*"
 
 test bench-vco-expand-extra {a spiral subcircuit that holds more than its resistor is not expanded} -body {
@@ -156,12 +161,12 @@ test bench-vco-expand-undefined {a spiral instance with no definition fails} -bo
 } -returnCodes error -match glob -result "*instantiates hopcoil_spiral, which the netlist does not define*"
 
 test bench-vco-pair-no-cell {a netlist without the cell fails} -body {
-    hopcoil::netlist::pair ".subckt other a b\n.ends" hopcoil_vco $w $body 0.01 $model
+    hopcoil::netlist::pair ".subckt other a b\n.ends" hopcoil_vco $w $body 0.01 $model 1.0 $driven
 } -returnCodes error -match glob -result "*defines no subcircuit hopcoil_vco*"
 
 foreach {name k} {positive 0.01 negative -0.02} {
     test bench-vco-coupling-$name "k of $k reaches the K line with its sign" -body {
-        set swap [hopcoil::netlist::pair $standin hopcoil_vco $w $body $k $model]
+        set swap [hopcoil::netlist::pair $standin hopcoil_vco $w $body $k $model 1.0 $driven]
         regexp -inline -line {^K.*$} [dict get $swap text]
     } -result [list "Kpair Ls_p Ls_n $k"]
 }
@@ -176,20 +181,279 @@ test bench-vco-pair-model {each side holds a copy of the spiral model on its own
 } -result [list ".subckt pair a_p b_p a_n b_n sub" "Ls_p a_p mid_p 3.900000e-09" \
     "Ls_n a_n mid_n 3.900000e-09" "Rsi_b_n ox_b_n sub 4.000000e+02"]
 
+puts "substitution on an extraction"
+
+set extracted [hopcoil::slurp [file join $cases vco_extracted.spice] CASE test]
+
+# Substitute the stand-in extraction with the stand-in's spiral
+proc swap_extracted {text {scale 1.0}} {
+    hopcoil::netlist::pair $text hopcoil_vco $::w $::body 0.01 $::model $scale $::driven
+}
+
+# Drop the lines that begin with the given element names
+proc without {text names} {
+    join [lmap line [split $text \n] {
+        if {[lindex [split [string trim $line]] 0] in $names} continue
+        set line
+    }] \n
+}
+
+# Add lines just before the end of the cell
+proc with {text lines} {
+    string map [list ".ends hopcoil_vco" "[join $lines \n]\n.ends hopcoil_vco"] $text
+}
+
+test bench-vco-extracted-match {both spirals of the extraction are found over their pieces, side n written from its tank end} -body {
+    set swap [swap_extracted $extracted]
+    list [dict get $swap extraction] [lindex [dict get $swap replaced_p] 0] [lindex [dict get $swap replaced_n] 0] \
+        [dict get $swap instance]
+} -result [list 1 R0 R1 "Xspiral_pair vdd__m5_10_20n0 outp__m4_150_40n0 vdd__m5_290_20n0 outn__m4_300_40n0 vss hopcoil_spiral_pair"]
+
+test bench-vco-extracted-substrate {the models' substrate node is the cell's vss, not node 0} -body {
+    set instance [dict get [swap_extracted $extracted] instance]
+    list [lindex $instance 5] [lsearch -exact $instance 0]
+} -result {vss -1}
+
+test bench-vco-extracted-none {an extraction whose spirals are 1.1% too long matches nothing and shows the rule and the resistors seen} -body {
+    swap_extracted [string map {l=2.70603k l=2.73580k} $extracted]
+} -returnCodes error -match glob -result "*side p matched no resistor by the rule*L within 1% of 2706.03 um*R0 vdd__m5_10_20n0 outp__m4_150_40n0 *; R1 outn__m4_300_40n0*"
+
+test bench-vco-extracted-width-past {a width 1.1% over the drawn one matches nothing} -body {
+    swap_extracted [string map {w=14.31 w=14.4674} $extracted]
+} -returnCodes error -match glob -result "*side p matched no resistor*W within 1% of 14.31 um*"
+
+test bench-vco-extracted-length-inside {a length 0.9% over the drawn one still matches} -body {
+    dict get [swap_extracted [string map {l=2.70603k l=2.73038k} $extracted]] instance
+} -result "Xspiral_pair vdd__m5_10_20n0 outp__m4_150_40n0 vdd__m5_290_20n0 outn__m4_300_40n0 vss hopcoil_spiral_pair"
+
+test bench-vco-extracted-three {a third matching resistor on side p fails and shows both} -body {
+    swap_extracted [with $extracted {"R18 outp__a_250_5n0 vdd sky130_fd_pr__res_generic_m5 w=14.31 l=2.70603k"}]
+} -returnCodes error -match glob -result "*side p matched 2 resistors, not one, by the rule *: R0 vdd__m5_10_20n0 *; R18 outp__a_250_5n0 vdd *"
+
+test bench-vco-extracted-stray {a third resistor of the spiral's size on neither side fails and names it} -body {
+    swap_extracted [with $extracted {"R18 vdd bp0 sky130_fd_pr__res_generic_m5 w=14.31 l=2.70603k"}]
+} -returnCodes error -match glob -result "*1 resistors of the spiral's size lie on neither side*R18 vdd bp0*"
+
+test bench-vco-extracted-body {each body net is deleted with its capacitors and float tie, and is logged} -body {
+    set swap [swap_extracted $extracted]
+    set text [dict get $swap text]
+    list [dict get $swap bodies p net] [dict get $swap bodies p capacitors] [format %.5g [expr {[dict get $swap bodies p farads] * 1e15}]] \
+        [dict get $swap bodies n ties] [regexp -all {net_0_0_m5|net_227_84_0_m5|Rfloat} $text] \
+        [lsearch -all -inline -glob [vcobench::summary $swap [dict create sheet 0.029 nominal 0.029 res nom temp 27 rho 1.0]] "body net of side*"]
+} -result [list net_0_0_m5 {Cw0 Cw1 Cw2} 247.43 Rfloat1 0 [list \
+    "body net of side p: deleted net_0_0_m5 with 3 capacitors of 247.4 fF in all and the float tie Rfloat0" \
+    "body net of side n: deleted net_227_84_0_m5 with 3 capacitors of 247.4 fF in all and the float tie Rfloat1"]]
+
+test bench-vco-extracted-body-extra {a further capacitor on a body net is deleted and counted in the total} -body {
+    set swap [swap_extracted [with $extracted {"Cw11 net_0_0_m5 tail 1.5e-15"}]]
+    list [dict get $swap bodies p capacitors] [format %.5g [expr {[dict get $swap bodies p farads] * 1e15}]] \
+        [regexp {Cw11} [dict get $swap text]]
+} -result {{Cw0 Cw1 Cw2 Cw11} 248.93 0}
+
+test bench-vco-extracted-body-pieces {a body net in two pieces is one net, both pieces deleted} -body {
+    set swap [swap_extracted [with $extracted {"Cw11 net_0_0_m5__2 outp 1e-15" "Rfloat2 net_0_0_m5__2 0 1e15"}]]
+    list [dict get $swap bodies p capacitors] [dict get $swap bodies p ties]
+} -result {{Cw0 Cw1 Cw2 Cw11} {Rfloat0 Rfloat2}}
+
+test bench-vco-extracted-keep {every other element stays as it was, but the wire resistors} -body {
+    set swap [swap_extracted $extracted 2.0]
+    set before [lmap line [split $extracted \n] {
+        if {[regexp {^(R0|R1|Rw|Cw[0-5] |Rfloat)} $line]} continue
+        set line
+    }]
+    set after [split [dict get $swap text] \n]
+    list [llength [lmap line $before {if {$line in $after} continue; set line}]] \
+        [llength [lsearch -all -regexp $after {^(X|Cw)}]]
+} -result {0 22}
+
+test bench-vco-extracted-two-bodies {two nets that could be side p's body net fail and are named} -body {
+    swap_extracted [with $extracted {"Cw11 net_40_40_m1 outp__a_250_5n0 1e-16" "Rfloat2 net_40_40_m1 0 1e15"}]
+} -returnCodes error -match glob -result "*side p has 2 body nets by the rule *, not one: net_0_0_m5, net_40_40_m1 couple to outp"
+
+test bench-vco-extracted-body-both {a body net that couples to both tanks is a second body net of side n} -body {
+    swap_extracted [with $extracted {"Cw11 net_0_0_m5 outn 1e-16"}]
+} -returnCodes error -match glob -result "*side n has 2 body nets*net_0_0_m5, net_227_84_0_m5 couple to outn"
+
+test bench-vco-extracted-no-body {an extraction whose side p has no body net fails} -body {
+    swap_extracted [without $extracted {Cw0 Cw1 Cw2 Rfloat0}]
+} -returnCodes error -match glob -result "*side p has no body net by the rule*which an extraction (a netlist without a hopcoil_spiral subcircuit) must hold*"
+
+test bench-vco-extracted-body-uncoupled {a body net that does not couple to its tank is none} -body {
+    swap_extracted [without $extracted {Cw3}]
+} -returnCodes error -match glob -result "*side n has no body net*no such net couples to outn"
+
+test bench-vco-extracted-body-busy {a net that also touches a wire resistor is no body net} -body {
+    swap_extracted [with $extracted {"Rw10 net_0_0_m5 vss 1"}]
+} -returnCodes error -match glob -result "*side p has no body net*"
+
+test bench-vco-extracted-substrate-untied {an untied substrate with its Rsubstrate is no body net} -body {
+    set text [string map {"net_0_0_m5 vss" "net_0_0_m5 untied_substrate" "outp vss" "outp untied_substrate"} $extracted]
+    set swap [swap_extracted [with $text {"Rfloat2 untied_substrate 0 1e15" "Rsubstrate untied_substrate 0 1m"}] 2.0]
+    list [dict get $swap bodies p capacitors] [regexp -all -line {^(Rfloat2 untied_substrate 0 1e15|Rsubstrate untied_substrate 0 1m)$} [dict get $swap text]]
+} -result {{Cw0 Cw1 Cw2} 2}
+
+test bench-vco-flat-no-body {the flat form without body nets is an extraction and fails} -body {
+    hopcoil::netlist::pair [without [flatten $standin] {Cw0a Cw0b Rfloat0 Cw1a Cw1b Rfloat1}] hopcoil_vco $w $body 0.01 $model 1.0 $driven
+} -returnCodes error -match glob -result "*side p has no body net*"
+
+test bench-vco-flat-schematic-rule {the same flat form with a hopcoil_spiral subcircuit counts as a schematic, which may hold no body net} -body {
+    set text [without [flatten $standin] {Cw0a Cw0b Rfloat0 Cw1a Cw1b Rfloat1}]
+    append text ".subckt hopcoil_spiral a b\nR1 a b sky130_fd_pr__res_generic_m5 W=14.31 L=2706.03 m=1\n.ends\n"
+    set swap [hopcoil::netlist::pair $text hopcoil_vco $w $body 0.01 $model 1.0 $driven]
+    list [dict get $swap extraction] [dict get $swap bodies p net] [dict get $swap bodies n capacitors]
+} -result {0 {} {}}
+
+test bench-vco-schematic-no-body {the schematic stand-in reports no body net and no scaling} -body {
+    set swap [hopcoil::netlist::pair $standin hopcoil_vco $w $body 0.01 $model 1.0 $driven]
+    set log [vcobench::summary $swap [dict create sheet 0.029 nominal 0.029 res nom temp 27 rho 1.0]]
+    list [dict get $swap extraction] [lsearch -all -inline -glob $log "body net of side*"] [lsearch -inline -glob $log "scaled*"]
+} -result [list 0 [list "body net of side p: none, as a schematic has none; deleted 0 capacitors" \
+    "body net of side n: none, as a schematic has none; deleted 0 capacitors"] \
+    "scaled 0 wire resistors by 1: met5 sheet 0.029 over 0.029 ohm/sq at res nom, times rho at 27 C over rho at 27 C, 1"]
+
+test bench-vco-schematic-built {the built schematic substitutes with every node on a DC path} -body {
+    set sizes_built [hopcoil::sizes::read [file join $root build sizes.tcl]]
+    set text [hopcoil::slurp [file join $root build spice hopcoil_vco.spice] CASE test]
+    set swap [hopcoil::netlist::pair $text hopcoil_vco [dict get $sizes_built spiral w] [dict get $sizes_built spiral body_length] \
+        0.01 $model 1.0 $driven]
+    list [dict get $swap extraction] [dict get $swap instance] [llength [dict get $swap scaled]]
+} -result {0 {Xspiral_pair vdd outp vdd outn vss hopcoil_spiral_pair} 0}
+
+puts "wire resistors"
+
+# Hold the factor at ss_hot by hand from the kit's figures: met5 sheet
+# 0.036 (high) over 0.029 (nom) ohm/sq, tc1 0.0035, tc2 -7.5e-7, tref 30
+set ss_hot [expr {0.036 / 0.029 * (1 + 0.0035 * 95 - 7.5e-7 * 95 ** 2) / (1 - 0.0035 * 3 - 7.5e-7 * 9)}]
+
+test bench-vco-wire-factor-ss-hot "the kit's factor at res high and 125 C is [format %.6g $ss_hot]" -body {
+    near [dict get [hopcoil::netlist::wire_factor [hopcoil::stack::read] high 125] factor] $ss_hot 1e-6
+} -result ok
+
+test bench-vco-wire-factor-made-up {a made-up stack gives the sheet ratio times the rho ratio} -body {
+    set stack {res {nom {m5_sheet_ohm 0.02} high {m5_sheet_ohm 0.03} low {m5_sheet_ohm 0.01}} tc {tc1 0.004 tc2 0.0 tref 27.0}}
+    lmap {res temp} {high 77 low 77 high 27 nom -23} {
+        format %.6g [dict get [hopcoil::netlist::wire_factor $stack $res $temp] factor]
+    }
+} -result {1.8 0.6 1.5 0.8}
+
+test bench-vco-wire-factor-tt {the kit's factor at nom and 27 C is 1} -body {
+    dict get [hopcoil::netlist::wire_factor [hopcoil::stack::read] nom 27] factor
+} -result 1.0
+
+foreach {name res temp} {typ typ 27 garbled-temp high hot} {
+    test bench-vco-wire-factor-$name "a res corner of $res at $temp C fails" -body {
+        hopcoil::netlist::wire_factor [hopcoil::stack::read] $res $temp
+    } -returnCodes error -match glob -result "netlist: the *"
+}
+
+test bench-vco-wire-scaled {wire resistors are scaled, float ties, Rsubstrate, signoff's ties and kit devices are not} -body {
+    set text [with $extracted {"R18 bp0 vss sky130_fd_pr__res_generic_m4 w=1 l=10" "Rtie0 band[1] band[2] 1m"
+        "Rfloat2 untied_substrate 0 1e15" "Rsubstrate untied_substrate 0 1m" "Cw11 untied_substrate vss 1e-15"}]
+    set swap [swap_extracted $text 1.5]
+    set after [split [dict get $swap text] \n]
+    list [llength [dict get $swap scaled]] [lsearch -inline $after "Rw3 *"] [lsearch -inline $after "Rw0 *"] \
+        [lsearch -inline $after "R18 *"] [lsearch -inline $after "Rtie0 *"] [lsearch -inline $after "Rfloat2 *"] \
+        [lsearch -inline $after "Rsubstrate *"] [lsearch -inline $after "X8 *"]
+} -result {10 {Rw3 outp outp__a_250_5n0 0.5355} {Rw0 vdd vdd__m5_10_20n0 0.01815} {R18 bp0 vss sky130_fd_pr__res_generic_m4 w=1 l=10} {Rtie0 band[1] band[2] 1m} {Rfloat2 untied_substrate 0 1e15} {Rsubstrate untied_substrate 0 1m} {X8 nbias vdd vss sky130_fd_pr__res_xhigh_po_1p41 l=37.64}}
+
+test bench-vco-wire-logged {the log gives the count and the factor} -body {
+    set wire [hopcoil::netlist::wire_factor [hopcoil::stack::read] high 125]
+    lsearch -inline -glob [vcobench::summary [swap_extracted $extracted [dict get $wire factor]] $wire] "scaled*"
+} -result "scaled 10 wire resistors by 1.66321: met5 sheet 0.036 over 0.029 ohm/sq at res high, times rho at 125 C over rho at 27 C, 1.33981"
+
+test bench-vco-wire-garbled {a wire resistor without a value fails} -body {
+    swap_extracted [string map {"Rw3 outp outp__a_250_5n0 0.357" "Rw3 outp outp__a_250_5n0"} $extracted]
+} -returnCodes error -match glob -result "*'Rw3 outp outp__a_250_5n0' is not NAME NODE NODE VALUE*"
+
+test bench-vco-wire-scale-garbled {a scale factor that is no positive number fails} -body {
+    swap_extracted $extracted -1
+} -returnCodes error -match glob -result "*scale factor must be a positive number*"
+
+test bench-vco-float-tie-garbled {a float tie that does not end on node 0 fails} -body {
+    swap_extracted [string map {"Rfloat1 net_227_84_0_m5 0 1e15" "Rfloat1 net_227_84_0_m5 vss 1e15"} $extracted]
+} -returnCodes error -match glob -result "*float tie 'Rfloat1 net_227_84_0_m5 vss 1e15' does not end on node 0*"
+
+puts "DC paths"
+
+test bench-vco-dc-gate-only {a node reached only through a gate and its float tie fails and is named} -body {
+    swap_extracted [with [without $extracted {X7 X8}] {"Rfloat2 nbias 0 1e15"}]
+} -returnCodes error -match glob -result "*1 nodes of hopcoil_vco have no DC path to a driven port (vdd, vdd_buf, vss, vtune, band?3?, band?2?, band?1?, band?0?) or ground*: nbias"
+
+test bench-vco-dc-poly-body {the body of a kit poly resistor is no DC path} -body {
+    swap_extracted [string map {"X16 bp0 vss vss" "X16 bp0 vss island"} $extracted]
+} -returnCodes error -match glob -result "*have no DC path*: island"
+
+test bench-vco-dc-capacitor-only {the tank pieces held only by capacitors fail, all named} -body {
+    swap_extracted [with [without $extracted {X14 X15}] {"Cw11 clk__a_1_1n0 clk 1e-15"}]
+} -returnCodes error -match glob -result "*2 nodes of hopcoil_vco have no DC path*: clk, clk__a_1_1n0"
+
+test bench-vco-dc-mos-body {a node held by the body of a MOS has a DC path} -body {
+    dict get [swap_extracted [string map {"X15 clk outp vss vss" "X15 clk outp vss nwell" "X14 clk outp vdd_buf vdd_buf" "X14 clk outp vdd_buf nwell"} $extracted]] nodes
+} -result 26
+
+test bench-vco-dc-unknown-device {a device that the check does not know fails} -body {
+    swap_extracted [with $extracted {"X18 outp vss sky130_fd_pr__cap_var_lvt w=1 l=1"}]
+} -returnCodes error -match glob -result "*knows no device sky130_fd_pr__cap_var_lvt*"
+
+test bench-vco-dc-unknown-element {an element of an unknown kind fails} -body {
+    swap_extracted [with $extracted {"D1 vss outp sky130_fd_pr__diode_pw2nd_05v5 area=1"}]
+} -returnCodes error -match glob -result "*knows no element of the kind of 'D1 vss outp*"
+
+test bench-vco-dc-nested {an own subcircuit passes DC paths between the ports it joins} -body {
+    set text [string map {"X15 clk outp vss vss sky130_fd_pr__nfet_01v8" "X15 clk outp vss vss pulldown"} $extracted]
+    append text ".subckt pulldown d g s b\nX1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends pulldown\n"
+    dict get [swap_extracted [without $text {X14}]] nodes
+} -result 25
+
+test bench-vco-dc-nested-stranded {an inner node of an own subcircuit without a DC path fails} -body {
+    set text [string map {"X15 clk outp vss vss sky130_fd_pr__nfet_01v8" "X15 clk outp vss vss pulldown"} $extracted]
+    append text ".subckt pulldown d g s b\nX1 d mid s b sky130_fd_pr__nfet_01v8 w=1 l=0.15\nC1 mid g 1e-15\n.ends pulldown\n"
+    swap_extracted $text
+} -returnCodes error -match glob -result "*the nodes mid inside pulldown have no DC path to its ports or ground*"
+
+test bench-vco-dc-driven-missing {a driven port that the cell lacks fails} -body {
+    hopcoil::netlist::pair $extracted hopcoil_vco $w $body 0.01 $model 1.0 {vdd vbias}
+} -returnCodes error -match glob -result "*hopcoil_vco has no port vbias*"
+
 puts "devices"
 
 test bench-vco-pair-side-hierarchical {the schematic has one device on each side} -body {
-    set devices [vcobench::devices [dict get [hopcoil::netlist::pair $standin hopcoil_vco $w $body 0.01 $model] text]]
+    set devices [vcobench::devices [dict get [hopcoil::netlist::pair $standin hopcoil_vco $w $body 0.01 $model 1.0 $driven] text]]
     list [llength $devices] [lmap device [vcobench::pair_side $devices p] {dict get $device gm}] \
         [lmap device [vcobench::pair_side $devices n] {dict get $device name}]
 } -result [list 18 {{@m.xdut.xm1.msky130_fd_pr__nfet_01v8[gm]}} xdut.xm2]
 
 test bench-vco-pair-side-flat {the flat form has every finger on its side, pieces folded} -body {
-    set devices [vcobench::devices [dict get [hopcoil::netlist::pair [flatten $standin] hopcoil_vco $w $body 0.01 $model] text]]
+    set devices [vcobench::devices [dict get [hopcoil::netlist::pair [flatten $standin] hopcoil_vco $w $body 0.01 $model 1.0 $driven] text]]
     set side [vcobench::pair_side $devices p]
     list [llength $side] [lsort -unique [lmap device $side {lindex [dict get $device nets] 2}]] \
         [lindex [dict get [lindex $side 1] nodes] 0]
 } -result {8 {outp tail} xdut.tail__a_5_5n3}
+
+test bench-vco-pair-side-extracted {the extraction's pair fingers are found with pieces on drain, gate and source, either way round} -body {
+    set devices [vcobench::devices [dict get [swap_extracted $extracted] text]]
+    set side [vcobench::pair_side $devices p]
+    list [lmap device $side {dict get $device name}] [lmap device $side {dict get $device nets}] \
+        [dict get [lindex $side 1] nodes] [lmap device [vcobench::pair_side $devices n] {dict get $device name}]
+} -result {{xdut.x2 xdut.x3} {{outp outn tail vss} {tail outn outp vss}} {xdut.tail__a_254_5n0 xdut.outn__a_260_5n0 xdut.outp__a_250_5n0 0} {xdut.x4 xdut.x5}}
+
+# Widen X3 of side p and write it after X2 or before it
+set unequal [string map {"ps=6.58 w=3 l=0.15\nX4" "ps=6.58 w=6 l=0.15\nX4"} $extracted]
+set x2 [lsearch -inline [split $unequal \n] "X2 *"]
+set x3 [lsearch -inline [split $unequal \n] "X3 *"]
+set unequal_swapped [string map [list "$x2\n$x3" "$x3\n$x2"] $unequal]
+
+foreach {name text names} [list first $unequal {xdut.x2 xdut.x3} last $unequal_swapped {xdut.x3 xdut.x2}] {
+    test bench-vco-gm-sum-unequal-$name "gm sums both unequal fingers of side p, the narrower one $name" -body {
+        set devices [vcobench::devices [dict get [swap_extracted $text] text]]
+        set side [vcobench::pair_side $devices p]
+        list [regexp -line {^X3 .* w=6 l=0.15$} $text] [lmap device $side {dict get $device name}] [vcobench::gm_sum $side]
+    } -result [list 1 $names [join [lmap one $names {format {@m.%s.msky130_fd_pr__nfet_01v8[gm]} $one}] { + }]]
+}
+
+test bench-vco-gm-sum-empty {a gm sum over no device fails} -body {
+    vcobench::gm_sum {}
+} -returnCodes error -match glob -result "*no device to sum gm over*"
 
 test bench-vco-pair-side-missing {a netlist without pair devices fails} -body {
     vcobench::pair_side {} p
