@@ -264,7 +264,7 @@ proc hopcoil::netlist::expand {text {spiral hopcoil_spiral}} {
     return [dict create text [join $lines \n] expanded $expanded]
 }
 
-# Scale factor of extracted wire resistance
+# Find the scale factor of extracted wire resistance
 #
 # Magic writes wire resistance at the nominal sheet resistance and 27 C.
 # Met5's sheet resistance and temperature coefficients stand for every
