@@ -57,7 +57,7 @@ proc blocks::bank {} {
 
         # Size the slot for the array, the switch and the resistors
         set top [expr {$pad2 + 0.6}]
-        set bottom [expr {max($switch_w / 2.0 + 1.2, 2.0 * $gate_half - $pad2 + 0.4, 2.0 * $bias_half - $quarter + 0.4)}]
+        set bottom [expr {max($switch_w / 2.0 + 1.2, 2.0 * $gate_half - $pad2 + 1.6, 2.0 * $bias_half - $quarter + 1.6)}]
         lassign [lay::extent $array m4] - my1 - my2
         set half_array [expr {($my2 - $my1) / 2.0 + 0.3}]
         set low [expr {max($bottom, $half_array)}]
@@ -100,7 +100,7 @@ proc blocks::bank {} {
         set x_sw_left [expr {[lindex $diffusions 0] - 0.3}]
         set x_sw_right [expr {[lindex $diffusions end] + 0.3}]
         set x_gate [expr {$x_sw_left - 0.9}]
-        set x_rp [expr {$x_gate - 1.2}]
+        set x_rp [expr {$x_gate - 2.4}]
         set x_rn [expr {$x_sw_right + 0.9}]
         lay::rect m2 $x_jog [expr {$y_bp - 0.25}] [lindex $diffusions end] [expr {$y_bp + 0.25}]
         lay::rect m2 [lindex $diffusions 0] [expr {$y_bn - 0.25}] [expr {-$x_jog}] [expr {$y_bn + 0.25}]
@@ -166,5 +166,5 @@ proc blocks::bank {} {
     lay::rect m4 [expr {$x_vb_left - 0.25}] -0.5 [expr {[dict get $bus_x vb] + 0.25}] 0.0
 
     lassign [lindex $trunk_low 0] t1 t2
-    return [dict create cell $cell height $y pins $pins trunk [list $t1 $t2] taps $taps]
+    return [dict merge [dict create cell $cell height $y trunk [list $t1 $t2] taps $taps] $pins]
 }

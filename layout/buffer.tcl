@@ -14,10 +14,10 @@ proc blocks::buffer {} {
     set cap_w [blocks::buffer_size buf_cap_w 2.0 30.0]
     set cap_l [blocks::buffer_size buf_cap_l 2.0 30.0]
     set feedback_w [lay::size vco buf_fb_w]
-    set feedback_l [blocks::buffer_size buf_fb_l 0.5 1000.0]
-    set length [blocks::buffer_size buf_l 0.15 100.0]
+    set feedback_l [blocks::buffer_size buf_fb_l 0.5]
+    set length [blocks::buffer_size buf_l 0.15]
     foreach key {buf1_wp buf1_wn buf2_wp buf2_wn} {
-        set width($key) [blocks::buffer_size $key 0.42 100.0]
+        set width($key) [blocks::buffer_size $key 0.42]
     }
     set resistor_type [blocks::buffer_resistor $feedback_w]
     set cell [lay::start hopcoil_vco_buffer]
@@ -30,97 +30,104 @@ proc blocks::buffer {} {
         [lay::mos sky130_fd_pr__nfet_01v8 $width(buf2_wn) $length 1 1 0]]
     set resistor [lay::device $resistor_type w $feedback_w l $feedback_l guard 0]
     lassign [lay::extent $resistor xpolycontact] rx1 ry1 rx2 ry2
+    set res_half [expr {($rx2 - $rx1) / 2.0}]
     lassign [lay::extent $resistor xpolyres] - by1 - by2
-    set cap [lay::device sky130_fd_pr__cap_mim_m3_1 w $cap_w l $cap_l nx 1 ny 1 bconnect 0]
+    set cap [lay::device sky130_fd_pr__cap_mim_m3_1 w $cap_w l $cap_l nx 1 ny 1]
     lassign [lay::extent $cap m3] cx1 cy1 cx2 cy2
     lassign [lay::extent $cap mimcap] - - kx2 -
-    lassign [lay::extent $cap m4] tx1 ty1 tx2 ty2
-    set half {}
+    lassign [lay::extent $cap mimcc] tx1 ty1 tx2 ty2
+    set half_widths {}
     foreach mos [concat $pfets $nfets] layer {pdiff pdiff ndiff ndiff} {
         lassign [lay::extent [dict get $mos cell] $layer] dx1 - dx2 -
-        lappend half [expr {($dx2 - $dx1) / 2.0}]
+        lappend half_widths [expr {($dx2 - $dx1) / 2.0}]
     }
 
     # Set the columns from left to right
     #
-    # Each drain jogs on met1 to a via 0.48 um outside its diffusion, so
-    # that its met2 column clears the gate column over the pad.
+    # Each drain jogs 0.48 um right on met1 to its via, so that its met2
+    # column clears the gate column, which runs over the gate pads. The
+    # first drain's via keeps met1 spacing to the second source strap.
     set jog 0.48
-    set x_res [expr {0.6 + ($rx2 - $rx1) / 2.0}]
-    set x_ring_left [lay::grid [expr {$x_res + ($rx2 - $rx1) / 2.0 + 0.8}]]
+    set x_res [expr {0.6 + $res_half}]
+    set x_ring_left [lay::grid [expr {$x_res + $res_half + 0.8}]]
     set pitch1 [dict get [lindex $pfets 0] pitch]
     set pitch2 [dict get [lindex $pfets 1] pitch]
-    set x1 [lay::grid [expr {$x_ring_left + $tap + 0.3 + max([lindex $half 0], [lindex $half 2])}]]
-    set x_drain1 [expr {$x1 + $pitch1 / 2.0 + $jog}]
-    set x2 [lay::grid [expr {$x_drain1 + 0.18 + 0.15 + 0.115 + $pitch2 / 2.0}]]
-    set x_drain2 [expr {$x2 + $pitch2 / 2.0 + $jog}]
-    set x_ring_right [lay::grid [expr {max($x_drain2 + 0.18 + 0.15, $x2 + max([lindex $half 1], [lindex $half 3]) + 0.3)}]]
+    set x_first [lay::grid [expr {$x_ring_left + $tap + 0.3 + max([lindex $half_widths 0], [lindex $half_widths 2])}]]
+    set x_drain1 [expr {$x_first + $pitch1 / 2.0 + $jog}]
+    set x_second [lay::grid [expr {$x_drain1 + 0.18 + 0.15 + 0.115 + $pitch2 / 2.0}]]
+    set x_drain2 [expr {$x_second + $pitch2 / 2.0 + $jog}]
+    set x_ring_right [lay::grid [expr {max($x_drain2 + 0.18 + 0.15, $x_second + max([lindex $half_widths 1], [lindex $half_widths 3]) + 0.3)}]]
     set x_well_right [expr {$x_ring_right + $tap + 0.18}]
-    set x_cap [expr {$x_res - ($rx2 - $rx1) / 2.0 + $cx2}]
+    set x_cap [expr {$x_res - $res_half + $cx2}]
     set x_right [expr {max($x_well_right, $x_cap - $cx1)}]
 
     # Stack the rows from the bottom
+    #
+    # The nfets' diffusions start on one line above the rail, and the
+    # pfets' gate pads lie on one line above the ring's bottom side. Each
+    # ring side is rounded up to the grid.
     set rail 0.535
     set y_ndiff [expr {$rail + 0.3}]
-    set y_ntop {}
+    set nfet_rows {}
     set y_ring_bottom 0.0
     foreach mos $nfets {
         set w [dict get $mos w]
-        set yc [expr {$y_ndiff + $w / 2.0}]
+        set y_centre [expr {$y_ndiff + $w / 2.0}]
         lassign [dict get $mos top] p1 p2
-        set pad [expr {$yc + ($p1 + $p2) / 2.0}]
-        lappend y_ntop [list $yc $pad]
-        set y_ring_bottom [expr {max($y_ring_bottom, $pad + 0.27, $yc + $w / 2.0 + 0.52)}]
+        set y_pad [expr {$y_centre + ($p1 + $p2) / 2.0}]
+        lappend nfet_rows [list $y_centre $y_pad]
+        set y_ring_bottom [expr {max($y_ring_bottom, $y_pad + 0.3, $y_centre + $w / 2.0 + 0.52)}]
     }
     set y_ring_bottom [lay::grid [expr {$y_ring_bottom + 0.0025}]]
-    set y_ppad [expr {$y_ring_bottom + $tap + 0.27}]
-    set y_ptop {}
+    set y_ppad [expr {$y_ring_bottom + $tap + 0.3}]
+    set pfet_centres {}
     set y_ring_top 0.0
     foreach mos $pfets {
         set w [dict get $mos w]
         lassign [dict get $mos bottom] p1 p2
-        set yc [expr {$y_ppad - ($p1 + $p2) / 2.0}]
-        lappend y_ptop $yc
-        set y_ring_top [expr {max($y_ring_top, $yc + $w / 2.0 + 0.3)}]
+        set y_centre [expr {$y_ppad - ($p1 + $p2) / 2.0}]
+        lappend pfet_centres $y_centre
+        set y_ring_top [expr {max($y_ring_top, $y_centre + $w / 2.0 + 0.3)}]
     }
     set y_ring_top [lay::grid [expr {$y_ring_top + 0.0025}]]
     set y_well_top [expr {$y_ring_top + $tap + 0.18}]
     set y_mid [expr {$y_ring_bottom + $tap / 2.0}]
 
     # Stand the resistor above the rail, its top end past the well
-    set y_resistor [expr {0.75 - $ry1}]
+    set y_resistor [expr {$rail + 0.2 - $ry1}]
     set y_bin [expr {$y_resistor + ($by2 + $ry2) / 2.0}]
-    if {$y_resistor + $by2 < $y_well_top + 0.3} {
-        lay::fail "sizes: vco(buf_fb_l) = $feedback_l um is too short for the buffer's resistor to reach past the n-well"
+    set short [expr {$y_well_top + 0.3 - $y_resistor - $by2}]
+    if {$short > 0} {
+        lay::fail "sizes: vco(buf_fb_l) = $feedback_l um is too short for the buffer's straight resistor to reach past its n-well, which needs at least [format %.2f [expr {ceil(($feedback_l + $short) * 100.0) / 100.0}]] um"
     }
     set y_top [expr {max($y_resistor + $ry2 + 0.2, $y_well_top + 0.5 + $cy2 - $cy1)}]
     lay::place $resistor r30 $x_res $y_resistor
 
     # Place the inverters
-    set x_gates [list $x1 $x2]
+    set x_gates [list $x_first $x_second]
     set x_drains [list $x_drain1 $x_drain2]
-    set y_bmid [expr {min([lindex $y_ntop 0 0], $y_resistor + $by1 - 0.3)}]
-    foreach k {0 1} pname {m30 m32} nname {m31 m33} {
+    set y_bmid [expr {min([lindex $nfet_rows 0 0], $y_resistor + $by1 - 0.3)}]
+    foreach k {0 1} pfet_name {m30 m32} nfet_name {m31 m33} {
         set x [lindex $x_gates $k]
         set x_drain [lindex $x_drains $k]
         set pitch [dict get [lindex $pfets $k] pitch]
-        lassign [lindex $y_ntop $k] yn y_npad
-        set yp [lindex $y_ptop $k]
-        lay::put [lindex $pfets $k] $pname $x $yp
-        lay::put [lindex $nfets $k] $nname $x $yn
+        lassign [lindex $nfet_rows $k] y_nfet y_npad
+        set y_pfet [lindex $pfet_centres $k]
+        lay::put [lindex $pfets $k] $pfet_name $x $y_pfet
+        lay::put [lindex $nfets $k] $nfet_name $x $y_nfet
 
         # Drop the nfet source onto the rail and raise the pfet source into the ring
         set x_source [expr {$x - $pitch / 2.0}]
-        lay::rect m1 [expr {$x_source - 0.115}] [expr {$rail - 0.2}] [expr {$x_source + 0.115}] $yn
-        lay::rect m1 [expr {$x_source - 0.115}] $yp [expr {$x_source + 0.115}] [expr {$y_ring_top + $tap / 2.0}]
+        lay::rect m1 [expr {$x_source - 0.115}] [expr {$rail - 0.2}] [expr {$x_source + 0.115}] $y_nfet
+        lay::rect m1 [expr {$x_source - 0.115}] $y_pfet [expr {$x_source + 0.115}] [expr {$y_ring_top + $tap / 2.0}]
 
         # Join the drains on met2
-        set y_ndrain [expr {$k == 0 ? $y_bmid : $yn}]
-        foreach y [list $y_ndrain $yp] {
+        set y_ndrain [expr {$k == 0 ? $y_bmid : $y_nfet}]
+        foreach y [list $y_ndrain $y_pfet] {
             lay::rect m1 [expr {$x + $pitch / 2.0}] [expr {$y - 0.13}] $x_drain [expr {$y + 0.13}]
             lay::contact via1 $x_drain $y
         }
-        lay::rect m2 [expr {$x_drain - 0.13}] $y_ndrain [expr {$x_drain + 0.13}] $yp
+        lay::rect m2 [expr {$x_drain - 0.13}] $y_ndrain [expr {$x_drain + 0.13}] $y_pfet
 
         # Join the gates on met2
         lay::contact via1 $x $y_npad
@@ -131,7 +138,7 @@ proc blocks::buffer {} {
 
     # Tie the vss rail to a substrate tap
     lay::rect m1 0.0 0.0 $x_right $rail
-    blocks::buffer_tap p [expr {$x_res + ($rx2 - $rx1) / 2.0 + 0.5}] 0.125 [expr {$x_right - 0.125}] $rail
+    blocks::buffer_tap p [expr {$x_res + $res_half + 0.5}] 0.125 [expr {$x_right - 0.125}] $rail
 
     # Draw the n-well and its ring, open on the left side
     set gap 0.6
@@ -145,7 +152,7 @@ proc blocks::buffer {} {
     lay::rect m1 $x_ring_right $y_ring_top $x_right [expr {$y_ring_top + $tap}]
 
     # Join bmid from the first drains to the second gate and the resistor
-    lay::rect m2 [expr {$x_drain1 - 0.13}] [expr {$y_mid - 0.13}] [expr {$x2 + 0.13}] [expr {$y_mid + 0.13}]
+    lay::rect m2 [expr {$x_drain1 - 0.13}] [expr {$y_mid - 0.13}] [expr {$x_second + 0.13}] [expr {$y_mid + 0.13}]
     lay::contact via1 $x_res $y_bmid
     lay::rect m2 $x_res [expr {$y_bmid - 0.13}] $x_drain1 [expr {$y_bmid + 0.13}]
 
@@ -156,13 +163,11 @@ proc blocks::buffer {} {
     set y_cap [expr {$y_top - $cy2}]
     lay::place $cap c30 $x_cap $y_cap h
     set x_plate [expr {$x_cap - ($cx2 + $kx2) / 2.0}]
-    set y_via [expr {max($y_bin, $y_cap + $cy1 + 0.4)}]
 
     # Join bin from the resistor's top end to the first gate and the MIM
     lay::contact via1 $x_res $y_bin
-    lay::rect m2 [expr {min($x_res, $x_plate)}] [expr {$y_bin - 0.13}] $x1 [expr {$y_bin + 0.13}]
-    lay::rect m2 [expr {$x_plate - 0.13}] $y_bin [expr {$x_plate + 0.13}] $y_via
-    lay::contact via2 $x_plate $y_via
+    lay::rect m2 [expr {min($x_res, $x_plate)}] [expr {$y_bin - 0.13}] $x_first [expr {$y_bin + 0.13}]
+    lay::contact via2 $x_plate $y_bin
 
     # Reach the top plate from the top edge
     set plate [list [expr {$x_cap - $tx2}] [expr {$y_cap + $ty1}] [expr {$x_cap - $tx1}] $y_top]
@@ -176,13 +181,16 @@ proc blocks::buffer {} {
 }
 
 # Fetch a buffer size that the kit's generators can draw
-proc blocks::buffer_size {key least most} {
+proc blocks::buffer_size {key least {most ""}} {
     set value [lay::size vco $key]
-    if {$value < $least || $value > $most} {
-        lay::fail "sizes: vco($key) = $value um is outside the kit generator's range of $least to $most um"
+    if {$value < $least} {
+        lay::fail "sizes: vco($key) = $value um is under the least $least um that the kit's generator draws"
     }
-    if {abs($value - [lay::grid $value]) > 1e-9} {
-        lay::fail "sizes: vco($key) = $value um is off the 0.005 um grid"
+    if {$most ne "" && $value > $most} {
+        lay::fail "sizes: vco($key) = $value um is over the most $most um that the kit's generator draws"
+    }
+    if {abs($value * 100.0 - round($value * 100.0)) > 1e-6} {
+        lay::fail "sizes: vco($key) = $value um is off the 0.01 um grid, which the kit's generators round to"
     }
     return $value
 }
@@ -200,18 +208,21 @@ proc blocks::buffer_resistor {width} {
 # Draw a tap strip with its contacts up to met1
 #
 # Kind p draws a substrate tap, kind n a well tap. The contact row runs
-# along the strip 0.12 um inside its diffusion.
+# along the strip 0.12 um inside its diffusion, and li reaches 0.08 um
+# past the row's ends as the kit's rule li.5 asks.
 proc blocks::buffer_tap {kind x1 y1 x2 y2} {
     lay::rect ${kind}subdiff $x1 $y1 $x2 $y2
     if {$x2 - $x1 >= $y2 - $y1} {
         set y [expr {($y1 + $y2) / 2.0}]
         set row [list [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]]
+        set strip [list [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]]
     } else {
         set x [expr {($x1 + $x2) / 2.0}]
         set row [list [expr {$x - 0.085}] [expr {$y1 + 0.12}] [expr {$x + 0.085}] [expr {$y2 - 0.12}]]
+        set strip [list [expr {$x - 0.085}] [expr {$y1 + 0.04}] [expr {$x + 0.085}] [expr {$y2 - 0.04}]]
     }
     lay::rect ${kind}sc {*}$row
-    lay::rect li {*}$row
     lay::rect mcon {*}$row
+    lay::rect li {*}$strip
     lay::rect m1 $x1 $y1 $x2 $y2
 }

@@ -94,6 +94,7 @@ proc lay::stack {from to x y {width 0} {height 0}} {
 proc lay::device {type args} {
     set cell [magic::gencell_makecell sky130::$type {*}$args]
     set here [cellname list self]
+    select clear
     load $cell -silent
     select top cell
     lassign [magic::box values] x1 y1 x2 y2
@@ -117,6 +118,7 @@ proc lay::place {cell name x y {orient 0}} {
         getcell $cell $orient {*}$child
     }
     identify $name
+    select clear
     return $name
 }
 
@@ -130,6 +132,7 @@ proc lay::pin {name layer x1 y1 x2 y2 index {class inout}} {
 
 # Start an empty cell
 proc lay::start {cell} {
+    select clear
     load $cell -silent
     select top cell
     erase *
@@ -142,6 +145,7 @@ proc lay::start {cell} {
 
 # Write a cell's GDS and check it is there
 proc lay::write {cell path} {
+    select clear
     load $cell -silent
     file mkdir [file dirname $path]
     gds write $path
@@ -154,6 +158,7 @@ proc lay::write {cell path} {
 # Find the bounding box of one layer of a cell in um
 proc lay::extent {cell layer} {
     set here [cellname list self]
+    select clear
     load $cell -silent
     select top cell
     select area $layer
@@ -207,4 +212,25 @@ proc lay::put {mos name x y {orient 0}} {
 # ring takes the outer 0.7 um of what is left.
 proc lay::edge {} {
     return [expr {[size vco gap_um] / 2.0 - 8.0 - 0.7}]
+}
+
+# Find the bounding box of a cell in um
+proc lay::bbox {cell} {
+    set here [cellname list self]
+    select clear
+    load $cell -silent
+    select top cell
+    set found [magic::box values]
+    select clear
+    load $here -silent
+    return [lmap value $found {expr {$value * 0.005}}]
+}
+
+# Move a pin box by an offset, mirrored about x = 0 first for h
+proc lay::moved {shape dx dy {orient 0}} {
+    lassign $shape layer x1 y1 x2 y2
+    if {$orient eq "h"} {
+        lassign [list [expr {-$x2}] [expr {-$x1}]] x1 x2
+    }
+    return [list $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
 }
