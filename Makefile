@@ -15,10 +15,17 @@ COSIM_DIR ?= build/cosim
 COSIM_SOURCE ?= rtl/band_select.v
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+BLOCKS := pair tail varactor bank fixcap clamp bias buffer
+BLOCK_GDS := $(foreach block,$(BLOCKS),build/gds/hopcoil_vco_$(block).gds)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 PACKAGE := $(wildcard hopcoil/*.tcl)
 
-all: build/sizes.tcl build/spice/hopcoil_spiral.spice build/spice/hopcoil_vco.spice build/gds/hopcoil_spiral.gds $(COSIM_DIR)/band_select.so
+all: build/sizes.tcl build/spice/hopcoil_spiral.spice build/spice/hopcoil_vco.spice build/gds/hopcoil_spiral.gds \
+	build/gds/hopcoil_vco.gds $(COSIM_DIR)/band_select.so
+
+# Remove a target whose recipe failed, so that no broken file is taken as good
+.DELETE_ON_ERROR:
 
 # Size spiral, then tank, so that a failed tank leaves no size file
 build/sizes.tcl: $(PACKAGE) bin/hopcoil signoff/hopcoil.limits.toml
@@ -57,10 +64,28 @@ $(VCO_NETLIST): $(VCO_SCHEMATIC) design/hopcoil_vco.sym design/hopcoil_spiral.sc
 	  echo "$@: a symbol or the hopcoil_spiral subcircuit is missing"; grep 'IS MISSING' $@; rm $@; exit 1; fi
 
 # Draw spiral from its sizes
+# Every layout is written to a temporary name and renamed only when it holds its cell.
 build/gds/hopcoil_spiral.gds: layout/spiral.tcl build/sizes.tcl $(PACKAGE)
 	mkdir -p build/gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/spiral.tcl > build/gds/hopcoil_spiral.magic.log 2>&1 || (cat build/gds/hopcoil_spiral.magic.log; exit 1)
-	test -s $@
+	rm -f $(@:.gds=.part.gds)
+	HOPCOIL_GDS=$(@:.gds=.part.gds) $(MAGIC) layout/spiral.tcl > $(@:.gds=.magic.log) 2>&1 || (cat $(@:.gds=.magic.log); exit 1)
+	tclsh layout/has_cell.tcl $(@:.gds=.part.gds) hopcoil_spiral
+	mv $(@:.gds=.part.gds) $@
+
+# Draw each block of the VCO in its own cell
+build/gds/hopcoil_vco_%.gds: layout/%.tcl layout/lib.tcl layout/block.tcl build/sizes.tcl $(PACKAGE)
+	mkdir -p build/gds
+	rm -f $(@:.gds=.part.gds)
+	HOPCOIL_BLOCK=$* HOPCOIL_GDS=$(@:.gds=.part.gds) $(MAGIC) layout/block.tcl > $(@:.gds=.magic.log) 2>&1 || (cat $(@:.gds=.magic.log); exit 1)
+	tclsh layout/has_cell.tcl $(@:.gds=.part.gds) hopcoil_vco_$*
+	mv $(@:.gds=.part.gds) $@
+
+# Place the blocks and both spirals in the top cell
+build/gds/hopcoil_vco.gds: layout/vco.tcl layout/lib.tcl $(BLOCK_GDS) build/gds/hopcoil_spiral.gds $(foreach block,$(BLOCKS),layout/$(block).tcl)
+	rm -f $(@:.gds=.part.gds)
+	HOPCOIL_GDS=$(@:.gds=.part.gds) $(MAGIC) layout/vco.tcl > $(@:.gds=.magic.log) 2>&1 || (cat $(@:.gds=.magic.log); exit 1)
+	tclsh layout/has_cell.tcl $(@:.gds=.part.gds) hopcoil_vco
+	mv $(@:.gds=.part.gds) $@
 
 # Build the band-select FSM for d_cosim with Verilator through ngspice's vlnggen
 # vlnggen ends without an error status when Verilator fails, so the rule checks for the library itself.

@@ -42,9 +42,9 @@ proc vcobench::env {name {default ""}} {
 
 # Read the bench settings
 #
-# HOPCOIL_SPIRAL picks where the spiral's geometry comes from: gds reads
-# it back from HOPCOIL_GDS as check-layout does, sizes takes it from the
-# size file.
+# HOPCOIL_SPIRAL picks where the spirals' geometry comes from: gds reads
+# both back from the top cell in HOPCOIL_GDS as check-layout does, sizes
+# takes it from the size file.
 proc vcobench::settings {} {
     variable root
     foreach {key name} {netlist SIGNOFF_NETLIST header SIGNOFF_HEADER folder SIGNOFF_DIR
@@ -62,7 +62,7 @@ proc vcobench::settings {} {
     dict set settings cap [string map {typ nom} [env SIGNOFF_CAP nom]]
     dict set settings sizes [env HOPCOIL_SIZES [file join $root build sizes.tcl]]
     dict set settings spiral [env HOPCOIL_SPIRAL gds]
-    dict set settings gds [env HOPCOIL_GDS [file join $root build gds hopcoil_spiral.gds]]
+    dict set settings gds [env HOPCOIL_GDS [file join $root build gds hopcoil_vco.gds]]
     if {[dict get $settings spiral] ni {gds sizes}} {
         fail "HOPCOIL_SPIRAL is '[dict get $settings spiral]', not gds or sizes"
     }
@@ -88,21 +88,36 @@ proc vcobench::sizes {settings} {
 
 # Model the drawn spiral
 proc vcobench::spiral {settings sizes} {
+    variable cell
+    set stack [hopcoil::stack::read]
+    set t [dict get [hopcoil::stack::corner $stack] t_um]
     if {[dict get $settings spiral] eq "gds"} {
         set gds [dict get $settings gds]
-        set found [hopcoil::layoutcheck::read_gds $gds hopcoil_spiral [file join [dict get $settings folder] readback]]
-        set source "read back from $gds"
+        lassign [hopcoil::layoutcheck::read_pair $gds $cell [file join [dict get $settings folder] readback]] left right
+        foreach key {N Z L1 L2 w s} {
+            if {abs([dict get $left $key] - [dict get $right $key]) > 1e-6} {
+                fail "the two spirals in $gds differ in $key ([dict get $left $key] and [dict get $right $key]), so one model can't stand for both"
+            }
+        }
+        set found $left
+        set gap [expr {[lindex [dict get $right box] 0] - [lindex [dict get $left box] 2]}]
+        set geometry [hopcoil::geometry::spiral {*}[lmap key {N Z L1 L2 w s} {dict get $found $key}]]
+
+        # Couple the copies by the mutual inductance of the drawn pair
+        set ls [hopcoil::greenhouse::inductance $geometry $t]
+        lassign [hopcoil::geometry::pair [hopcoil::tank::with_underpass $geometry] $gap] p n
+        set k [expr {[hopcoil::greenhouse::coupling [dict get $p segments] [dict get $n segments] [dict get $geometry w] $t] / $ls}]
+        set source [format "read back from both spirals of %s, %.3f um apart" $gds $gap]
     } else {
-        set found [dict get $sizes spiral]
+        set geometry [hopcoil::geometry::spiral {*}[lmap key {N Z L1 L2 w s} {dict get $sizes spiral $key}]]
+        set k [dict get $sizes vco k]
         set source "taken from [dict get $settings sizes]"
     }
-    set geometry [hopcoil::geometry::spiral {*}[lmap key {N Z L1 L2 w s} {dict get $found $key}]]
-    set stack [hopcoil::stack::read]
     set process [hopcoil::stack::corner $stack -res [dict get $settings res] -cap [dict get $settings cap] \
         -temp [dict get $settings temp]]
     set freq [dict get $sizes spiral freq]
     set model [hopcoil::model::evaluate $geometry $process $freq]
-    return [dict create geometry $geometry model $model source $source freq $freq stack $stack]
+    return [dict create geometry $geometry model $model source $source freq $freq stack $stack k $k]
 }
 
 # Write the substituted cells
@@ -111,7 +126,7 @@ proc vcobench::cells {settings sizes spiral} {
     variable driven
     set text [hopcoil::slurp [dict get $settings netlist] NETLIST "vco bench"]
     set geometry [dict get $spiral geometry]
-    set k [dict get $sizes vco k]
+    set k [dict get $spiral k]
     set wire [hopcoil::netlist::wire_factor [dict get $spiral stack] [dict get $settings res] [dict get $settings temp]]
     set swap [hopcoil::netlist::pair $text $cell [dict get $geometry w] [dict get $geometry body_length] \
         $k [dict get $spiral model] [dict get $wire factor] $driven]
@@ -121,10 +136,11 @@ proc vcobench::cells {settings sizes spiral} {
     say [format "spiral geometry %s: N %d, Z %d, outer %.3f x %.3f um, w %.3f um, s %.3f um" \
         [dict get $spiral source] {*}[lmap key {N Z L1 L2 w s} {dict get $geometry $key}]]
     set model [dict get $spiral model]
-    say [format "spiral model at %.4g GHz, res %s, cap %s, %s C: Ls %.4f nH, Rs %.4f ohm, Cs %.4g fF, Cox %.4g fF, Csi %.4g fF, Rsi %.4g ohm, coupling k %.4g" \
+    say [format "spiral model at %.4g GHz, res %s, cap %s, %s C: Ls %.4f nH, Rs %.4f ohm, Cs %.4g fF, Cox %.4g fF, Csi %.4g fF, Rsi %.4g ohm, coupling k %.4g (%.4g in the size file)" \
         [expr {[dict get $spiral freq] / 1e9}] [dict get $settings res] [dict get $settings cap] [dict get $settings temp] \
         [expr {[dict get $model ls] * 1e9}] [dict get $model rs] [expr {[dict get $model cs] * 1e15}] \
-        [expr {[dict get $model cox] * 1e15}] [expr {[dict get $model csi] * 1e15}] [dict get $model rsi] $k]
+        [expr {[dict get $model cox] * 1e15}] [expr {[dict get $model csi] * 1e15}] [dict get $model rsi] $k \
+        [dict get $sizes vco k]]
     foreach line [summary $swap $wire] {
         say $line
     }

@@ -22,7 +22,7 @@ proc hopcoil::finite {value} {
     return [expr {[string is double -strict $value] && $value == $value && abs($value) < 1e300}]
 }
 
-foreach part {stack geometry greenhouse model random constraints netlist grid genetic sizes layoutcheck corners characterise tank cosim} {
+foreach part {stack geometry greenhouse model random constraints netlist grid genetic sizes layoutcheck corners characterise tank cosim gds} {
     source [file join $hopcoil::home $part.tcl]
 }
 

@@ -208,8 +208,8 @@ proc blocks::buffer_resistor {width} {
 # Draw a tap strip with its contacts up to met1
 #
 # Kind p draws a substrate tap, kind n a well tap. The contact row runs
-# along the strip 0.12 um inside its diffusion, and li reaches 0.08 um
-# past the row's ends as the kit's rule li.5 asks.
+# along the strip 0.12 um inside its diffusion. Its li runs 0.08 um past
+# the row's ends, because Magic's DRC wants that overlap at the ends.
 proc blocks::buffer_tap {kind x1 y1 x2 y2} {
     lay::rect ${kind}subdiff $x1 $y1 $x2 $y2
     if {$x2 - $x1 >= $y2 - $y1} {
