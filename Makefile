@@ -17,12 +17,15 @@ COSIM_SOURCE ?= rtl/band_select.v
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 BLOCKS := pair tail varactor bank fixcap clamp bias buffer
-BLOCK_GDS := $(foreach block,$(BLOCKS),build/gds/hopcoil_vco_$(block).gds)
+# SIZES and GDS_DIR let a test draw a block from its own size file into its own folder
+SIZES ?= build/sizes.tcl
+GDS_DIR ?= build/gds
+BLOCK_GDS := $(foreach block,$(BLOCKS),$(GDS_DIR)/hopcoil_vco_$(block).gds)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 PACKAGE := $(wildcard hopcoil/*.tcl)
 
 all: build/sizes.tcl build/spice/hopcoil_spiral.spice build/spice/hopcoil_vco.spice build/gds/hopcoil_spiral.gds \
-	build/gds/hopcoil_vco.gds $(COSIM_DIR)/band_select.so
+	$(GDS_DIR)/hopcoil_vco.gds $(COSIM_DIR)/band_select.so
 
 # Remove a target whose recipe failed, so that no broken file is taken as good
 .DELETE_ON_ERROR:
@@ -47,7 +50,6 @@ build/spice/hopcoil_spiral.spice: design/hopcoil_spiral.sch design/hopcoil_spira
 # SIZES, VCO_SCHEMATIC and VCO_NETLIST let a test netlist its own size file or schematic into its own folder.
 # Point XSCHEM_USER_LIBRARY_PATH at design/, because xschem looks for the spiral's symbol only in the current folder and the kit's paths.
 # Read the size file strictly first, because xschem ignores a Tcl error in it and netlists with the sizes set before the error.
-SIZES ?= build/sizes.tcl
 VCO_SCHEMATIC ?= design/hopcoil_vco.sch
 VCO_NETLIST ?= build/spice/hopcoil_vco.spice
 $(VCO_NETLIST): $(VCO_SCHEMATIC) design/hopcoil_vco.sym design/hopcoil_spiral.sch design/hopcoil_spiral.sym $(SIZES)
@@ -73,17 +75,17 @@ build/gds/hopcoil_spiral.gds: layout/spiral.tcl build/sizes.tcl $(PACKAGE)
 	mv $(@:.gds=.part.gds) $@
 
 # Draw each block of the VCO in its own cell
-build/gds/hopcoil_vco_%.gds: layout/%.tcl layout/lib.tcl layout/block.tcl build/sizes.tcl $(PACKAGE)
-	mkdir -p build/gds
+$(GDS_DIR)/hopcoil_vco_%.gds: layout/%.tcl layout/lib.tcl layout/block.tcl $(SIZES) $(PACKAGE)
+	mkdir -p $(GDS_DIR)
 	rm -f $(@:.gds=.part.gds)
-	HOPCOIL_BLOCK=$* HOPCOIL_GDS=$(@:.gds=.part.gds) $(MAGIC) layout/block.tcl > $(@:.gds=.magic.log) 2>&1 || (cat $(@:.gds=.magic.log); exit 1)
+	HOPCOIL_BLOCK=$* HOPCOIL_SIZES=$(SIZES) HOPCOIL_GDS=$(@:.gds=.part.gds) $(MAGIC) layout/block.tcl > $(@:.gds=.magic.log) 2>&1 || (cat $(@:.gds=.magic.log); exit 1)
 	tclsh layout/has_cell.tcl $(@:.gds=.part.gds) hopcoil_vco_$*
 	mv $(@:.gds=.part.gds) $@
 
 # Place the blocks and both spirals in the top cell
-build/gds/hopcoil_vco.gds: layout/vco.tcl layout/lib.tcl $(BLOCK_GDS) build/gds/hopcoil_spiral.gds $(foreach block,$(BLOCKS),layout/$(block).tcl)
+$(GDS_DIR)/hopcoil_vco.gds: layout/vco.tcl layout/lib.tcl $(BLOCK_GDS) build/gds/hopcoil_spiral.gds $(foreach block,$(BLOCKS),layout/$(block).tcl)
 	rm -f $(@:.gds=.part.gds)
-	HOPCOIL_GDS=$(@:.gds=.part.gds) $(MAGIC) layout/vco.tcl > $(@:.gds=.magic.log) 2>&1 || (cat $(@:.gds=.magic.log); exit 1)
+	HOPCOIL_SIZES=$(SIZES) HOPCOIL_GDS=$(@:.gds=.part.gds) $(MAGIC) layout/vco.tcl > $(@:.gds=.magic.log) 2>&1 || (cat $(@:.gds=.magic.log); exit 1)
 	tclsh layout/has_cell.tcl $(@:.gds=.part.gds) hopcoil_vco
 	mv $(@:.gds=.part.gds) $@
 
@@ -111,7 +113,11 @@ build/paper.txt: $(PACKAGE) bin/hopcoil tests/cases/paper.stack tests/fixtures/p
 
 paper: build/paper.txt
 
+# Draw the picture of the top cell for the user guide
+picture: $(GDS_DIR)/hopcoil_vco.gds doc/picture.py
+	klayout -zz -r doc/picture.py -rd gds=$(GDS_DIR)/hopcoil_vco.gds -rd png=doc/hopcoil_vco.png
+
 clean:
 	rm -rf build
 
-.PHONY: all test paper clean
+.PHONY: all test paper picture clean

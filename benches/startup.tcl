@@ -59,7 +59,7 @@ if {[catch {
     # Find the pair devices of each side
     foreach side {p n} {
         dict set pair $side [vcobench::pair_side $devices $side]
-        vcobench::say "gm of side $side sums [join [lmap device [dict get $pair $side] {dict get $device gm}] {, }]"
+        vcobench::say "gm of side $side summed over [llength [dict get $pair $side]] devices: [join [lmap device [dict get $pair $side] {dict get $device gm}] {, }]"
     }
 
     # Run the lowest and the highest band
