@@ -332,7 +332,7 @@ test layout-rebuild-empty-side {a side with no met5 fails} -body {
 # Check the built top cell itself
 test layout-built-top {check-layout passes on the built hopcoil_vco} -body {
     lassign [hopcoil_run check-layout -gds [file join $root build gds hopcoil_vco.gds] -cell hopcoil_vco -sizes $sizes_path] status output
-    set gap [format %.4f [dict get $sizes vco gap_um]]
+    set gap [format %.4f [dict get [hopcoil::sizes::read $sizes_path] vco gap_um]]
     list $status [regexp -line "^gap = $gap\$" $output] [regexp -line {^loops = 0$} $output] [string match "*check-layout PASS*" $output]
 } -result {0 1 1 1}
 
