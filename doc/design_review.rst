@@ -155,3 +155,49 @@ The second round read the plan again before the VCO was designed. Findings 11 to
      - the sign-off command's LVS does not compare resistor bodies, so a spiral drawn one turn short still matches its schematic resistor
      - ``hopcoil check-layout`` holds turns, segments, width, spacing and outer size, and the documents claim only the nets for LVS
      - the ``turn_dropped`` fault, which ``signoff`` plants and ``check-layout`` must catch
+
+Third round
+-----------
+
+The third round read the plan again before the VCO was laid out, with the VCO as built and the layout, floorplan and post-layout sections added. Findings 22 to 26 came from one reader who had no part in the plan. The layout issue covers 22, 24 and 25. Finding 23 and the second calculation of finding 26 belong to the next issue, and their parts stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 6 22 25 25
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - 22
+     - The spiral's body net counts Cs twice after extraction
+     - medium
+     - Magic puts the met5 body on its own net with its coupling to the met4 underpass, the tank node. Tied off beside the model copy, which already holds Cs, the tank node carries about 1.9 Cs and every band moves down 1.8 to 3.3% in the benches. Left floating, the net has no DC path
+     - The substitution finds each spiral's body net as the net that carries nothing but capacitors and signoff's float tie and couples to that spiral's tank net, deletes every capacitor on it and its float tie, and stops the bench when any node is left without a DC path. The float ties do not count as a DC path
+     - ``bench-vco-extracted-body``, ``-body-extra``, ``-body-pieces``, ``-body-both``, ``-no-body``, ``-body-uncoupled`` and ``-body-busy``, and the ``bench-vco-dc-*`` cases in ``tests/bench_vco.test``; the log of every VCO bench run in the sign-off run, which names each deleted body net with its capacitors (three of 247.7 fF in all on each side at tt) and the DC check. The second calculation of an extracted band's frequency is not built yet
+   * - 23
+     - Halving bit 3 may not fail ``band_overlap``
+     - medium
+     - a band W steps wide overlaps its neighbour by (W − d)/W at d steps apart, so halving bit 3 (d = 3) leaves about 20% at ss_cold and passes
+     - Not built yet. The bank is now drawn, but the planted fault with bit 3 at a quarter of its units, its threshold and the halved second case come with the next issue
+     - ``unbuilt:fault_msb_cap_shrunk`` in ``signoff/pending``
+   * - 24
+     - The time fallback cannot absorb a likely slowdown
+     - medium
+     - Magic writes every finger as its own device, so the extracted netlist was expected to run 5 to 8 times slower than the schematic, which would take the CI run to about 50 minutes
+     - k was measured on the first extraction of the whole VCO, before any block was tuned, as the user guide gives under run times. It is about 2, so neither the cal windows, the tune states nor the start had to be shortened
+     - the measured k and run times in the user guide; ``.ci/run`` prints the time of each step and its total
+   * - 25
+     - Lead resistance and a closed tap ring escape RC extraction
+     - low
+     - extracted wire resistors are at nominal and 27 °C, 1.4 to 1.6 times low at ss_hot, and a closed p-tap ring in the strip between the spirals is a lossy shorted turn
+     - Every tap ring of the top cell is broken by a gap through the diffusion and every metal, and ``hopcoil check-layout`` fails on any closed loop in the tap or in li1 to met5. The substitution scales every extracted wire resistor by the corner's met5 sheet factor and temperature. Magic 8.3.629 crashes in its resistance extraction on any metal resistor device, and each spiral is one, so the VCO is extracted with ``parasitics = "c"`` and no wire resistor reaches the benches yet
+     - ``layout-vco-tap-closed``, ``layout-vco-met1-closed`` and ``layout-vco-ring-open`` in ``tests/layout.test`` and ``layout-built-top`` on the built cell (``loops = 0``); ``bench-vco-wire-factor-ss-hot`` (1.663 against the hand value) and ``bench-vco-wire-scaled``. The lead resistance is not in any bench figure
+   * - 26
+     - Some bench figures had no second calculation in the plan
+     - low
+     - a swing bench that returned peak-to-peak would report twice the peak and pass the row
+     - The plan lists every figure with its second calculation. gm summed over the extracted fingers is held against the schematic's device at full width. The device held forward by sources for ``forward_max_v`` comes with the next issue
+     - ``extracted-gm-p`` and ``extracted-gm-n`` in ``tests/extracted.test`` (13.77 mS over 20 extracted fingers against 14.17 mS at tt); the existing tests of ``tests/vco_second.test``

@@ -1,7 +1,7 @@
 hopcoil user guide
 ==================
 
-hopcoil sizes a square met5 spiral on SKY130 from a lumped physical model and draws it, and then sizes the tank and devices of a 2.4 GHz LC VCO around two such spirals. You give it a frequency, a target inductance and the largest side the spiral may take. It reads the metal stack from the kit, searches the spiral of best Q that meets the target and the rules with the genetic algorithm of its reference paper, and writes the result to ``build/sizes.tcl``. A brute-force grid over the same model is kept as a second method and as the yardstick of the optimiser. The xschem schematic and the Magic layout are generated from that file, and the ``signoff`` command checks the layout in DRC, LVS and extraction and measures the model of the drawn spiral at every corner.
+hopcoil sizes a square met5 spiral on SKY130 from a lumped physical model and draws it, and then sizes the tank and devices of a 2.4 GHz LC VCO around two such spirals. You give it a frequency, a target inductance and the largest side the spiral may take. It reads the metal stack from the kit, searches the spiral of best Q that meets the target and the rules with the genetic algorithm of its reference paper, and writes the result to ``build/sizes.tcl``. A brute-force grid over the same model is kept as a second method and as the yardstick of the optimiser. The xschem schematics and the Magic layouts of the spiral and of the VCO are generated from that file, and the ``signoff`` command checks both layouts in DRC, LVS and extraction, measures the model of the drawn spiral at every corner and runs the VCO's benches on its extraction.
 
 The model is the one of "An Optimization Technique for Planar Spiral Inductor Based on the Inductor's Physical Model and Genetic Algorithm" (Lin, Li and Chen), section 3.1, which in turn follows Yue and Wong. The optimiser is the genetic algorithm of section 4 of the same paper, and ``bin/hopcoil paper`` runs the paper's own 8 nH study with both searches.
 
@@ -10,10 +10,10 @@ Running hopcoil
 
 Two commands cover normal use::
 
-    make        # size the default spiral and draw it into build/
+    make        # size the default spiral and the VCO, netlist and draw them into build/
     make test   # run every test; the last line is "N passed, N failed"
 
-``make`` runs ``bin/hopcoil spiral -freq 2.4e9 -inductance 8e-9 -max-side 250`` and then ``bin/hopcoil tank`` on the same size file, netlists ``design/hopcoil_spiral.sch`` and ``design/hopcoil_vco.sch`` with xschem into ``build/spice/`` and draws ``build/gds/hopcoil_spiral.gds`` with ``layout/spiral.tcl`` in Magic. A ``tank`` run that cannot meet a row stops ``make`` and leaves no size file. ``signoff run signoff/hopcoil.toml`` is the sign-off, and only a run that ends in ``SIGNOFF PASS`` is signed off.
+``make`` runs ``bin/hopcoil spiral -freq 2.4e9 -inductance 8e-9 -max-side 250`` and then ``bin/hopcoil tank`` on the same size file, netlists ``design/hopcoil_spiral.sch`` and ``design/hopcoil_vco.sch`` with xschem into ``build/spice/`` and draws ``build/gds/hopcoil_spiral.gds`` with ``layout/spiral.tcl`` and the VCO's top cell ``build/gds/hopcoil_vco.gds`` with ``layout/vco.tcl`` in Magic. A ``tank`` run that cannot meet a row stops ``make`` and leaves no size file. ``signoff run signoff/hopcoil.toml`` is the sign-off, and only a run that ends in ``SIGNOFF PASS`` is signed off.
 
 The subcommands of ``bin/hopcoil`` are listed below. Each prints its options with ``-help``.
 
@@ -25,7 +25,7 @@ Command            Purpose
 ``model``          Print the model elements and Q of the spiral in a size file
 ``netlist``        Write that model as a SPICE subcircuit with ports ``a b sub``
 ``stack``          Print the values that the model reads from the kit
-``check-layout``   Rebuild the spiral from its GDS and compare it with the size file
+``check-layout``   Rebuild the spiral, or both spirals of the VCO, from the GDS and check them
 ``tank``           Size the VCO's tank and devices from the spiral and write the ``vco`` block
 ``cosim-flags``    Print the Verilator parameters of the band-select FSM from its settings file
 =================  ================================================================
@@ -340,14 +340,21 @@ M, k                    67.7 pH, 0.0086
 Benches
 ~~~~~~~
 
-The kit has no inductor model, so the ``startup`` and ``tune`` benches read ``$SIGNOFF_NETLIST``, expand each ``hopcoil_spiral`` instance to its met5 resistor, and find the spiral of each side as the one ``res_generic_m5`` from ``vdd`` to ``outp`` (or ``outn``) whose width and length lie within 1% of the drawn spiral. No match, or more than one, stops the run with an error. Both resistors are replaced by one subcircuit that holds two copies of the model and couples their inductors by k = M/Ls, since ngspice cannot couple inductors in two different subcircuit instances. Each bench prints the rule and both replaced lines in its log.
+The kit has no inductor model, so every VCO bench (``startup``, ``tune`` and ``cal``) reads ``$SIGNOFF_NETLIST`` and puts a model of the spirals in place of their met5 resistors. signoff hands over the flat extraction of ``hopcoil_vco``, and ``signoff sim --schematic`` the xschem netlist, whose ``hopcoil_spiral`` instances the bench first expands to their resistors. A netlist that defines no ``hopcoil_spiral`` subcircuit is taken as an extraction. The substitution runs these steps and prints each one in the bench's log:
 
-``startup`` runs ``.op`` and ``.ac`` at band 0 and band 15 with ``vtune`` at ``vco(vtune_cal)``. It sums gm of one side over every device whose drain, gate and source are that side's nets, finds the resonance where the imaginary part of the differential admittance rises through zero, takes the tank's conductance as its real part plus gm/2, and prints ``gm_rp``, the least of the two bands. ``tune`` runs one transient from the operating point with a 1 ns differential current pulse of 0.5 mA. It then steps every band code, each with ``vtune`` at ``vco(vtune_low)`` and at 1.8 V for 5 ns a state, and reads each state's frequency, swing and current over its last 2 ns. The device voltages are taken over the whole run after the first 5 ns, band switching included.
+1. It reads both spirals back from ``build/gds/hopcoil_vco.gds`` as ``check-layout`` does (``HOPCOIL_SPIRAL=sizes`` takes them from the size file instead). The two must agree in every size. The model is evaluated at the corner's resistance, capacitance and temperature, and the two copies are coupled by k = M/Ls, with M summed over the drawn pair at the gap read back (0.008631 for the default spiral, the same as the size file's ``vco(k)``).
+2. It finds the spiral of each side as the one ``res_generic_m5`` from ``vdd`` to ``outp`` (or ``outn``) whose width and length lie within 1% of the drawn spiral, with nets folded over signoff's ``NET__*`` pieces. No match, or more than one, stops the run, and so does a resistor of the spiral's size on neither side.
+3. It replaces both by one subcircuit that holds the two model copies, because ngspice cannot couple inductors in two different subcircuit instances. The models' substrate node is the cell's ``vss``.
+4. Magic puts each spiral's ``rm5`` body on a net of its own, which carries the body's capacitance to the substrate and its coupling to the met4 underpass. The model copies already hold Cs, Cox and the fringe, so the bench finds each body net (the one net that carries nothing but capacitors and signoff's float tie and couples to that side's tank net) and deletes its capacitors and its float tie. On the default layout each body net holds three capacitors of 247.7 fF in all.
+5. It scales every extracted wire resistor by the corner's met5 sheet resistance over the nominal one and by the met5 resistivity at the corner's temperature over that at 27 °C, at which Magic extracts. The VCO is extracted without wire resistance (see Sign-off), so the log of every run says ``scaled 0 wire resistors``.
+6. It stops the bench when any node of the cell reaches neither a driven pin nor ground through resistors, sources, MOS channels and junctions or the model copies. signoff's float ties do not count, since they would hide an open.
+
+``startup`` runs ``.op`` and ``.ac`` at band 0 and band 15 with ``vtune`` at ``vco(vtune_cal)``. It sums gm of one side over every device whose drain, gate and source are that side's nets, which is every extracted finger of that side, and logs how many it summed. It finds the resonance where the imaginary part of the differential admittance rises through zero, takes the tank's conductance as its real part plus gm/2, and prints ``gm_rp``, the least of the two bands. ``tune`` runs one transient from the operating point with a 1 ns differential current pulse of 0.5 mA. It then steps every band code, each with ``vtune`` at ``vco(vtune_low)`` and at 1.8 V for 5 ns a state, and reads each state's frequency, swing and current over its last 2 ns. The device voltages are taken over the whole run after the first 5 ns, band switching included.
 
 Results on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The layout of the VCO is not drawn yet, so signoff holds each row on the schematic netlist (the ``ROW/schematic`` items). The figures are from the sign-off run of the CI run of 2026-12-25 on commit 96faa56 (``.ci/run`` on a clean clone of main with an empty HOME) (``build/signoff/hopcoil/spec/``), beside the prediction that ``bin/hopcoil tank`` printed in the ``make`` step of the same run.
+Before the VCO was laid out, signoff held each row on the schematic netlist (the ``ROW/schematic`` items). Once the top cell has a layout, signoff holds the rows on its extraction only (see Results after extraction). The figures below are from the sign-off run of the CI run of 2026-12-25 on commit 96faa56 (``.ci/run`` on a clean clone of main with an empty HOME) (``build/signoff/hopcoil/spec/``), beside the prediction that ``bin/hopcoil tank`` printed in the ``make`` step of the same run.
 
 ========  ===============  ===============  ============  ===============  ============  ==============  ==========
 Corner    f low (GHz)      f high (GHz)     overlap %     swing (V)        idd (mA)      gm_rp           stress (V)
@@ -368,6 +375,62 @@ Without the gate resistors, a bank switch that opened mid-period left its bottom
 The pair fault ``tests/faults/pair_width_halved.patch`` draws both pair devices at half the width with the same fingers. In that sign-off run, ``gm_rp`` fell to 1.57 at ss_hot under it, so ``gm_rp/schematic`` fails and the fault is caught.
 
 One ``startup`` run, both bands, took 0.8 s, and one ``tune`` run, 165 ns of simulated time, took 28.7 s at tt, about 0.17 s per simulated ns (a run of ``tclsh tests/vco_second.test`` on this machine on 2026-12-25, with no other job running). The sign-off run of the CI run above, which runs the seven corners of both benches in parallel, took 40 s in all.
+
+Layout
+~~~~~~
+
+``make`` draws the VCO's top cell ``hopcoil_vco`` into ``build/gds/hopcoil_vco.gds`` with ``layout/vco.tcl`` in Magic, from the same size file as the schematic. Every device comes from the kit's Magic device generators (``magic::gencell_makecell``), with their own guard rings left off, and no kit cell is instantiated or copied. Each block is a cell of its own, drawn by its own script in ``layout/`` and built on its own by ``make build/gds/hopcoil_vco_BLOCK.gds``, and the top cell draws the same cells again and places them.
+
+.. image:: hopcoil_vco.png
+
+The picture was drawn by ``make picture`` (``klayout -zz -r doc/picture.py``) from the top cell built on commit 1ea66a1. The two spirals are mirror images about the axis of the core, the left one as ``layout/spiral.tcl`` draws it and the right one flipped, with their facing outer edges exactly ``vco(gap_um)`` (50 µm) apart, the gap that M was computed for. Both port pairs face the core. Every block sits in the strip between the spirals, at least 8 µm from each spiral's outer edge, which leaves 34 µm of width. The bounding box of the top cell is that of the two spirals, 405.68 µm × 196.00 µm, or 79513 µm² against the ``area`` row's 250000 µm² (``hopcoil_vco.area_um2`` in the sign-off run on commit 1ea66a1).
+
+==========  ===========================================================================  ===========================================
+Cell        Drawn as                                                                     Placement
+==========  ===========================================================================  ===========================================
+pair        M1 and M2 as one row of two-finger cells that share their drains, ordered    on the axis, centred on the tank leads
+            BAAB, with a dummy twin at each end on the tail; drains on met2 straps,
+            outp above the tail and outn below, gates on met1 rails outside the pads
+tail        M3 in two halves with the mirror M4 between them, one gate rail on nbias     below the pair
+varactor    M5 and M6, each one cell, gates to the trunks, every diffusion on vtune      above the pair
+bank        per bit, 2^k MIM units on each side in a column under that side's trunk,     above the varactors, bit 3 lowest
+            the switch floating between the bottom plates, the plate resistors from vb
+            and the gate resistor from ``band[k]``
+fixcap      C40 and C41, each under its top plate's trunk, bottom plates crossing        above the bank
+            on met3
+clamp       M7 and M8, each one ``nfet_01v8_lvt`` cell, sources rising to met5 vdd      below the vdd strap
+bias        R1 folded into three ``res_high_po`` segments of 12.55, 12.55 and 12.54     on the floor of the strip, right
+            µm in series, and the divider R2, R3
+buffer      the coupling MIM, the feedback resistor and both inverters, the pfets in    on the floor of the strip, left
+            their own n-well with an n-tap ring open on its left side, on vdd_buf
+==========  ===========================================================================  ===========================================
+
+Each spiral's ``b`` port, the end of its met4 underpass, joins the pair's tank terminal by a lead on met4 and met5 together, 6.69 µm wide and mirrored exactly. The met5 of each lead keeps 1.6 µm from the spiral's outer turn. From each lead a met4 trunk runs up the side of the strip over the MIM top plates to the clamps, and every tank device reaches it by a via stack at its outer end. The trunk of ``outp`` also runs down to the buffer's coupling MIM. The spirals' outer ends ``a`` join a met5 strap across the top of the strip, and a met5 ``vdd`` trunk runs down the axis to the clamps and the bias. ``vtune``, ``vb`` and ``band[3:0]`` rise on met4 from the floor of the strip. A p-tap ring with li1 and met1 on it surrounds the strip and is open in the middle of its floor, and each block's taps join it on one side only, so that no tap or supply forms a closed loop in the spirals' return flux. Every pin of the pin table is labelled on metal in the top cell: ``vdd`` on the met5 strap, ``outp`` and ``outn`` on the met5 of the leads, ``vss`` on the ring and the rest on the floor of the strip.
+
+Each generator reads its sizes through the strict size-file reader and stops with an error that names the size on a missing, garbled or non-positive value, and on a size its devices cannot take (an odd ``vco(pair_nf)``, which cannot pair the fingers on shared drains, or a resistor width that the kit's generator lacks). ``make`` writes every layout to a temporary name, checks with ``layout/has_cell.tcl`` that the file holds its cell, and only then renames it, so a Magic run that fails or writes no cell never leaves a file that the next ``make`` takes as good.
+
+Results after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once the top cell has a layout, signoff holds every row of the VCO on the extraction of ``hopcoil_vco``. The figures are from the sign-off run on commit 1ea66a1 (``signoff run signoff/hopcoil.toml`` in the main checkout, which took 537 s), beside the schematic's figures of the table above in parentheses.
+
+========  ===============  ===============  ============  ===============  ============  ============  ===============
+Corner    f low (GHz)      f high (GHz)     overlap %     swing (V)        idd (mA)      gm_rp         stress (V)
+========  ===============  ===============  ============  ===============  ============  ============  ===============
+tt        1.964 (2.096)    2.442 (2.750)    78.3 (78.9)   1.098 (1.213)    2.66 (2.79)   3.39 (3.45)   1.841 (1.854)
+tt_cold   1.979 (2.107)    2.438 (2.752)    77.3 (75.5)   1.271 (1.396)    2.70 (2.84)   4.16 (4.08)   1.852 (1.864)
+tt_hot    1.925 (2.066)    2.442 (2.748)    76.7 (81.0)   0.881 (0.990)    2.57 (2.67)   2.59 (2.75)   1.825 (1.843)
+ss_cold   1.900 (2.024)    2.446 (2.732)    69.3 (73.4)   0.854 (0.968)    2.38 (2.51)   3.26 (3.32)   1.831 (1.849)
+ss_hot    1.780 (1.913)    2.399 (2.709)    70.1 (75.6)   0.565 (0.654)    2.26 (2.37)   1.93 (2.10)   1.800 (1.823)
+ff_cold   2.005 (2.160)    2.426 (2.748)    81.8 (82.2)   1.651 (1.719)    3.16 (3.29)   5.06 (4.75)   1.851 (1.936)
+ff_hot    1.999 (2.151)    2.428 (2.747)    83.0 (84.0)   1.299 (1.417)    2.97 (3.08)   3.43 (3.51)   1.837 (1.848)
+========  ===============  ===============  ============  ===============  ============  ============  ===============
+
+``band_low``, ``band_overlap``, ``core_current``, ``stress``, ``body_forward`` (at most 0.052 V, at tt_cold) and ``area`` hold after extraction. ``band_high`` misses at every corner, and ``gm_rp`` and ``swing`` miss at ss_hot. The extraction puts about 100 fF of wiring on each tank node at tt: 43 fF to ``vss`` (of which the spiral's own met4 underpass holds about 17 fF, the figure of its extraction alone), 15 fF to the tail, 22 fF to the bank's bottom plates, 10 fF to the other tank node and 7 fF to ``vdd``. On a tank of about 430 fF that lowers band 0 by 11% and band 15 by 6%, and R_tank falls with the frequency. ``hopcoil tank`` sizes without any allowance for the layout yet, so the 1% edge margin and the 10% margins of swing and gm·R_tank do not cover it. The rows that miss stand in ``signoff/pending`` with their figures.
+
+The calibration rows follow from the top band. At ``vco(vtune_cal)`` band 0 reaches only about 2.33 GHz at tt, so every target of 2.40 and 2.50 GHz settles on code 0 below its target. ``cal_error`` is at most 1.07% at 2.30 GHz over the corners, and 2.16% to 8.98% at 2.40 and 2.50 GHz. The 30 mismatch samples at tt and 2.40 GHz all settle on code 0, with ``cal_error_mc`` from 2.65% to 3.16%. ``cal_reach`` is negative at every 2.50 GHz target and at ss_hot and 2.40 GHz (−4.04% at worst), and at least 0.99% elsewhere.
+
+The bank fault ``tests/faults/switch_shorted.patch`` joins the drain and source of the switch of bit 0 on met1 in the bank generator, which merges ``bp0`` with ``bn0``, and ``lvs`` fails under it in the same sign-off run. The pair fault can no longer be caught, because ``gm_rp`` already misses at ss_hot without it, so it stands in ``signoff/pending`` until ``gm_rp`` holds.
 
 Band calibration
 ----------------
@@ -465,17 +528,29 @@ ff_hot    10, −0.11%, 1.82%      6, −0.04%, 1.84%       3, −0.54%, 2.41%
 
 A count reads one edge either side of its mean, 0.47% at 2.14 GHz, so the final comparison cannot separate two codes whose distances from the target differ by less than about two counts. In ``tests/cal.test`` (the ``make test`` step of the same CI run) a target 0.2% above band 15 at tt settled on code 14, 0.76% away, because the two final windows read 215 and 213 edges against a target of 214 and the tie went to the lower code. That case stays in as a listed miss.
 
-One ``cal`` run at tt and 2.40 GHz simulates 222 ns, and ngspice took 36.3 s of the bench's 37.3 s, about 0.16 s per simulated ns (``benches/cal.tcl`` in the sign-off environment on commit 4fe7fef on 2026-12-25, with no other job running). The plan budgets 140 ns a run. At the measured rate, 51 runs take about 32 core-minutes on the schematic, and the sign-off run above took 291 s for its spec group on 8 cores. With the plan's slowdown of k = 3 for the extracted netlist they would take about 95 core-minutes against the 57 that the plan allows, so the budget must be recomputed once k is measured.
+One ``cal`` run at tt and 2.40 GHz simulates 222 ns, and ngspice took 36.3 s of the bench's 37.3 s, about 0.16 s per simulated ns (``benches/cal.tcl`` in the sign-off environment on commit 4fe7fef on 2026-12-25, with no other job running). The plan budgets 140 ns a run. At the measured rate, 51 runs take about 32 core-minutes on the schematic, and the sign-off run above took 291 s for its spec group on 8 cores. The extracted netlist runs about twice as slowly, as the run times give.
 
 Layout check
 ------------
 
-``bin/hopcoil check-layout`` reads the GDS back through Magic, flattens it and saves the met5 and ``rm5`` shapes. It casts a ray from the centre of the bounding box to each side and merges the met5 it crosses into strips. The strips on each ray give the turns, the segment count, every width and every spacing, and the bounding box gives the outer size. The check fails when N or Z differs from the size file, or when any width, spacing or side differs by more than the 0.005 µm layout grid. It also fails on a missing or unreadable GDS and on a garbled size file.
+``bin/hopcoil check-layout`` reads the GDS with KLayout's Python module (``hopcoil/layoutread.py`` under ``python3``) and flattens the named cell. Each connected piece of ``rm5`` (met5 under the kit's resistor marker) is one spiral. For each spiral it casts a ray from the centre of the bounding box to each side and merges the ``rm5`` it crosses into strips. The strips on each ray give the turns, the segment count, every width and every spacing, and the bounding box gives the outer size. The check fails when N or Z differs from the size file, or when any width, spacing or side differs by more than the 0.005 µm layout grid. The corner of the outer end and the direction in which the trace leaves it give the winding sense.
+
+On ``hopcoil_vco`` (``-cell hopcoil_vco``, where ``-spirals`` is 2) it also holds the pair to what the sizing assumed:
+
+- the left spiral has the generator's orientation and the right one is its mirror image,
+- the gap between their facing outer edges equals ``vco(gap_um)``,
+- the right spiral's ``rm5`` equals the left one's mirrored about the line halfway across the gap, and the two are aligned at top and bottom.
+
+Gap, mirror error and alignment are held to half a grid step (0.0025 µm), so a spiral moved by one grid step fails. The check also fails on any closed loop in the tap or in li1 to met5 (a merged shape with a hole), and on any diffusion, tap, n-well, poly or MIM shape closer than 8 µm to a spiral's bounding box. A missing, third, translated or rotated spiral fails, and so do a missing, empty or garbled GDS, a cell that the GDS does not hold and a garbled size file. On the built top cell it prints a gap of 50.0000 µm, a mirror error of 0, no loops and the nearest tap at 8.0000 µm (the ring), and passes.
 
 Sign-off
 --------
 
-``signoff/hopcoil.toml`` includes the specification table, lists ``hopcoil_spiral`` with its layout and ``hopcoil_vco``, which has no layout yet, and defines the command benches ``model``, ``startup``, ``tune`` and ``cal``. The VCO's benches are described under the VCO and under band calibration. The kit has no inductor model, so the spiral reaches the bench as its extracted met5 resistor. The bench reads the GDS back as ``check-layout`` does, rebuilds the geometry, and replaces the one ``sky130_fd_pr__res_generic_m5`` whose width and length lie within 1% of the drawn spiral by the model subcircuit at the corner's resistance, capacitance and temperature. It stops with an error when no resistor or more than one matches. The rest of the extraction is kept, with the body's own capacitance on its separate tied-off net. The bench grounds ``b``, drives ``a`` with an AC current at 2.4 GHz in ngspice and prints the following figures.
+``signoff/hopcoil.toml`` includes the specification table, lists ``hopcoil_spiral`` and ``hopcoil_vco`` with their layouts, and defines the command benches ``model``, ``startup``, ``tune`` and ``cal``. Both cells pass DRC on the kit's KLayout deck and Magic's full rules, and LVS. Netgen matches ``hopcoil_vco`` uniquely, with 56 devices and 28 nets on each side, each spiral compared as its met5 resistor. signoff's LVS does not compare resistor bodies, so ``check-layout`` holds the spirals' sizes and placement.
+
+Both cells are extracted with ``parasitics = "c"``, without wire resistance. Magic 8.3.629 crashes with a segmentation fault in ``extresist all`` on any cell that holds a metal resistor device, and each spiral is one. A single met5 bar 20 µm × 2 µm drawn as ``rm5`` between two plain met5 ends crashes the same way, and so do bars drawn as ``rm4`` and ``rmetal1`` (one-off runs of signoff's resistance-extraction script on 2026-12-25, not kept in the project). The benches' wire scaling therefore finds nothing to scale, and the resistance between each spiral and the pair is in no figure. Most of it is the met4 underpass, about 0.9 Ω by hand (18.6 squares at 0.047 Ω/sq), and the pair's met2 drain straps.
+
+The VCO's benches are described under the VCO and under band calibration. The ``model`` bench of ``hopcoil_spiral`` reads the GDS back as ``check-layout`` does, rebuilds the geometry, and replaces the one ``sky130_fd_pr__res_generic_m5`` whose width and length lie within 1% of the drawn spiral by the model subcircuit at the corner's resistance, capacitance and temperature. It stops with an error when no resistor or more than one matches. The rest of the extraction is kept, with the body's own capacitance on its separate tied-off net. The bench grounds ``b``, drives ``a`` with an AC current at 2.4 GHz in ngspice and prints the following figures.
 
 ==========  ==============================================================
 Figure      Meaning
@@ -515,9 +590,20 @@ Step                                            Time
 whole ``.ci/run``                               859 s
 ==============================================  =======
 
+The extracted VCO runs about twice as slowly as its schematic, because Magic writes each finger as its own device and adds about 200 wiring capacitors. The slowdown k was measured on the first extraction of the whole VCO, before any block was tuned, with one run of each kind at tt by ``signoff sim signoff/hopcoil.toml BENCH --corner tt --samples 0`` (``--schematic`` for the schematic, and ``--at target_ghz=2.40`` for ``cal``) on commit 3f4e883, one run at a time with no other job running. The time is what the bench's log gives for ngspice.
+
+=========  ==============  ==========  ===========  =====
+Bench      Simulated (ns)  Schematic   Extraction   k
+=========  ==============  ==========  ===========  =====
+``tune``   165             21.4 s      48.6 s       2.27
+``cal``    222             32.5 s      66.8 s       2.06
+=========  ==============  ==========  ===========  =====
+
+At about 0.30 s per simulated ns on the extraction, the 51 ``cal`` runs of a sign-off run take about 57 core-minutes and the seven ``tune`` runs about 6, so neither the cal windows, the tune states nor the start had to be shortened. The whole sign-off run on commit 1ea66a1 took 537 s on 8 cores.
+
 Most of ``make`` is ``bin/hopcoil tank``, which characterises the seven corners and then repeats its passes, each of which solves the swing of many states at every corner. The Verilator build of the FSM takes about 8 s of it. Most of ``make test`` is the full optimiser runs of ``tests/genetic.test``, the one run of ``bin/hopcoil paper`` in ``tests/paper.test`` and the benches of ``tests/vco_second.test`` and ``tests/cal.test``. Most of the sign-off run is the 51 ``cal`` runs.
 
 Tests
 -----
 
-``make test`` runs the tcltest files in ``tests/`` and ends with ``N passed, N failed``. ``tests/genetic.test`` holds the optimiser's hand cases (rank fitness, roulette, crossover, rounding and mutation), a full run of the paper's fixed case at 1.6 GHz whose every generation is checked for a falling best Q and every individual against every constraint by its own code, the same for the free case with the element bounds, two runs of one seed, the infeasible constraint sets and garbled options. ``tests/paper.test`` runs ``bin/hopcoil paper`` once and holds the optimiser within 1% of the grid at each frequency. ``tests/extract.test`` covers the extraction of Table 1. ``tests/fringe.test`` holds Cox against one Magic run of its own, as described under the fringe capacitance. ``tests/mutual.test`` holds M of two closed square turns ten sides apart against the dipole value within 5%, with the sign flipped by a mirror, and two straight filaments against Grover's formula. ``tests/characterise.test`` covers the corner reader, the model headers, the cache (a garbled result is run again, and one that stays bad stops the run) and hand checks of the characterised devices. ``tests/tank.test`` holds every row the sizing enforces just inside and just past its bound, the worst corner and the least overlap in both orders, garbled options, a size file with no spiral and an infeasible load that must name ``band_high``. ``tests/schematic.test`` netlists the VCO from a size file in ``tests/cases/`` and checks every device, net and size, and that no ideal element is in the block. ``tests/bench_vco.test`` covers the spiral substitution, the parsers and the pickers of the benches on a stand-in netlist. ``tests/vco_second.test`` runs ``startup`` and ``tune`` at tt on the built schematic and holds them to second calculations: the predicted gm·R_tank within 30%, the frequency of band 15 at 1.8 V within 10% of 1/(2π√(LC)) from the characterised capacitances, the predicted swing within 5% of (4/π) I_tail R_tank where the clamp is off and within 20% of the bench, ``idd_ma`` within 10% of the mirror ratio times the reference current, and the varactor's largest VGS within 0.1 V of vdd + A − vtune_low. ``tests/cosim.test`` covers the FSM's settings file (garbled, missing and unknown keys, an odd ratio, a target one count past the counter's width), the target count of 2.40 GHz by hand, the cycle count of a search, the silicon setting's counts and the Verilog's defaults, and ``hopcoil::cosim::outcomes`` and ``worst`` on band tables whose counts come out whole, with a tie and the worst target in both orders. ``tests/band_select.test`` runs the FSM in Icarus against a behavioural oscillator whose band counts are given: targets that end on code 0 and code 15 just inside and just outside the range, a target exactly between bands 7 and 8 found from either side by the phase of the oscillator (both end on 7), a coarse decision that drops bit 3 on a band above the target and is corrected by the final comparison, a reset during step 2 followed by a new start that repeats the clean run window by window, the silicon setting against the bench setting on the same tables, garbled targets and band files, a ratio of 3 and a window past the FSM's 16-bit timer, which must stop at the start of simulation. ``tests/cal.test`` runs the ``tune`` bench in both modes and five ``cal`` runs at tt. It holds the code at 2.40 GHz to one that the ``tune`` bench's band table allows and its frequency to that band's within 0.25%, ``offset_pct`` and its sign and ``reach_pct`` to the ``tune`` bench's figures, the chosen windows over every target between bands 15 and 0 to 1.5%, and targets just inside and just outside bands 0 and 15 to codes 0 and 15. It also makes the bench fail on a garbled target, a target count past 12 bits and a missing, stale or unloadable FSM model, and makes ``make`` fail without Verilator on ``PATH`` and on Verilog that Verilator rejects. A case that fails and stays in is listed with its reason in ``tests/misses``, and is reported as a listed miss without failing the run. The planted faults are patches in ``tests/faults/`` that ``signoff`` applies to a copy of the project: ``turn_dropped.patch`` drops the innermost turn, which ``check-layout`` must catch, ``met5_spacing.patch`` cuts a met5 spacing to 0.8 µm, which DRC must catch, and ``pair_width_halved.patch`` halves the width of the cross-coupled pair, which ``gm_rp`` must catch.
+``make test`` runs the tcltest files in ``tests/`` and ends with ``N passed, N failed``. ``tests/genetic.test`` holds the optimiser's hand cases (rank fitness, roulette, crossover, rounding and mutation), a full run of the paper's fixed case at 1.6 GHz whose every generation is checked for a falling best Q and every individual against every constraint by its own code, the same for the free case with the element bounds, two runs of one seed, the infeasible constraint sets and garbled options. ``tests/paper.test`` runs ``bin/hopcoil paper`` once and holds the optimiser within 1% of the grid at each frequency. ``tests/extract.test`` covers the extraction of Table 1. ``tests/fringe.test`` holds Cox against one Magic run of its own, as described under the fringe capacitance. ``tests/mutual.test`` holds M of two closed square turns ten sides apart against the dipole value within 5%, with the sign flipped by a mirror, and two straight filaments against Grover's formula. ``tests/characterise.test`` covers the corner reader, the model headers, the cache (a garbled result is run again, and one that stays bad stops the run) and hand checks of the characterised devices. ``tests/tank.test`` holds every row the sizing enforces just inside and just past its bound, the worst corner and the least overlap in both orders, garbled options, a size file with no spiral and an infeasible load that must name ``band_high``. ``tests/schematic.test`` netlists the VCO from a size file in ``tests/cases/`` and checks every device, net and size, and that no ideal element is in the block. ``tests/bench_vco.test`` covers the spiral substitution, the parsers and the pickers of the benches on a stand-in netlist. ``tests/vco_second.test`` runs ``startup`` and ``tune`` at tt on the built schematic and holds them to second calculations: the predicted gm·R_tank within 30%, the frequency of band 15 at 1.8 V within 10% of 1/(2π√(LC)) from the characterised capacitances, the predicted swing within 5% of (4/π) I_tail R_tank where the clamp is off and within 20% of the bench, ``idd_ma`` within 10% of the mirror ratio times the reference current, and the varactor's largest VGS within 0.1 V of vdd + A − vtune_low. ``tests/cosim.test`` covers the FSM's settings file (garbled, missing and unknown keys, an odd ratio, a target one count past the counter's width), the target count of 2.40 GHz by hand, the cycle count of a search, the silicon setting's counts and the Verilog's defaults, and ``hopcoil::cosim::outcomes`` and ``worst`` on band tables whose counts come out whole, with a tie and the worst target in both orders. ``tests/band_select.test`` runs the FSM in Icarus against a behavioural oscillator whose band counts are given: targets that end on code 0 and code 15 just inside and just outside the range, a target exactly between bands 7 and 8 found from either side by the phase of the oscillator (both end on 7), a coarse decision that drops bit 3 on a band above the target and is corrected by the final comparison, a reset during step 2 followed by a new start that repeats the clean run window by window, the silicon setting against the bench setting on the same tables, garbled targets and band files, a ratio of 3 and a window past the FSM's 16-bit timer, which must stop at the start of simulation. ``tests/cal.test`` runs the ``tune`` bench in both modes and five ``cal`` runs at tt. It holds the code at 2.40 GHz to one that the ``tune`` bench's band table allows and its frequency to that band's within 0.25%, ``offset_pct`` and its sign and ``reach_pct`` to the ``tune`` bench's figures, the chosen windows over every target between bands 15 and 0 to 1.5%, and targets just inside and just outside bands 0 and 15 to codes 0 and 15. It also makes the bench fail on a garbled target, a target count past 12 bits and a missing, stale or unloadable FSM model, and makes ``make`` fail without Verilator on ``PATH`` and on Verilog that Verilator rejects. ``tests/generators.test`` runs every layout generator (the spiral, the eight blocks and the top cell) in Magic on a size file with one size it reads left out and with that size garbled, and on an odd pair finger count, a bias width that the kit lacks and a negative size. Each must stop with an error that names the size and write no GDS. It also holds ``layout/has_cell.tcl`` on the built top cell, on a GDS without the cell, an empty file, a text file, a GDS cut short and a missing file, and makes a block into a scratch folder from a broken size file and with no Magic technology, neither of which may leave a GDS, and from the built size file, which must. ``tests/layout.test`` holds ``check-layout`` on top cells that it writes with KLayout from the built spiral: the correct pair, the gap one grid step too wide or too narrow, each spiral moved by one grid step in x and y and by 0.002 µm, a translated, a rotated, a missing and a third spiral, a closed tap ring, a met1 ring closed over an open tap ring and the open ring, each keep-out layer at 7.99 µm and 8.01 µm, and unreadable or wrong files. It also checks the built ``hopcoil_vco``. ``tests/bench_vco.test`` holds the substitution on a stand-in extraction in ``tests/cases/vco_extracted.spice``: no spiral, three spirals, a body net with its capacitors deleted and logged, a body net that cannot be told, a node left without a DC path, the substrate on ``vss``, the wire factor at ss_hot against the hand value, and which resistors are scaled. ``tests/extracted.test`` extracts the built top cell with ``signoff extract`` and runs the ``startup`` bench at tt on the extraction and on the schematic. It holds gm summed over the extracted fingers of each side within 5% of the schematic's device at full width (13.77 mS over 20 fingers against 14.17 mS in its run on commit 3f4e883). A case that fails and stays in is listed with its reason in ``tests/misses``, and is reported as a listed miss without failing the run. The planted faults are patches in ``tests/faults/`` that ``signoff`` applies to a copy of the project: ``turn_dropped.patch`` drops the innermost turn, which ``check-layout`` must catch, ``met5_spacing.patch`` cuts a met5 spacing to 0.8 µm, which DRC must catch, and ``pair_width_halved.patch`` halves the width of the cross-coupled pair, which ``gm_rp`` must catch, and ``switch_shorted.patch`` shorts the switch of bit 0 in the bank's layout, which ``lvs`` must catch.

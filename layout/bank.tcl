@@ -44,12 +44,12 @@ proc blocks::bank {} {
 
     set y 0.0
     set taps {}
-    set trunk_low {}
+    set trunks {}
     set buses {}
     foreach k {3 2 1 0} {
         set units [expr {1 << $k}]
         set array [lay::device sky130_fd_pr__cap_mim_m3_1 w $unit_w l $unit_l nx 1 ny $units]
-        lassign [lay::extent $array m3] ax1 ay1 ax2 ay2
+        lassign [lay::extent $array m3] ax1 ay1 - ay2
         lassign [lay::extent $array mimcc] tx1 - tx2 -
         lassign [lay::extent $array via3] vx1 vy1 vx2 vy2
         set gate [lay::device sky130_fd_pr__res_xhigh_po_0p35 w $gate_w l [lay::size vco bank_gate_l$k] guard 0]
@@ -69,7 +69,6 @@ proc blocks::bank {} {
         set y_cell [expr {$yc - ($ay1 + $ay2) / 2.0}]
         lay::place $array cp$k $x_cell $y_cell
         lay::place $array cn$k [expr {-$x_cell}] $y_cell h
-        set plate_inner [expr {$x_cell + $ax2}]
         set contact_low [expr {$y_cell + $vy1}]
         set contact_high [expr {$y_cell + $vy2}]
         set x_jog [expr {$x_cell + ($vx1 + $vx2) / 2.0 - 0.1}]
@@ -151,7 +150,7 @@ proc blocks::bank {} {
         lay::rect li [expr {$x_sw_left + 0.05}] [expr {$y_tap - 0.085}] [expr {$edge + 0.3}] [expr {$y_tap + 0.085}]
         lappend taps [list li $edge [expr {$y_tap - 0.085}] [expr {$edge + 0.3}] [expr {$y_tap + 0.085}]]
 
-        lappend trunk_low [list [expr {$x_cell + $tx1 - 0.005}] [expr {$x_cell + $tx2 + 0.005}]]
+        lappend trunks [list [expr {$x_cell + $tx1 - 0.005}] [expr {$x_cell + $tx2 + 0.005}]]
         set y [expr {$yc + $high}]
     }
 
@@ -165,6 +164,6 @@ proc blocks::bank {} {
     lay::rect m4 [expr {$x_vb_left - 0.25}] -0.5 [expr {$x_vb_left + 0.25}] [expr {[tcl::mathfunc::max {*}[dict get $buses vb_left]] + 0.25}]
     lay::rect m4 [expr {$x_vb_left - 0.25}] -0.5 [expr {[dict get $bus_x vb] + 0.25}] 0.0
 
-    lassign [lindex $trunk_low 0] t1 t2
+    lassign [lindex $trunks 0] t1 t2
     return [dict merge [dict create cell $cell height $y trunk [list $t1 $t2] taps $taps] $pins]
 }

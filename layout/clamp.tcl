@@ -43,11 +43,9 @@ proc blocks::clamp {} {
 
         # Put drains on the outer side of each pair of fingers
         set j 0
-        set drains {}
         foreach xs $diffusions {
             if {$j % 2 == 0} {
                 lay::contact via1 $xs $y_drain
-                lappend drains $xs
             } else {
                 lay::contact via1 $xs $y_source
                 lappend sources $xs
@@ -64,12 +62,7 @@ proc blocks::clamp {} {
         lay::rect m2 [expr {min($outer, $inner) - 0.13}] [expr {$y_drain - 0.3}] [expr {max($outer, $inner) + 0.13}] [expr {$y_drain + 0.3}]
         lay::rect m2 [expr {$outer - 0.2}] [expr {$y_drain - 0.3}] [expr {$outer + 0.2}] [expr {($t1 + $t2) / 2.0}]
         set y_rail [expr {($t1 + $t2) / 2.0}]
-        lay::contact via1 $outer $y_rail
-        lay::contact via2 $outer $y_rail 0.32 0.32
-        lay::contact via3 $outer $y_rail 0.4 0.4
-        lay::rect m3 [expr {$outer - 0.3}] [expr {$y_rail - 0.3}] [expr {$outer + 0.3}] [expr {$y_rail + 0.3}]
-        lay::rect m4 [expr {$outer - 0.3}] [expr {$y_rail - 0.3}] [expr {$outer + 0.3}] [expr {$y_rail + 0.3}]
-        dict set pins $side [list m4 [expr {$outer - 0.3}] [expr {$y_rail - 0.3}] [expr {$outer + 0.3}] [expr {$y_rail + 0.3}]]
+        dict set pins $side [lay::riser $outer $y_rail]
     }
 
     # Join the sources and rise to met5 at the axis

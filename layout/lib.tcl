@@ -234,3 +234,14 @@ proc lay::moved {shape dx dy {orient 0}} {
     }
     return [list $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
 }
+
+# Rise from a met1 rail to a met4 pad that a tank trunk covers
+proc lay::riser {x y} {
+    contact via1 $x $y
+    contact via2 $x $y 0.32 0.32
+    contact via3 $x $y 0.4 0.4
+    set pad [list [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]]
+    rect m3 {*}$pad
+    rect m4 {*}$pad
+    return [list m4 {*}$pad]
+}

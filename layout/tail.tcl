@@ -36,7 +36,6 @@ proc blocks::tail {} {
     set x_mirror 0.0
     set x_left [expr {-($mirror_nf * $mirror_pitch / 2.0 + $gap + $left_nf * $pitch / 2.0)}]
     set x_right [expr {$mirror_nf * $mirror_pitch / 2.0 + $gap + $right_nf * $pitch / 2.0}]
-    set half [expr {max($tail_w, $mirror_w) / 2.0}]
     set y_tail [expr {$tail_w / 4.0}]
     set left_x [lay::put $left tl $x_left 0.0]
     set mirror_x [lay::put $mirror m4 $x_mirror [expr {($mirror_w - $tail_w) / 2.0}]]

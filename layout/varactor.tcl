@@ -31,12 +31,7 @@ proc blocks::varactor {} {
         set inner [expr {$xc - $sign * $nf * $pitch / 2.0}]
         lay::rect m1 [expr {min($outer, $inner)}] [expr {$t1 - 0.03}] [expr {max($outer, $inner)}] [expr {$t2 + 0.03}]
         set y_rail [expr {($t1 + $t2) / 2.0}]
-        lay::contact via1 $outer $y_rail 0.26 0.26
-        lay::contact via2 $outer $y_rail 0.32 0.32
-        lay::contact via3 $outer $y_rail 0.4 0.4
-        lay::rect m3 [expr {$outer - 0.3}] [expr {$y_rail - 0.3}] [expr {$outer + 0.3}] [expr {$y_rail + 0.3}]
-        lay::rect m4 [expr {$outer - 0.3}] [expr {$y_rail - 0.3}] [expr {$outer + 0.3}] [expr {$y_rail + 0.3}]
-        dict set pins $side [list m4 [expr {$outer - 0.3}] [expr {$y_rail - 0.3}] [expr {$outer + 0.3}] [expr {$y_rail + 0.3}]]
+        dict set pins $side [lay::riser $outer $y_rail]
     }
 
     # Join every diffusion on vtune
@@ -51,8 +46,6 @@ proc blocks::varactor {} {
 
     # Draw a substrate tap below
     set y_tap [expr {-$w / 2.0 - 0.75}]
-    set tap_left [lindex $strips 0]
-    set tap_right [lindex $strips end]
     lay::rect psubdiff [expr {-$edge}] [expr {$y_tap - 0.17}] -0.6 [expr {$y_tap + 0.17}]
     lay::rect psubdiff 0.6 [expr {$y_tap - 0.17}] $edge [expr {$y_tap + 0.17}]
     foreach {x1 x2} [list [expr {-$edge}] -0.6 0.6 $edge] {

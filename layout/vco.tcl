@@ -39,21 +39,8 @@ proc top::put {name x y {orient 0}} {
     return $moved
 }
 
-# Paint a pin's box, widened by a margin
-proc top::cover {shape {margin 0.0}} {
-    lassign $shape layer x1 y1 x2 y2
-    lay::rect $layer [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
-}
-
-# Find the centre of a pin's box
-proc top::centre {shape} {
-    lassign $shape - x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-}
-
 proc top::draw {} {
     variable blocks
-    set sizes $lay::sizes
     foreach key {L1 L2 w inner_y} {
         set spiral($key) [lay::size spiral $key]
     }
