@@ -9,7 +9,10 @@ import pya
 
 gds = globals().get("gds", "build/gds/hopcoil_vco.gds")
 png = globals().get("png", "doc/hopcoil_vco.png")
-properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+if "PDK_ROOT" not in os.environ:
+    sys.stderr.write("picture: PDK_ROOT is not set, so the kit's layer colours can't be found\n")
+    sys.exit(1)
+properties = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 
 # Check the inputs before drawing
 for path in (gds, properties):

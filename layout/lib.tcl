@@ -91,7 +91,18 @@ proc lay::stack {from to x y {width 0} {height 0}} {
 # The generator prints its errors and goes on, so an empty cell is
 # caught here. Magic does not load another cell while a cell is
 # selected, so the selection is cleared first.
+#
+# The generators round every size to 0.01 um, so a width or length off
+# that grid is refused rather than drawn as another size.
 proc lay::device {type args} {
+    foreach key {w l} {
+        if {[dict exists $args $key]} {
+            set value [dict get $args $key]
+            if {abs($value * 100.0 - round($value * 100.0)) > 1e-6} {
+                fail "layout: $type with $key = $value um is off the 0.01 um grid that the kit's generator keeps"
+            }
+        }
+    }
     set cell [magic::gencell_makecell sky130::$type {*}$args]
     set here [cellname list self]
     select clear

@@ -79,6 +79,11 @@ test generators-bias-width {the bias stops on a width the kit's res_high_po lack
     list $status [string match "*vco(bias_w) = 1.2*res_high_po*" $output] $written
 } -result {1 1 0}
 
+test generators-off-grid {a finger width off the generators' 0.01 um grid stops the pair} -body {
+    lassign [generate pair [variant pair-off-grid vco pair_w 60.1]] status output written
+    list $status [string match "*w = 3.005 um is off the 0.01 um grid*" $output] $written
+} -result {1 1 0}
+
 test generators-negative {a negative size stops the generator with its name} -body {
     lassign [generate clamp [variant clamp-negative vco clamp_w -35]] status output written
     list $status [string match "*vco(clamp_w)*positive*-35*" $output] $written
