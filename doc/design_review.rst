@@ -129,7 +129,7 @@ The second round read the plan again before the VCO was designed. Findings 11 to
      - The CI budget was 1.7 to 2.5 times over
      - high
      - 51 ``cal`` runs with 200-count windows at ratio 2 need several hundred ns each before the slowdown of the extracted netlist
-     - The ``tune`` run simulates 165 ns in about 29 s on the schematic, 0.17 s per simulated ns, written in the user guide with its run. The ``cal`` run counts both edges at ratio 1 with short first windows, but the smallest band step of 0.43% forces coarse windows of 10 cycles against a full window of 25, so a run simulates 222 ns, not 140 ns. The window study in the user guide gives the error of each shorter pair. The slowdown k of the extracted netlist must be measured once it exists
+     - The ``tune`` run simulates 165 ns in about 29 s on the schematic, 0.17 s per simulated ns, written in the user guide with its run. The ``cal`` run counts both edges at ratio 1 with short first windows, but the smallest band step of 0.43% forces coarse windows of 10 cycles against a full window of 25, so a run simulates 222 ns, not 140 ns. The window study in the user guide gives the error of each shorter pair. The slowdown k of the extracted netlist was measured once the VCO was laid out (finding 24), and the whole CI run took 1051 s on commit 01f4771
      - the run times in the user guide and the total that ``.ci/run`` prints; ``cal-windows-any-target`` in ``tests/cal.test`` holds the chosen windows over every target between bands 15 and 0 at tt. The budget is not met
    * - 18
      - The pair fault may not fail ``gm_rp``
@@ -176,7 +176,7 @@ The third round read the plan again before the VCO was laid out, with the VCO as
      - medium
      - Magic puts the met5 body on its own net with its coupling to the met4 underpass, the tank node. Tied off beside the model copy, which already holds Cs, the tank node carries about 1.9 Cs and every band moves down 1.8 to 3.3% in the benches. Left floating, the net has no DC path
      - The substitution finds each spiral's body net as the net that carries nothing but capacitors and signoff's float tie and couples to that spiral's tank net, deletes every capacitor on it and its float tie, and stops the bench when any node is left without a DC path. The float ties do not count as a DC path
-     - ``bench-vco-extracted-body``, ``-body-extra``, ``-body-pieces``, ``-body-both``, ``-no-body``, ``-body-uncoupled`` and ``-body-busy``, and the ``bench-vco-dc-*`` cases in ``tests/bench_vco.test``; the log of every VCO bench run in the sign-off run, which names each deleted body net with its capacitors (three of 247.7 fF in all on each side at tt) and the DC check. The second calculation of an extracted band's frequency is not built yet
+     - ``bench-vco-extracted-body``, ``-body-extra``, ``-body-pieces``, ``-body-both``, ``-no-body``, ``-body-uncoupled`` and ``-body-busy``, and the ``bench-vco-dc-*`` cases in ``tests/bench_vco.test``; the log of every VCO bench run in the sign-off run, which names each deleted body net with its capacitors (three of 247.7 fF in all on each side at tt in the CI run on commit 01f4771) and the DC check. The second calculation of an extracted band's frequency is not built yet
    * - 23
      - Halving bit 3 may not fail ``band_overlap``
      - medium
@@ -187,7 +187,7 @@ The third round read the plan again before the VCO was laid out, with the VCO as
      - The time fallback cannot absorb a likely slowdown
      - medium
      - Magic writes every finger as its own device, so the extracted netlist was expected to run 5 to 8 times slower than the schematic, which would take the CI run to about 50 minutes
-     - k was measured on the first extraction of the whole VCO, before any block was tuned, as the user guide gives under run times. It is about 2, so neither the cal windows, the tune states nor the start had to be shortened
+     - k was measured on the first extraction of the whole VCO, before any block was tuned, as the user guide gives under run times with its run. It is 2.27 for ``tune`` and 2.06 for ``cal``, so neither the cal windows, the tune states nor the start had to be shortened
      - the measured k and run times in the user guide; ``.ci/run`` prints the time of each step and its total
    * - 25
      - Lead resistance and a closed tap ring escape RC extraction
@@ -200,4 +200,4 @@ The third round read the plan again before the VCO was laid out, with the VCO as
      - low
      - a swing bench that returned peak-to-peak would report twice the peak and pass the row
      - The plan lists every figure with its second calculation. gm summed over the extracted fingers is held against the schematic's device at full width. The device held forward by sources for ``forward_max_v`` comes with the next issue
-     - ``extracted-gm-p`` and ``extracted-gm-n`` in ``tests/extracted.test`` (13.77 mS over 20 extracted fingers against 14.17 mS at tt); the existing tests of ``tests/vco_second.test``
+     - ``extracted-gm-p`` and ``extracted-gm-n`` in ``tests/extracted.test`` (13.77 mS over 20 extracted fingers against 14.17 mS at tt in a run on commit 75bdcd2); the existing tests of ``tests/vco_second.test``

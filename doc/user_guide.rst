@@ -345,7 +345,7 @@ The kit has no inductor model, so every VCO bench (``startup``, ``tune`` and ``c
 1. It reads both spirals back from ``build/gds/hopcoil_vco.gds`` as ``check-layout`` does (``HOPCOIL_SPIRAL=sizes`` takes them from the size file instead). The two must agree in every size. The model is evaluated at the corner's resistance, capacitance and temperature, and the two copies are coupled by k = M/Ls, with M summed over the drawn pair at the gap read back (0.008631 for the default spiral, the same as the size file's ``vco(k)``).
 2. It finds the spiral of each side as the one ``res_generic_m5`` from ``vdd`` to ``outp`` (or ``outn``) whose width and length lie within 1% of the drawn spiral, with nets folded over signoff's ``NET__*`` pieces. No match, or more than one, stops the run, and so does a resistor of the spiral's size on neither side.
 3. It replaces both by one subcircuit that holds the two model copies, because ngspice cannot couple inductors in two different subcircuit instances. The models' substrate node is the cell's ``vss``.
-4. Magic puts each spiral's ``rm5`` body on a net of its own, which carries the body's capacitance to the substrate and its coupling to the met4 underpass. The model copies already hold Cs, Cox and the fringe, so the bench finds each body net (the one net that carries nothing but capacitors and signoff's float tie and couples to that side's tank net) and deletes its capacitors and its float tie. On the default layout each body net holds three capacitors of 247.7 fF in all.
+4. Magic puts each spiral's ``rm5`` body on a net of its own, which carries the body's capacitance to the substrate and its coupling to the met4 underpass. The model copies already hold Cs, Cox and the fringe, so the bench finds each body net (the one net that carries nothing but capacitors and signoff's float tie and couples to that side's tank net) and deletes its capacitors and its float tie. On the default layout each body net holds three capacitors of 247.7 fF in all (the ``tune`` run at tt of the CI run on commit 01f4771).
 5. It scales every extracted wire resistor by the corner's met5 sheet resistance over the nominal one and by the met5 resistivity at the corner's temperature over that at 27 °C, at which Magic extracts. The VCO is extracted without wire resistance (see Sign-off), so the log of every run says ``scaled 0 wire resistors``.
 6. It stops the bench when any node of the cell reaches neither a driven pin nor ground through resistors, sources, MOS channels and junctions or the model copies. signoff's float ties do not count, since they would hide an open.
 
@@ -383,7 +383,7 @@ Layout
 
 .. image:: hopcoil_vco.png
 
-The picture was drawn by ``make picture`` (``klayout -zz -r doc/picture.py``) from the top cell built on commit 1ea66a1. The two spirals are mirror images about the axis of the core, the left one as ``layout/spiral.tcl`` draws it and the right one flipped, with their facing outer edges exactly ``vco(gap_um)`` (50 µm) apart, the gap that M was computed for. Both port pairs face the core. Every block sits in the strip between the spirals, at least 8 µm from each spiral's outer edge, which leaves 34 µm of width. The bounding box of the top cell is that of the two spirals, 405.68 µm × 196.00 µm, or 79513 µm² against the ``area`` row's 250000 µm² (``hopcoil_vco.area_um2`` in the sign-off run on commit 1ea66a1).
+The picture was drawn by ``make picture`` (``klayout -zz -r doc/picture.py``) from the top cell built on commit 1ea66a1. The two spirals are mirror images about the axis of the core, the left one as ``layout/spiral.tcl`` draws it and the right one flipped, with their facing outer edges exactly ``vco(gap_um)`` (50 µm) apart, the gap that M was computed for. Both port pairs face the core. Every block sits in the strip between the spirals, at least 8 µm from each spiral's outer edge, which leaves 34 µm of width. The bounding box of the top cell is that of the two spirals, 405.68 µm × 196.00 µm, or 79513 µm² against the ``area`` row's 250000 µm² (``hopcoil_vco.area_um2`` in the sign-off run of the CI run on commit 01f4771).
 
 ==========  ===========================================================================  ===========================================
 Cell        Drawn as                                                                     Placement
@@ -412,7 +412,7 @@ Each generator reads its sizes through the strict size-file reader and stops wit
 Results after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Once the top cell has a layout, signoff holds every row of the VCO on the extraction of ``hopcoil_vco``. The figures are from the sign-off run on commit 1ea66a1 (``signoff run signoff/hopcoil.toml`` in the main checkout, which took 537 s), beside the schematic's figures of the table above in parentheses.
+Once the top cell has a layout, signoff holds every row of the VCO on the extraction of ``hopcoil_vco``. The figures are from the sign-off run of the CI run of 2026-12-25 on commit 01f4771 (``.ci/run`` on a clean clone of main with an empty HOME), whose ``values.csv`` was identical to that of a sign-off run on commit 1ea66a1 in the main checkout. The schematic's figures of the table above stand beside them in parentheses.
 
 ========  ===============  ===============  ============  ===============  ============  ============  ===============
 Corner    f low (GHz)      f high (GHz)     overlap %     swing (V)        idd (mA)      gm_rp         stress (V)
@@ -579,15 +579,15 @@ The row is met at no corner. An 8 nH spiral in 250 µm has a long, narrow trace,
 Run times
 ---------
 
-Times are wall-clock seconds from the CI run of 2026-12-25 on commit 0737122 (``.ci/run`` on a clean clone of main with an empty HOME), on this machine, where nproc reports 8 cores.
+Times are wall-clock seconds from the CI run of 2026-12-25 on commit 01f4771 (``.ci/run`` on a clean clone of main with an empty HOME), on this machine, where nproc reports 8 cores. Its sign-off run holds every row on the extracted VCO.
 
 ==============================================  =======
 Step                                            Time
 ==============================================  =======
-``make``                                        239 s
-``make test``                                   320 s
-``signoff run signoff/hopcoil.toml``            300 s
-whole ``.ci/run``                               859 s
+``make``                                        208 s
+``make test``                                   282 s
+``signoff run signoff/hopcoil.toml``            561 s
+whole ``.ci/run``                               1051 s
 ==============================================  =======
 
 The extracted VCO runs about twice as slowly as its schematic, because Magic writes each finger as its own device and adds about 200 wiring capacitors. The slowdown k was measured on the first extraction of the whole VCO, before any block was tuned, with one run of each kind at tt by ``signoff sim signoff/hopcoil.toml BENCH --corner tt --samples 0`` (``--schematic`` for the schematic, and ``--at target_ghz=2.40`` for ``cal``) on commit 3f4e883, one run at a time with no other job running. The time is what the bench's log gives for ngspice.
@@ -599,11 +599,11 @@ Bench      Simulated (ns)  Schematic   Extraction   k
 ``cal``    222             32.5 s      66.8 s       2.06
 =========  ==============  ==========  ===========  =====
 
-At about 0.30 s per simulated ns on the extraction, the 51 ``cal`` runs of a sign-off run take about 57 core-minutes and the seven ``tune`` runs about 6, so neither the cal windows, the tune states nor the start had to be shortened. The whole sign-off run on commit 1ea66a1 took 537 s on 8 cores.
+One ``startup`` run, both bands, took 2.0 s on the extraction and 0.9 s on the schematic (``tclsh tests/extracted.test`` on commit 75bdcd2). At about 0.30 s per simulated ns on the extraction, the 51 ``cal`` runs of a sign-off run take about 57 core-minutes and the seven ``tune`` runs about 6, so neither the cal windows, the tune states nor the start had to be shortened.
 
 Most of ``make`` is ``bin/hopcoil tank``, which characterises the seven corners and then repeats its passes, each of which solves the swing of many states at every corner. The Verilator build of the FSM takes about 8 s of it. Most of ``make test`` is the full optimiser runs of ``tests/genetic.test``, the one run of ``bin/hopcoil paper`` in ``tests/paper.test`` and the benches of ``tests/vco_second.test`` and ``tests/cal.test``. Most of the sign-off run is the 51 ``cal`` runs.
 
 Tests
 -----
 
-``make test`` runs the tcltest files in ``tests/`` and ends with ``N passed, N failed``. ``tests/genetic.test`` holds the optimiser's hand cases (rank fitness, roulette, crossover, rounding and mutation), a full run of the paper's fixed case at 1.6 GHz whose every generation is checked for a falling best Q and every individual against every constraint by its own code, the same for the free case with the element bounds, two runs of one seed, the infeasible constraint sets and garbled options. ``tests/paper.test`` runs ``bin/hopcoil paper`` once and holds the optimiser within 1% of the grid at each frequency. ``tests/extract.test`` covers the extraction of Table 1. ``tests/fringe.test`` holds Cox against one Magic run of its own, as described under the fringe capacitance. ``tests/mutual.test`` holds M of two closed square turns ten sides apart against the dipole value within 5%, with the sign flipped by a mirror, and two straight filaments against Grover's formula. ``tests/characterise.test`` covers the corner reader, the model headers, the cache (a garbled result is run again, and one that stays bad stops the run) and hand checks of the characterised devices. ``tests/tank.test`` holds every row the sizing enforces just inside and just past its bound, the worst corner and the least overlap in both orders, garbled options, a size file with no spiral and an infeasible load that must name ``band_high``. ``tests/schematic.test`` netlists the VCO from a size file in ``tests/cases/`` and checks every device, net and size, and that no ideal element is in the block. ``tests/bench_vco.test`` covers the spiral substitution, the parsers and the pickers of the benches on a stand-in netlist. ``tests/vco_second.test`` runs ``startup`` and ``tune`` at tt on the built schematic and holds them to second calculations: the predicted gm·R_tank within 30%, the frequency of band 15 at 1.8 V within 10% of 1/(2π√(LC)) from the characterised capacitances, the predicted swing within 5% of (4/π) I_tail R_tank where the clamp is off and within 20% of the bench, ``idd_ma`` within 10% of the mirror ratio times the reference current, and the varactor's largest VGS within 0.1 V of vdd + A − vtune_low. ``tests/cosim.test`` covers the FSM's settings file (garbled, missing and unknown keys, an odd ratio, a target one count past the counter's width), the target count of 2.40 GHz by hand, the cycle count of a search, the silicon setting's counts and the Verilog's defaults, and ``hopcoil::cosim::outcomes`` and ``worst`` on band tables whose counts come out whole, with a tie and the worst target in both orders. ``tests/band_select.test`` runs the FSM in Icarus against a behavioural oscillator whose band counts are given: targets that end on code 0 and code 15 just inside and just outside the range, a target exactly between bands 7 and 8 found from either side by the phase of the oscillator (both end on 7), a coarse decision that drops bit 3 on a band above the target and is corrected by the final comparison, a reset during step 2 followed by a new start that repeats the clean run window by window, the silicon setting against the bench setting on the same tables, garbled targets and band files, a ratio of 3 and a window past the FSM's 16-bit timer, which must stop at the start of simulation. ``tests/cal.test`` runs the ``tune`` bench in both modes and five ``cal`` runs at tt. It holds the code at 2.40 GHz to one that the ``tune`` bench's band table allows and its frequency to that band's within 0.25%, ``offset_pct`` and its sign and ``reach_pct`` to the ``tune`` bench's figures, the chosen windows over every target between bands 15 and 0 to 1.5%, and targets just inside and just outside bands 0 and 15 to codes 0 and 15. It also makes the bench fail on a garbled target, a target count past 12 bits and a missing, stale or unloadable FSM model, and makes ``make`` fail without Verilator on ``PATH`` and on Verilog that Verilator rejects. ``tests/generators.test`` runs every layout generator (the spiral, the eight blocks and the top cell) in Magic on a size file with one size it reads left out and with that size garbled, and on an odd pair finger count, a bias width that the kit lacks and a negative size. Each must stop with an error that names the size and write no GDS. It also holds ``layout/has_cell.tcl`` on the built top cell, on a GDS without the cell, an empty file, a text file, a GDS cut short and a missing file, and makes a block into a scratch folder from a broken size file and with no Magic technology, neither of which may leave a GDS, and from the built size file, which must. ``tests/layout.test`` holds ``check-layout`` on top cells that it writes with KLayout from the built spiral: the correct pair, the gap one grid step too wide or too narrow, each spiral moved by one grid step in x and y and by 0.002 µm, a translated, a rotated, a missing and a third spiral, a closed tap ring, a met1 ring closed over an open tap ring and the open ring, each keep-out layer at 7.99 µm and 8.01 µm, and unreadable or wrong files. It also checks the built ``hopcoil_vco``. ``tests/bench_vco.test`` holds the substitution on a stand-in extraction in ``tests/cases/vco_extracted.spice``: no spiral, three spirals, a body net with its capacitors deleted and logged, a body net that cannot be told, a node left without a DC path, the substrate on ``vss``, the wire factor at ss_hot against the hand value, and which resistors are scaled. ``tests/extracted.test`` extracts the built top cell with ``signoff extract`` and runs the ``startup`` bench at tt on the extraction and on the schematic. It holds gm summed over the extracted fingers of each side within 5% of the schematic's device at full width (13.77 mS over 20 fingers against 14.17 mS in its run on commit 3f4e883). A case that fails and stays in is listed with its reason in ``tests/misses``, and is reported as a listed miss without failing the run. The planted faults are patches in ``tests/faults/`` that ``signoff`` applies to a copy of the project: ``turn_dropped.patch`` drops the innermost turn, which ``check-layout`` must catch, ``met5_spacing.patch`` cuts a met5 spacing to 0.8 µm, which DRC must catch, and ``pair_width_halved.patch`` halves the width of the cross-coupled pair, which ``gm_rp`` must catch, and ``switch_shorted.patch`` shorts the switch of bit 0 in the bank's layout, which ``lvs`` must catch.
+``make test`` runs the tcltest files in ``tests/`` and ends with ``N passed, N failed``. ``tests/genetic.test`` holds the optimiser's hand cases (rank fitness, roulette, crossover, rounding and mutation), a full run of the paper's fixed case at 1.6 GHz whose every generation is checked for a falling best Q and every individual against every constraint by its own code, the same for the free case with the element bounds, two runs of one seed, the infeasible constraint sets and garbled options. ``tests/paper.test`` runs ``bin/hopcoil paper`` once and holds the optimiser within 1% of the grid at each frequency. ``tests/extract.test`` covers the extraction of Table 1. ``tests/fringe.test`` holds Cox against one Magic run of its own, as described under the fringe capacitance. ``tests/mutual.test`` holds M of two closed square turns ten sides apart against the dipole value within 5%, with the sign flipped by a mirror, and two straight filaments against Grover's formula. ``tests/characterise.test`` covers the corner reader, the model headers, the cache (a garbled result is run again, and one that stays bad stops the run) and hand checks of the characterised devices. ``tests/tank.test`` holds every row the sizing enforces just inside and just past its bound, the worst corner and the least overlap in both orders, garbled options, a size file with no spiral and an infeasible load that must name ``band_high``. ``tests/schematic.test`` netlists the VCO from a size file in ``tests/cases/`` and checks every device, net and size, and that no ideal element is in the block. ``tests/bench_vco.test`` covers the spiral substitution, the parsers and the pickers of the benches on a stand-in netlist. ``tests/vco_second.test`` runs ``startup`` and ``tune`` at tt on the built schematic and holds them to second calculations: the predicted gm·R_tank within 30%, the frequency of band 15 at 1.8 V within 10% of 1/(2π√(LC)) from the characterised capacitances, the predicted swing within 5% of (4/π) I_tail R_tank where the clamp is off and within 20% of the bench, ``idd_ma`` within 10% of the mirror ratio times the reference current, and the varactor's largest VGS within 0.1 V of vdd + A − vtune_low. ``tests/cosim.test`` covers the FSM's settings file (garbled, missing and unknown keys, an odd ratio, a target one count past the counter's width), the target count of 2.40 GHz by hand, the cycle count of a search, the silicon setting's counts and the Verilog's defaults, and ``hopcoil::cosim::outcomes`` and ``worst`` on band tables whose counts come out whole, with a tie and the worst target in both orders. ``tests/band_select.test`` runs the FSM in Icarus against a behavioural oscillator whose band counts are given: targets that end on code 0 and code 15 just inside and just outside the range, a target exactly between bands 7 and 8 found from either side by the phase of the oscillator (both end on 7), a coarse decision that drops bit 3 on a band above the target and is corrected by the final comparison, a reset during step 2 followed by a new start that repeats the clean run window by window, the silicon setting against the bench setting on the same tables, garbled targets and band files, a ratio of 3 and a window past the FSM's 16-bit timer, which must stop at the start of simulation. ``tests/cal.test`` runs the ``tune`` bench in both modes and five ``cal`` runs at tt. It holds the code at 2.40 GHz to one that the ``tune`` bench's band table allows and its frequency to that band's within 0.25%, ``offset_pct`` and its sign and ``reach_pct`` to the ``tune`` bench's figures, the chosen windows over every target between bands 15 and 0 to 1.5%, and targets just inside and just outside bands 0 and 15 to codes 0 and 15. It also makes the bench fail on a garbled target, a target count past 12 bits and a missing, stale or unloadable FSM model, and makes ``make`` fail without Verilator on ``PATH`` and on Verilog that Verilator rejects. ``tests/generators.test`` runs every layout generator (the spiral, the eight blocks and the top cell) in Magic on a size file with one size it reads left out and with that size garbled, and on an odd pair finger count, a bias width that the kit lacks and a negative size. Each must stop with an error that names the size and write no GDS. It also holds ``layout/has_cell.tcl`` on the built top cell, on a GDS without the cell, an empty file, a text file, a GDS cut short and a missing file, and makes a block into a scratch folder from a broken size file and with no Magic technology, neither of which may leave a GDS, and from the built size file, which must. ``tests/layout.test`` holds ``check-layout`` on top cells that it writes with KLayout from the built spiral: the correct pair, the gap one grid step too wide or too narrow, each spiral moved by one grid step in x and y and by 0.002 µm, a translated, a rotated, a missing and a third spiral, a closed tap ring, a met1 ring closed over an open tap ring and the open ring, each keep-out layer at 7.99 µm and 8.01 µm, and unreadable or wrong files. It also checks the built ``hopcoil_vco``. ``tests/bench_vco.test`` holds the substitution on a stand-in extraction in ``tests/cases/vco_extracted.spice``: no spiral, three spirals, a body net with its capacitors deleted and logged, a body net that cannot be told, a node left without a DC path, the substrate on ``vss``, the wire factor at ss_hot against the hand value, and which resistors are scaled. ``tests/extracted.test`` extracts the built top cell with ``signoff extract`` and runs the ``startup`` bench at tt on the extraction and on the schematic. It holds gm summed over the extracted fingers of each side within 5% of the schematic's device at full width (13.77 mS over 20 fingers against 14.17 mS in its run on commit 75bdcd2). A case that fails and stays in is listed with its reason in ``tests/misses``, and is reported as a listed miss without failing the run. The planted faults are patches in ``tests/faults/`` that ``signoff`` applies to a copy of the project: ``turn_dropped.patch`` drops the innermost turn, which ``check-layout`` must catch, ``met5_spacing.patch`` cuts a met5 spacing to 0.8 µm, which DRC must catch, and ``pair_width_halved.patch`` halves the width of the cross-coupled pair, which ``gm_rp`` must catch, and ``switch_shorted.patch`` shorts the switch of bit 0 in the bank's layout, which ``lvs`` must catch.
