@@ -104,9 +104,8 @@ proc vcobench::spiral {settings sizes} {
         set geometry [hopcoil::geometry::spiral {*}[lmap key {N Z L1 L2 w s} {dict get $found $key}]]
 
         # Couple the copies by the mutual inductance of the drawn pair
-        set ls [hopcoil::greenhouse::inductance $geometry $t]
-        lassign [hopcoil::geometry::pair [hopcoil::tank::with_underpass $geometry] $gap] p n
-        set k [expr {[hopcoil::greenhouse::coupling [dict get $p segments] [dict get $n segments] [dict get $geometry w] $t] / $ls}]
+        lassign [hopcoil::tank::mutual $geometry $gap $t] ls m
+        set k [expr {$m / $ls}]
         set source [format "read back from both spirals of %s, %.3f um apart" $gds $gap]
     } else {
         set geometry [hopcoil::geometry::spiral {*}[lmap key {N Z L1 L2 w s} {dict get $sizes spiral $key}]]

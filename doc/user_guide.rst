@@ -342,7 +342,7 @@ Benches
 
 The kit has no inductor model, so every VCO bench (``startup``, ``tune`` and ``cal``) reads ``$SIGNOFF_NETLIST`` and puts a model of the spirals in place of their met5 resistors. signoff hands over the flat extraction of ``hopcoil_vco``, and ``signoff sim --schematic`` the xschem netlist, whose ``hopcoil_spiral`` instances the bench first expands to their resistors. A netlist that defines no ``hopcoil_spiral`` subcircuit is taken as an extraction. The substitution runs these steps and prints each one in the bench's log:
 
-1. It reads both spirals back from ``build/gds/hopcoil_vco.gds`` as ``check-layout`` does (``HOPCOIL_SPIRAL=sizes`` takes them from the size file instead). The two must agree in every size. The model is evaluated at the corner's resistance, capacitance and temperature, and the two copies are coupled by k = M/Ls, with M summed over the drawn pair at the gap read back (0.008631 for the default spiral, the same as the size file's ``vco(k)``).
+1. It reads both spirals back from ``build/gds/hopcoil_vco.gds`` as ``check-layout`` does (``HOPCOIL_SPIRAL=sizes`` takes them from the size file instead). The two must agree in every size. The model is evaluated at the corner's resistance, capacitance and temperature, and the two copies are coupled by k = M/Ls, with M summed over the drawn pair at the gap read back (0.008631 for the default spiral in the ``tune`` run at tt of the CI run on commit 01f4771, the same as the size file's ``vco(k)``).
 2. It finds the spiral of each side as the one ``res_generic_m5`` from ``vdd`` to ``outp`` (or ``outn``) whose width and length lie within 1% of the drawn spiral, with nets folded over signoff's ``NET__*`` pieces. No match, or more than one, stops the run, and so does a resistor of the spiral's size on neither side.
 3. It replaces both by one subcircuit that holds the two model copies, because ngspice cannot couple inductors in two different subcircuit instances. The models' substrate node is the cell's ``vss``.
 4. Magic puts each spiral's ``rm5`` body on a net of its own, which carries the body's capacitance to the substrate and its coupling to the met4 underpass. The model copies already hold Cs, Cox and the fringe, so the bench finds each body net (the one net that carries nothing but capacitors and signoff's float tie and couples to that side's tank net) and deletes its capacitors and its float tie. On the default layout each body net holds three capacitors of 247.7 fF in all (the ``tune`` run at tt of the CI run on commit 01f4771).
@@ -426,7 +426,7 @@ ff_cold   2.005 (2.160)    2.426 (2.748)    81.8 (82.2)   1.651 (1.719)    3.16 
 ff_hot    1.999 (2.151)    2.428 (2.747)    83.0 (84.0)   1.299 (1.417)    2.97 (3.08)   3.43 (3.51)   1.837 (1.848)
 ========  ===============  ===============  ============  ===============  ============  ============  ===============
 
-``band_low``, ``band_overlap``, ``core_current``, ``stress``, ``body_forward`` (at most 0.052 V, at tt_cold) and ``area`` hold after extraction. ``band_high`` misses at every corner, and ``gm_rp`` and ``swing`` miss at ss_hot. The extraction puts about 100 fF of wiring on each tank node at tt: 43 fF to ``vss`` (of which the spiral's own met4 underpass holds about 17 fF, the figure of its extraction alone), 15 fF to the tail, 22 fF to the bank's bottom plates, 10 fF to the other tank node and 7 fF to ``vdd``. On a tank of about 430 fF that lowers band 0 by 11% and band 15 by 6%, and R_tank falls with the frequency. ``hopcoil tank`` sizes without any allowance for the layout yet, so the 1% edge margin and the 10% margins of swing and gm·R_tank do not cover it. The rows that miss stand in ``signoff/pending`` with their figures.
+``band_low``, ``band_overlap``, ``core_current``, ``stress``, ``body_forward`` (at most 0.052 V, at tt_cold) and ``area`` hold after extraction. ``band_high`` misses at every corner, and ``gm_rp`` and ``swing`` miss at ss_hot. The extraction puts about 100 fF of wiring on each tank node (``signoff extract`` of ``hopcoil_vco`` on commit 1ea66a1): 43 fF to ``vss`` (of which the spiral's own met4 underpass holds about 17 fF, the figure of ``signoff extract`` of ``hopcoil_spiral`` alone on commit 589e294), 15 fF to the tail, 22 fF to the bank's bottom plates, 10 fF to the other tank node and 7 fF to ``vdd``. On a tank of about 430 fF that lowers band 0 by 11% and band 15 by 6%, and R_tank falls with the frequency. ``hopcoil tank`` sizes without any allowance for the layout yet, so the 1% edge margin and the 10% margins of swing and gm·R_tank do not cover it. The rows that miss stand in ``signoff/pending`` with their figures.
 
 The calibration rows follow from the top band. At ``vco(vtune_cal)`` band 0 reaches only about 2.33 GHz at tt, so every target of 2.40 and 2.50 GHz settles on code 0 below its target. ``cal_error`` is at most 1.07% at 2.30 GHz over the corners, and 2.16% to 8.98% at 2.40 and 2.50 GHz. The 30 mismatch samples at tt and 2.40 GHz all settle on code 0, with ``cal_error_mc`` from 2.65% to 3.16%. ``cal_reach`` is negative at every 2.50 GHz target and at ss_hot and 2.40 GHz (−4.04% at worst), and at least 0.99% elsewhere.
 

@@ -839,9 +839,7 @@ proc hopcoil::tank::size {args} {
     set geometry [hopcoil::geometry::spiral {*}[lmap key {N Z L1 L2 w s} {hopcoil::sizes::get $all_sizes spiral $key $path}]]
     set stack [hopcoil::stack::read]
     set t [dict get [hopcoil::stack::corner $stack] t_um]
-    set ls [hopcoil::greenhouse::inductance $geometry $t]
-    lassign [hopcoil::geometry::pair [with_underpass $geometry] [dict get $options -gap]] p n
-    set m [hopcoil::greenhouse::coupling [dict get $p segments] [dict get $n segments] [dict get $geometry w] $t]
+    lassign [mutual $geometry [dict get $options -gap] $t] ls m
 
     # Start from the fixed choices and a first guess of the rest
     set sizes [dict filter $design script {key value} {expr {![string match *_finger $key] && $key ni {gate_tau clamp_model vb_target divider_current switch_q cap_grid min_cap_side max_fix_side max_unit_side bank_bias_ohm}}}]
@@ -945,6 +943,17 @@ proc hopcoil::tank::with_underpass {geometry} {
         dict lappend geometry segments [dict create axis x at $y from $x to $end sign 1 length [expr {$end - $x}]]
     }
     return $geometry
+}
+
+# Find Ls and the mutual inductance M of the mirrored pair
+#
+# M is summed over both spirals with their underpasses, at the gap
+# between their facing outer edges. Returns Ls and M in H.
+proc hopcoil::tank::mutual {geometry gap t} {
+    set ls [hopcoil::greenhouse::inductance $geometry $t]
+    lassign [hopcoil::geometry::pair [with_underpass $geometry] $gap] p n
+    set m [hopcoil::greenhouse::coupling [dict get $p segments] [dict get $n segments] [dict get $geometry w] $t]
+    return [list $ls $m]
 }
 
 # Set the reference resistor for the bias current and the bank's bias resistors
