@@ -7,7 +7,7 @@ PDK ?= sky130A
 export PDK_ROOT PDK
 
 FREQ ?= 2.4e9
-INDUCTANCE ?= 8e-9
+INDUCTANCE ?= 7e-9
 MAX_SIDE ?= 250
 
 # Build the FSM's model here; a test may build its own copy

@@ -109,13 +109,16 @@ proc vcobench::spiral {settings sizes} {
         set source [format "read back from both spirals of %s, %.3f um apart" $gds $gap]
     } else {
         set geometry [hopcoil::geometry::spiral {*}[lmap key {N Z L1 L2 w s} {dict get $sizes spiral $key}]]
+        set ls [hopcoil::tank::drawn_inductance $geometry $t]
         set k [dict get $sizes vco k]
         set source "taken from [dict get $settings sizes]"
     }
     set process [hopcoil::stack::corner $stack -res [dict get $settings res] -cap [dict get $settings cap] \
         -temp [dict get $settings temp]]
     set freq [dict get $sizes spiral freq]
-    set model [hopcoil::model::evaluate $geometry $process $freq]
+
+    # Take Ls over the drawn path, underpass included, as the tank's sizing does
+    set model [hopcoil::model::evaluate $geometry $process $freq $ls]
     return [dict create geometry $geometry model $model source $source freq $freq stack $stack k $k]
 }
 

@@ -74,7 +74,17 @@ proc hopcoil::greenhouse::inductance {geometry t} {
             set d [expr {abs([dict get $two at] - [dict get $one at])}]
             set b1 [expr {min([dict get $two from], [dict get $two to])}]
             set b2 [expr {max([dict get $two from], [dict get $two to])}]
-            set m [mutual $a1 $a2 $b1 $b2 [gmd $d $w]]
+
+            # An underpass may continue its spiral's last segment on one line
+            if {$d < 1e-6} {
+                if {min($a2, $b2) - max($a1, $b1) > 1e-6} {
+                    fail [format "inductance: two %s-axis segments at %g um overlap from %g to %g um on one line" \
+                        [dict get $one axis] [dict get $one at] [expr {max($a1, $b1)}] [expr {min($a2, $b2)}]]
+                }
+                set m [collinear $a1 $a2 $b1 $b2]
+            } else {
+                set m [mutual $a1 $a2 $b1 $b2 [gmd $d $w]]
+            }
             set total [expr {$total + 2.0 * [dict get $one sign] * [dict get $two sign] * $m}]
         }
     }

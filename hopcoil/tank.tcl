@@ -9,7 +9,8 @@ namespace eval hopcoil::tank {
     variable defaults [dict create \
         -sizes build/sizes.tcl -limits signoff/hopcoil.limits.toml -root build/characterise \
         -gap 50 -load-out 50e-15 -load-clk 20e-15 -edges 150 \
-        -margin 0.1 -edge-margin 0.01 -volt-margin 0.12 -iref 100e-6 -passes 8]
+        -margin 0.1 -edge-margin 0.01 -volt-margin 0.12 -iref 100e-6 -passes 8 \
+        -wire-cap 110e-15 -lead-ohm 1.0]
     # Hold these choices fixed; the sizing picks the rest
     variable design [dict create \
         pair_l 0.15 pair_finger 3 \
@@ -282,6 +283,10 @@ proc hopcoil::tank::measure {corner sizes stack geometry ls m options} {
     dict set data process [hopcoil::stack::corner $stack -res [dict get $corner res] \
         -cap [dict get $corner cap] -temp [dict get $corner temp]]
     dict set data mim [dict get $stack mim [dict get $corner cap]]
+
+    # Scale the lead allowance, given at the nominal sheet and 27 C, to the corner
+    set wire [hopcoil::netlist::wire_factor $stack [dict get $corner res] [dict get $corner temp]]
+    dict set data lead [expr {[dict get $options -lead-ohm] * [dict get $wire factor]}]
     dict set data spiral [spiral_table $data]
 
     # Characterise bias, pair and clamp
@@ -345,7 +350,7 @@ proc hopcoil::tank::spiral_exact {data f} {
     set omega [expr {2.0 * acos(-1) * $f}]
     set elements [hopcoil::model::elements [dict get $data geometry] [dict get $data process] $f]
     set l [expr {[dict get $data ls] - [dict get $data m]}]
-    set y [cinv [list [dict get $elements rs] [expr {$omega * $l}]]]
+    set y [cinv [list [expr {[dict get $elements rs] + [dict get $data lead]}] [expr {$omega * $l}]]]
     set y [cadd $y [list 0 [expr {$omega * [dict get $elements cs]}]]]
     set substrate [list [expr {1.0 / [dict get $elements rsi]}] [expr {$omega * [dict get $elements csi]}]]
     set oxide [series [list 0 [expr {$omega * [dict get $elements cox]}]] $substrate]
@@ -446,6 +451,18 @@ proc hopcoil::tank::pair_point {data sizes} {
     return $result
 }
 
+# Whether each pair finger's share of the tail lies inside the sweep
+#
+# The tail current is taken at the highest swept source voltage, where
+# the tail carries the most current, so a pair that fits there fits at
+# every source voltage that the operating point's iteration may try.
+proc hopcoil::tank::pair_fits {data sizes} {
+    set points [dict get $data pair]
+    set highest [tcl::mathfunc::max {*}[lmap p $points {dict get $p vs}]]
+    set most [tcl::mathfunc::max {*}[lmap p $points {dict get $p id}]]
+    return [expr {[tail_current $data $sizes $highest] / 2.0 / [dict get $sizes pair_nf] <= $most}]
+}
+
 # Tail current at the tail node voltage vs
 proc hopcoil::tank::tail_current {data sizes vs} {
     set bias [dict get $data bias]
@@ -480,7 +497,7 @@ proc hopcoil::tank::rest {data sizes band vtune amplitude omega options pair} {
     set c [expr {[dict get $pair cgg] + 3.0 * [dict get $pair cgd] + [dict get $pair cdb]}]
 
     # Add the loads, the buffer on one side and the fixed pair of MIMs
-    set c [expr {$c + [dict get $options -load-out] + 0.5 * [dict get $data buffer c_par]}]
+    set c [expr {$c + [dict get $options -load-out] + [dict get $options -wire-cap] + 0.5 * [dict get $data buffer c_par]}]
     set g [expr {$g + 0.5 * [dict get $data buffer g_par]}]
     set c [expr {$c + 4.0 * [mim $data [dict get $sizes fix_cap_w]]}]
     set c [expr {$c + [dict get $sizes clamp_nf] * [dict get $data clamp c]}]
@@ -778,10 +795,10 @@ proc hopcoil::tank::plan {all sizes options rows} {
             expr {[worst $all $sizes $options {0,cal} f min] < $top}
         } ::hopcoil::tank} $least [expr {int(round([dict get $design max_fix_side] / $grid))}] \
             "band_high: band 0 reaches [dict get $rows band_high] GHz at every corner even with the largest fixed capacitor"]
-        dict set sizes fix_cap_w [format %.4g [expr {($steps - 1) * $grid}]]
-        if {$steps == $least} {
-            fail "band_high: band 0 misses [dict get $rows band_high] GHz at some corner even with the least fixed capacitor"
-        }
+        # Where band 0 misses the top even with the least fixed capacitor,
+        # keep the least, since nothing else the plan sizes raises band 0;
+        # the prediction then reports band_high as not met
+        dict set sizes fix_cap_w [format %.4g [expr {max($steps - 1, $least) * $grid}]]
         dict set sizes fix_cap_l [dict get $sizes fix_cap_w]
 
         # Grow the bank unit until band 15 reaches the bottom at the fastest corner
@@ -820,7 +837,7 @@ proc hopcoil::tank::size {args} {
             fail "unknown option '$name' (known: [join [dict keys $defaults] {, }])"
         }
     }
-    foreach name {-gap -load-out -load-clk -edges -margin -edge-margin -volt-margin -iref -passes} {
+    foreach name {-gap -load-out -load-clk -edges -margin -edge-margin -volt-margin -iref -passes -wire-cap -lead-ohm} {
         set value [dict get $options $name]
         if {![hopcoil::finite $value] || $value < 0 || ($name in {-gap -edges -iref -passes} && $value <= 0)} {
             fail "option $name must be a positive number, not '$value'"
@@ -945,12 +962,22 @@ proc hopcoil::tank::with_underpass {geometry} {
     return $geometry
 }
 
+# Find Ls over the whole drawn path of one spiral, in H
+#
+# The spiral's current flows through the met4 underpass on its way to the
+# tank node, so the tank's Ls is the Greenhouse sum with the underpass
+# among the segments. The paper's model, and its own study, leave it out.
+proc hopcoil::tank::drawn_inductance {geometry t} {
+    return [hopcoil::greenhouse::inductance [with_underpass $geometry] $t]
+}
+
 # Find Ls and the mutual inductance M of the mirrored pair
 #
-# M is summed over both spirals with their underpasses, at the gap
-# between their facing outer edges. Returns Ls and M in H.
+# Ls is over the drawn path, underpass included. M is summed over both
+# spirals with their underpasses, at the gap between their facing outer
+# edges. Returns Ls and M in H.
 proc hopcoil::tank::mutual {geometry gap t} {
-    set ls [hopcoil::greenhouse::inductance $geometry $t]
+    set ls [drawn_inductance $geometry $t]
     lassign [hopcoil::geometry::pair [with_underpass $geometry] $gap] p n
     set m [hopcoil::greenhouse::coupling [dict get $p segments] [dict get $n segments] [dict get $geometry w] $t]
     return [list $ls $m]
@@ -1046,6 +1073,10 @@ proc hopcoil::tank::pair {all sizes options rows} {
         dict set sizes pair_nf [expr {2 * $half}]
         set least 1e9
         foreach data $all {
+            # A pair whose fingers would carry more than the sweep reached is too small
+            if {![pair_fits $data $sizes]} {
+                return 0
+            }
             set point [pair_point $data $sizes]
             foreach band {0 15} {
                 lassign [small $data $sizes $band cal $options] f r
@@ -1160,6 +1191,27 @@ proc hopcoil::tank::margins {table rows} {
         lappend lines [format "margin of %-13s %9.4g at %-8s (predicted %.4g against %s %s)" $row $margin $name $value $side $bound]
     }
     return [join $lines \n]
+}
+
+# Least frequency of band 0 at vtune_cal over the corners, against the top it should reach
+#
+# Calibration to the band_high row settles on band 0, so where band 0
+# at vtune_cal stays under the row the loop settles low by the shortfall.
+proc hopcoil::tank::calibration_top {table rows options} {
+    set least ""
+    dict for {name result} $table {
+        set f [dict get $result band0_cal]
+        if {$least eq "" || $f < [lindex $least 0]} {
+            set least [list $f $name]
+        }
+    }
+    if {$least eq ""} {
+        fail "calibration_top needs one corner or more"
+    }
+    lassign $least f name
+    set row [expr {[dict get $rows band_high] * 1e9}]
+    set want [expr {$row * (1.0 + [dict get $options -edge-margin])}]
+    return [dict create f $f corner $name want $want short [expr {max(0.0, ($row - $f) / $row)}] reached [expr {$f >= $want}]]
 }
 
 # Sizes of the vco block of the size file

@@ -160,7 +160,7 @@ test tank-infeasible-load "a 1 pF load on each tank node stops the run naming ba
     file copy -force [file join $root build sizes.tcl] $path
     lassign [hopcoil_run tank -sizes $path -load-out 1e-12] status output
     puts "tank: infeasible run exit status $status"
-    list $status [regexp {band_high: band 0 misses 2.50 GHz} $output]
+    list $status [regexp {row not met: band_high at \S+: predicted [0-9.]+ against min 2.5} $output]
 } -result {1 1}
 
 puts "tank: the size file that make wrote"
