@@ -7,18 +7,37 @@ namespace eval blocks {}
 # Each MIM sits under its top plate's trunk, C40 on the left with its
 # top plate on outp and C41 on the right with its top plate on outn.
 # Each bottom plate crosses on met3 to the other side's trunk.
+#
+# The trunk's inner edge is set by the bank's top-plate contacts. The
+# kit's MIM carries its bottom-plate via3 strip 1.44 um right of its
+# top-plate contacts, so each MIM is aligned on those contacts; a MIM
+# aligned on its met3 edge instead puts a small MIM's strip under the
+# trunk and shorts the tank.
 proc blocks::fixcap {} {
     set w [lay::size vco fix_cap_w]
     set l [lay::size vco fix_cap_l]
     set cell [lay::start hopcoil_vco_fixcap]
+    set edge [lay::edge]
+
+    # Find the trunk's inner edge as the bank draws it
+    set unit [lay::size vco bank_cap_w]
+    set bank [lay::device sky130_fd_pr__cap_mim_m3_1 w $unit l [lay::size vco bank_cap_l] nx 1 ny 1]
+    lassign [lay::extent $bank m3] bx1 - - -
+    lassign [lay::extent $bank mimcc] - - bx2 -
+    set inner [expr {-$edge - $bx1 + $bx2}]
+
     set mim [lay::device sky130_fd_pr__cap_mim_m3_1 w $w l $l nx 1 ny 1]
     lassign [lay::extent $mim m3] ax1 ay1 ax2 ay2
     lassign [lay::extent $mim mimcc] tx1 - tx2 -
-    set edge [lay::edge]
     set height [expr {$ay2 - $ay1}]
 
+    # Align the top-plate contacts on the trunk's inner edge
+    set x_cell [expr {$inner - $tx2}]
+    if {$x_cell + $tx1 < -$edge + 0.065} {
+        lay::fail "fixcap: a fixed MIM of $w um is wider than the trunk over the bank's $unit um units"
+    }
+
     # Stack the two MIMs so each bottom plate can cross
-    set x_cell [expr {-$edge - $ax1}]
     set y_left [expr {-$ay1}]
     set y_right [expr {$height + 1.0 - $ay1}]
     lay::place $mim c40 $x_cell $y_left
