@@ -113,6 +113,10 @@ build/paper.txt: $(PACKAGE) bin/hopcoil tests/cases/paper.stack tests/fixtures/p
 
 paper: build/paper.txt
 
+# Run the model, startup and tune benches once at each crossing of the corner ranges, outside CI
+crossings: all
+	python3 signoff/crossings.py
+
 # Draw the picture of the top cell for the user guide
 picture: $(GDS_DIR)/hopcoil_vco.gds doc/picture.py
 	klayout -zz -r doc/picture.py -rd gds=$(GDS_DIR)/hopcoil_vco.gds -rd png=doc/hopcoil_vco.png
@@ -120,4 +124,4 @@ picture: $(GDS_DIR)/hopcoil_vco.gds doc/picture.py
 clean:
 	rm -rf build
 
-.PHONY: all test paper picture clean
+.PHONY: all test paper picture crossings clean

@@ -9,6 +9,7 @@ make          # size the default 8 nH spiral and the VCO's tank, netlist and dra
 make test     # run every test; the last line is "N passed, N failed"
 make paper    # write the paper's 8 nH study to build/paper.txt
 make picture  # draw doc/hopcoil_vco.png from the built top cell
+make crossings  # run the shortest benches at the crossings of the corner ranges into build/crossings/table.txt
 ```
 
 `make` writes `build/sizes.tcl`, the xschem netlists `build/spice/hopcoil_spiral.spice` and `build/spice/hopcoil_vco.spice`, the layouts `build/gds/hopcoil_spiral.gds`, `build/gds/hopcoil_vco.gds` and one `build/gds/hopcoil_vco_BLOCK.gds` for each block of the VCO (pair, tail, varactor, bank, fixcap, clamp, bias, buffer), and the FSM's Verilator model `build/cosim/band_select.so`. Each layout is written to a temporary name and renamed only when it holds its cell. The user guide in `doc/user_guide.rst` explains the model, the choice of the default spiral and the figures of the last runs.
