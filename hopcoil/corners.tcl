@@ -140,6 +140,28 @@ proc hopcoil::corners::read {path} {
     }]
 }
 
+# Read the corners of a limits file and those that a configuration adds
+#
+# The project's configuration may add corners to the specification's,
+# never drop or change one, so a name given twice fails. A configuration
+# without a [[corner]] table adds nothing.
+proc hopcoil::corners::read_with {limits config} {
+    set corners [read $limits]
+    set text [hopcoil::slurp $config CORNERS corners]
+    if {![regexp -line {^\s*\[\[corner\]\]} $text]} {
+        return $corners
+    }
+    set names [lmap corner $corners {dict get $corner name}]
+    foreach corner [read $config] {
+        if {[dict get $corner name] in $names} {
+            fail "corners: $config adds corner [dict get $corner name], which $limits already names"
+        }
+        lappend names [dict get $corner name]
+        lappend corners $corner
+    }
+    return $corners
+}
+
 # Find one corner by name in a list that read returned
 proc hopcoil::corners::find {corners name} {
     foreach corner $corners {

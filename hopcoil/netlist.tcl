@@ -698,3 +698,56 @@ proc hopcoil::netlist::pair {text cell w body k elements scale driven {name hopc
         extraction $extraction body_rule $body_rule bodies $bodies scaled $scaled scale $scale \
         nodes [dict size $groups]]
 }
+
+# Sum the wiring capacitance on one tank node of a cell
+#
+# Every capacitor with one end on the node counts, by the net at its
+# other end; a capacitor to the other tank node counts twice, since the
+# two nodes swing in opposite phase. Nets are folded over their pieces.
+# Returns the total in F and the sum to each net.
+proc hopcoil::netlist::node_wiring {text cell node other} {
+    set cell [string tolower $cell]
+    set node [string tolower $node]
+    set other [string tolower $other]
+    set lines [lines $text]
+    set cells [subcircuits $lines]
+    if {![dict exists $cells $cell]} {
+        fail "netlist: the netlist defines no subcircuit $cell"
+    }
+    set ports [dict get $cells $cell ports]
+    foreach port [list $node $other] {
+        if {$port ni $ports} {
+            fail "netlist: $cell has no port $port"
+        }
+    }
+
+    # Add each capacitor that touches the node
+    set total 0.0
+    set by {}
+    set seen 0
+    for {set index [expr {[dict get $cells $cell first] + 1}]} {$index < [dict get $cells $cell last]} {incr index} {
+        set line [lindex $lines $index]
+        if {![is_element $line] || [string tolower [string index [string trim $line] 0]] ne "c"} {
+            continue
+        }
+        set parts [element $line]
+        set value [plain_value $parts $line]
+        lassign [lmap n [dict get $parts nodes] {net $n}] a b
+        if {$a eq $node && $b ne $node} {
+            set far $b
+        } elseif {$b eq $node && $a ne $node} {
+            set far $a
+        } else {
+            continue
+        }
+        incr seen
+        set weight [expr {$far eq $other ? 2.0 : 1.0}]
+        dict incr by $far 0
+        dict set by $far [expr {[dict get $by $far] + $weight * $value}]
+        set total [expr {$total + $weight * $value}]
+    }
+    if {$seen == 0} {
+        fail "netlist: no capacitor of $cell touches $node, so its wiring can't be read"
+    }
+    return [dict create total $total by $by count $seen]
+}

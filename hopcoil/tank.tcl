@@ -7,7 +7,7 @@ namespace eval hopcoil::tank {
     # predicted peak gate to source voltage of the pair ran 0.08 V under the
     # tune bench's at ff_cold, where the clamp flattens the top of the swing
     variable defaults [dict create \
-        -sizes build/sizes.tcl -limits signoff/hopcoil.limits.toml -root build/characterise \
+        -sizes build/sizes.tcl -limits signoff/hopcoil.limits.toml -config signoff/hopcoil.toml -root build/characterise \
         -gap 50 -load-out 50e-15 -load-clk 20e-15 -edges 150 \
         -margin 0.1 -edge-margin 0.01 -volt-margin 0.12 -iref 100e-6 -passes 8 \
         -wire-cap 110e-15 -lead-ohm 1.0]
@@ -849,7 +849,7 @@ proc hopcoil::tank::size {args} {
         fail "$path has no spiral block; run hopcoil spiral first"
     }
     set rows [rows [dict get $options -limits]]
-    set corners [hopcoil::corners::read [dict get $options -limits]]
+    set corners [hopcoil::corners::read_with [dict get $options -limits] [dict get $options -config]]
     hopcoil::characterise::configure -root [dict get $options -root]
 
     # Build the spiral and its mirrored twin with the underpass
@@ -1263,4 +1263,28 @@ proc hopcoil::tank::predicted {result} {
         dict set block vb_$name [format %.6g [dict get $row states 0,cal vb]]
     }
     return $block
+}
+
+# Hold a measured wiring capacitance and lead resistance to the allowances
+#
+# The capacitance is per tank node in F; the lead resistance is at the
+# corner, in ohm, against the lead allowance scaled by the corner's
+# wire factor as the sizing scales it. Returns a line per breach.
+proc hopcoil::tank::allowance_breaches {options wiring lead factor} {
+    set problems {}
+    foreach {name value} [list -wire-cap [dict get $options -wire-cap] -lead-ohm [dict get $options -lead-ohm] \
+        wiring $wiring lead $lead factor $factor] {
+        if {![hopcoil::finite $value] || $value < 0} {
+            fail "allowance: $name must be a number of 0 or more, not '$value'"
+        }
+    }
+    if {$wiring > [dict get $options -wire-cap]} {
+        lappend problems [format "wiring capacitance %.4g fF on a tank node exceeds the -wire-cap allowance of %.4g fF" \
+            [expr {$wiring * 1e15}] [expr {[dict get $options -wire-cap] * 1e15}]]
+    }
+    set allowed [expr {[dict get $options -lead-ohm] * $factor}]
+    if {$lead > $allowed} {
+        lappend problems [format "lead resistance %.4g ohm exceeds the -lead-ohm allowance of %.4g ohm at this corner" $lead $allowed]
+    }
+    return $problems
 }

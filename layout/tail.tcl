@@ -89,7 +89,7 @@ proc blocks::tail {} {
     set tap_right [expr {$x_last + 0.6}]
     lay::rect psubdiff $tap_left [expr {$y_tap - 0.17}] $tap_right [expr {$y_tap + 0.17}]
     lay::rect psc [expr {$tap_left + 0.2}] [expr {$y_tap - 0.085}] [expr {$tap_right - 0.2}] [expr {$y_tap + 0.085}]
-    lay::rect li [expr {$tap_left + 0.2}] [expr {$y_tap - 0.085}] [expr {$tap_right - 0.2}] [expr {$y_tap + 0.085}]
+    lay::rect li [expr {$tap_left + 0.12}] [expr {$y_tap - 0.085}] [expr {$tap_right - 0.12}] [expr {$y_tap + 0.085}]
     lay::rect mcon [expr {$tap_left + 0.3}] [expr {$y_tap - 0.085}] [expr {$tap_right - 0.3}] [expr {$y_tap + 0.085}]
     lay::rect m1 [expr {$tap_left + 0.2}] [expr {$y_tap - 0.16}] [expr {$tap_right - 0.2}] [expr {$y_tap + 0.16}]
 

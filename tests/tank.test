@@ -133,6 +133,81 @@ test tank-swing-hand "the amplitude equation at no clamp gives (4/pi) I R" -body
     near [expr {2.0 * $a}] [expr {4.0 / acos(-1) * 2e-3 * 300.0}] 1e-9
 } -result ok
 
+# Tail and pair tables of one made-up corner for the fit of a pair
+proc fit_data {tail} {
+    dict create pair [list [dict create vs 0.3 id 1e-3] [dict create vs 1.4 id 2e-4]] \
+        bias [dict create vds {0.3 1.5} tail [list [expr {$tail * 0.9}] $tail]]
+}
+
+test tank-pair-fits-inside "a pair whose fingers share the most tail current at the sweep's top fits" -body {
+    hopcoil::tank::pair_fits [fit_data 1e-4] [dict create tail_nf 20 pair_nf 1]
+} -result 1
+test tank-pair-fits-past "a tail 1% larger overflows the sweep" -body {
+    hopcoil::tank::pair_fits [fit_data 1.01e-4] [dict create tail_nf 20 pair_nf 1]
+} -result 0
+
+# Two corners whose band 0 at vtune_cal differ, in both orders
+proc top_table {first second} {
+    dict create tt [dict create band0_cal $first] ss_hot [dict create band0_cal $second]
+}
+
+test tank-calibration-top-first "the least band 0 is found when it comes first" -body {
+    set top [hopcoil::tank::calibration_top [top_table 2.40e9 2.60e9] $rows $hopcoil::tank::defaults]
+    list [dict get $top corner] [format %.4f [expr {100 * [dict get $top short]}]] [dict get $top reached]
+} -result {tt 4.0000 0}
+test tank-calibration-top-last "the least band 0 is found when it comes last" -body {
+    set top [hopcoil::tank::calibration_top [top_table 2.60e9 2.45e9] $rows $hopcoil::tank::defaults]
+    list [dict get $top corner] [format %.4f [expr {100 * [dict get $top short]}]] [dict get $top reached]
+} -result {ss_hot 2.0000 0}
+test tank-calibration-top-reached "band 0 at the row plus the edge margin is reached" -body {
+    set want [expr {2.5e9 * (1.0 + [dict get $hopcoil::tank::defaults -edge-margin])}]
+    dict get [hopcoil::tank::calibration_top [top_table $want 2.6e9] $rows $hopcoil::tank::defaults] reached
+} -result 1
+test tank-calibration-top-just-under "band 0 just under the row plus the edge margin is not reached" -body {
+    set want [expr {2.5e9 * (1.0 + [dict get $hopcoil::tank::defaults -edge-margin])}]
+    dict get [hopcoil::tank::calibration_top [top_table [expr {$want * 0.9999}] 2.6e9] $rows $hopcoil::tank::defaults] reached
+} -result 0
+
+# Inductance over the drawn path, underpass included
+set t [dict get [hopcoil::stack::corner [hopcoil::stack::read]] t_um]
+test tank-drawn-collinear "an underpass that continues the last segment on one line adds to Ls" -body {
+    set geometry [hopcoil::geometry::spiral 5 23 196.27 198.42 7.79 1.6]
+    set paper [hopcoil::greenhouse::inductance $geometry $t]
+    set drawn [hopcoil::tank::drawn_inductance $geometry $t]
+    expr {$drawn > $paper && $drawn < 1.2 * $paper}
+} -result 1
+test tank-drawn-overlap "two segments that overlap on one line fail, naming the overlap" -body {
+    set segments [list [dict create axis x at 10 from 0 to 50 sign 1 length 50] [dict create axis x at 10 from 40 to 90 sign -1 length 50]]
+    hopcoil::greenhouse::inductance [dict create w 5 segments $segments] $t
+} -returnCodes error -match glob -result {*overlap from 40 to 50 um on one line*}
+
+# Corners that the sign-off configuration adds to the specification's
+proc config_file {name text} {
+    set path [file join $::folder $name]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return $path
+}
+set crossing "\[\[corner\]\]\nname = \"ss_lowrc_cold\"\nprocess = \"ss\"\nvdd = 1.8\ntemp = -40\nres = \"low\"\ncap = \"low\""
+
+test tank-corners-config-none "a configuration without corners adds none" -body {
+    set path [config_file plain.toml "include = \"signoff/hopcoil.limits.toml\"\n\n\[library\]\ncells = \[\"x\"\]"]
+    llength [hopcoil::corners::read_with $limits $path]
+} -result [llength [hopcoil::corners::read $limits]]
+test tank-corners-config-one "a corner of the configuration is added after the specification's" -body {
+    set path [config_file one.toml "include = \"signoff/hopcoil.limits.toml\"\n\n$crossing"]
+    set corners [hopcoil::corners::read_with $limits $path]
+    list [llength $corners] [dict get [lindex $corners end] name] [dict get [lindex $corners end] res]
+} -result [list [expr {[llength [hopcoil::corners::read $limits]] + 1}] ss_lowrc_cold low]
+test tank-corners-config-twice "a corner that the specification already names fails" -body {
+    set path [config_file twice.toml [string map {ss_lowrc_cold ss_hot} $crossing]]
+    hopcoil::corners::read_with $limits $path
+} -returnCodes error -match glob -result {*adds corner ss_hot, which*already names*}
+test tank-corners-config-missing "a missing configuration fails" -body {
+    hopcoil::corners::read_with $limits [file join $folder none.toml]
+} -returnCodes error -match glob -result {*none.toml*}
+
 puts "tank: the command line refuses bad input"
 
 test tank-option-garbled "a garbled margin fails" -body {
