@@ -13,7 +13,7 @@ Two commands cover normal use::
     make        # size the default spiral and the VCO, netlist and draw them into build/
     make test   # run every test; the last line is "N passed, N failed"
 
-``make`` runs ``bin/hopcoil spiral -freq 2.4e9 -inductance 8e-9 -max-side 250`` and then ``bin/hopcoil tank`` on the same size file, netlists ``design/hopcoil_spiral.sch`` and ``design/hopcoil_vco.sch`` with xschem into ``build/spice/`` and draws ``build/gds/hopcoil_spiral.gds`` with ``layout/spiral.tcl`` and the VCO's top cell ``build/gds/hopcoil_vco.gds`` with ``layout/vco.tcl`` in Magic. A ``tank`` run that cannot meet a row stops ``make`` and leaves no size file. ``signoff run signoff/hopcoil.toml`` is the sign-off, and only a run that ends in ``SIGNOFF PASS`` is signed off.
+``make`` runs ``bin/hopcoil spiral -freq 2.4e9 -inductance 7e-9 -max-side 250`` and then ``bin/hopcoil tank`` on the same size file, netlists ``design/hopcoil_spiral.sch`` and ``design/hopcoil_vco.sch`` with xschem into ``build/spice/`` and draws ``build/gds/hopcoil_spiral.gds`` with ``layout/spiral.tcl`` and the VCO's top cell ``build/gds/hopcoil_vco.gds`` with ``layout/vco.tcl`` in Magic. A ``tank`` run whose prediction misses a row stops ``make`` and leaves no size file. ``signoff run signoff/hopcoil.toml`` is the sign-off, and only a run that ends in ``SIGNOFF PASS`` is signed off.
 
 The subcommands of ``bin/hopcoil`` are listed below. Each prints its options with ``-help``.
 
@@ -105,7 +105,7 @@ Neighbouring turns 1.6 µm apart keep 12.7% of their fringe at the nominal corne
 
 The rule was found by extracting simple met5 shapes with the kit's Magic 8.3.629 on 2026-12-25, in a one-off series of runs not kept in the project. An isolated 100 µm × 10 µm trace gave exactly its area and full perimeter terms. Two such bars lost the same share of their facing fringe whether they were one net or two, at gaps from 0.8 µm to 7.9 µm and at the nominal, high and low capacitance corners, and lost none at 8.1 µm and 12 µm. Two bars of different nets also couple by ``defaultsidewall`` (155 aF/µm divided by the gap plus 0.5 µm at the nominal corner), which Magic does not add between parts of one net, so the turns of a spiral do not couple to each other by it. A copy of the tech file with ``sidehalo`` set to 4 µm no longer shielded bars 5 µm apart, and one with ``fringeshieldhalo`` set to 2 µm changed nothing, so ``sidehalo`` sets the reach. Five spirals drawn as plain met5 (one node, no underpass) matched C_5 times their drawn area plus C_f P within 0.01%.
 
-``tests/fringe.test`` repeats part of this in one Magic run of its own. It holds 2·Cox against Magic within 0.1% for the isolated trace, for bar pairs 1.6 µm, 7.99 µm and 8.01 µm apart and for the built spiral drawn as plain met5, and within 5% against the body capacitance of the built spiral. The body capacitance is what Magic puts from the two nodes of met5 alone, the ``rm5`` body and the outer terminal ``a``, to the substrate. The inner end square shares node ``b`` with the met4 underpass and is left out. In the run of ``tclsh tests/all.tcl fringe.test`` on 2026-12-25 on the 4 nH spiral of that day (Z = 17), 2·Cox was 300.96 fF (227.78 fF of area term) against 288.87 fF in Magic, 4.2% above. The trace drawn as plain met5, without the underpass and with the terminals joined to the body, gave 302.09 fF in Magic, so the rest of the difference is met5 over the met4 underpass, which Magic counts as capacitance to met4, and the inner end square. On today's 8 nH spiral, a run of ``tclsh tests/fringe.test`` on 2026-12-25 gave 2·Cox of 221.06 fF (147.65 fF of area term) against a body capacitance of 217.51 fF in Magic, 1.6% above, and 221.35 fF in Magic for the trace drawn as plain met5.
+``tests/fringe.test`` repeats part of this in one Magic run of its own. It holds 2·Cox against Magic within 0.1% for the isolated trace, for bar pairs 1.6 µm, 7.99 µm and 8.01 µm apart and for the built spiral drawn as plain met5, and within 5% against the body capacitance of the built spiral. The body capacitance is what Magic puts from the two nodes of met5 alone, the ``rm5`` body and the outer terminal ``a``, to the substrate. The inner end square shares node ``b`` with the met4 underpass and is left out. In the run of ``tclsh tests/all.tcl fringe.test`` on 2026-12-25 on the 4 nH spiral of that day (Z = 17), 2·Cox was 300.96 fF (227.78 fF of area term) against 288.87 fF in Magic, 4.2% above. The trace drawn as plain met5, without the underpass and with the terminals joined to the body, gave 302.09 fF in Magic, so the rest of the difference is met5 over the met4 underpass, which Magic counts as capacitance to met4, and the inner end square. On the 8 nH spiral that was the default before the layout allowances, a run of ``tclsh tests/fringe.test`` on 2026-12-25 gave 2·Cox of 221.06 fF (147.65 fF of area term) against a body capacitance of 217.51 fF in Magic, 1.6% above, and 221.35 fF in Magic for the trace drawn as plain met5.
 
 The paper's stack file has no fringe, so the paper's study keeps Cox = ½ l w C_ox exactly.
 
@@ -116,19 +116,19 @@ The kit's files give no substrate resistivity, so Gsub and Csub are derived. Und
 
     Gsub = 1 / (ρ_sub d),    Csub = ε_Si / d
 
-and their ratio is the dielectric relaxation time ρ_sub ε_Si, which does not depend on d. hopcoil takes ρ_sub = 10 Ω·cm, the substrate of the reference paper's process in section 3.2.2, and d = 100 µm, about half the side of a 230 µm spiral, because the substrate current spreads from under the trace to the taps around the cell over a path of that order. With ε_Si = 11.9 ε0 this gives Gsub = 1.0e-7 S/µm² and Csub = 1.05e-3 fF/µm², which set RSi = 555 Ω and CSi = 19.0 fF for the default spiral.
+and their ratio is the dielectric relaxation time ρ_sub ε_Si, which does not depend on d. hopcoil takes ρ_sub = 10 Ω·cm, the substrate of the reference paper's process in section 3.2.2, and d = 100 µm, about half the side of a 230 µm spiral, because the substrate current spreads from under the trace to the taps around the cell over a path of that order. With ε_Si = 11.9 ε0 this gives Gsub = 1.0e-7 S/µm² and Csub = 1.05e-3 fF/µm², which set RSi = 772 Ω and CSi = 13.6 fF for the default 7 nH spiral.
 
-Both numbers are assumptions, so the Q of the default spiral is shown with Gsub halved and doubled. The figures are from ``bin/hopcoil model -sizes build/sizes.tcl -gsub-scale K`` at the nominal corner and 27 °C on the size file that ``make`` wrote on 2026-12-25 for the 8 nH spiral chosen by the optimiser (below).
+Both numbers are assumptions, so the Q of the default spiral is shown with Gsub halved and doubled. The figures are from ``bin/hopcoil model -sizes build/sizes.tcl -gsub-scale K`` at the nominal corner and 27 °C on the size file of the 7 nH spiral that ``make`` wrote on commit 3d3f019 (below).
 
 =====================  =======  ========  ========
 Gsub                   RSi (Ω)  Rp (Ω)    Q
 =====================  =======  ========  ========
-halved                 1712     2325      4.14
-as derived             856      1478      3.52
-doubled                428      1370      3.20
+halved                 1544     2120      4.42
+as derived             772      1361      3.76
+doubled                386      1284      3.45
 =====================  =======  ========  ========
 
-Halving Gsub raises Q by 18% and doubling it lowers Q by 9%.
+Halving Gsub raises Q by 18% and doubling it lowers Q by 8%.
 
 Searching the spiral
 --------------------
@@ -182,7 +182,7 @@ inductance tolerance    2%
 Sizing the default spiral
 -------------------------
 
-The default target is 8 nH in at most 250 µm × 250 µm at 2.4 GHz. The VCO places two single-ended spirals side by side with the core, the band bank, the bias and the buffer between them, and the whole cell must stay within 0.25 mm². The inductance sets the tank resistance, and with it the tail current that the swing row needs at ss_hot. It also sets the capacitance left for the bank, the varactor and the devices. The grid's best spirals at the nominal corner show the trade. Each line is from ``bin/hopcoil spiral -method grid -inductance L -max-side 250 -out build/trade/L.tcl`` on the default axes, run on 2026-12-25 with the fringe in Cox and before Z = 4N + 1 was refused (below).
+The default target is 7 nH in at most 250 µm × 250 µm at 2.4 GHz. The VCO places two single-ended spirals side by side with the core, the band bank, the bias and the buffer between them, and the whole cell must stay within 0.25 mm². The inductance sets the tank resistance, and with it the tail current that the swing row needs at ss_hot. It also sets the capacitance left for the bank, the varactor and the devices. The grid's best spirals at the nominal corner show the trade. Each line is from ``bin/hopcoil spiral -method grid -inductance L -max-side 250 -out build/trade/L.tcl`` on the default axes, run on 2026-12-25 with the fringe in Cox and before Z = 4N + 1 was refused (below).
 
 =======  ====  ========  ======  ======  =====  =========
 Target   N     side      w       s       Q      R_tank
@@ -193,29 +193,46 @@ Target   N     side      w       s       Q      R_tank
 5 nH     5     206 µm    10.6    1.6     4.36   324 Ω
 =======  ====  ========  ======  ======  =====  =========
 
-The earlier default of 4 nH does not leave a tank that holds both the swing and the core current rows at every corner. The tank resistance at ss_hot in the lowest band is about a third of the one at ff_cold in the highest band, and the reference current of the tail mirror is 1.4 times larger at ff_cold than at ss_hot. At 4 nH the spiral's R_tank at ss_hot and 2.1 GHz is 174 Ω (``bin/hopcoil model -res high -cap high -temp 125 -freq 2.1e9`` on the 4 nH size file of 2026-12-25, before the fringe). Allowing 10% for the other losses, 0.6 V of swing needs 3.0 mA there, and 1.4 times that at ff_cold is about 4.3 mA with the bias branch, over the 4 mA row. In development runs of ``bin/hopcoil tank`` on 2026-12-25, made before the gate resistors and the final voltage margin were added, a 6 nH spiral needed 3.85 mA at ff_cold and the 8 nH spiral 3.25 mA, so 8 nH is chosen. A larger inductance also leaves less capacitance to the bank, and at 8 nH the fixed capacitor is already close to its least size.
+The earlier default of 4 nH does not leave a tank that holds both the swing and the core current rows at every corner. The tank resistance at ss_hot in the lowest band is about a third of the one at ff_cold in the highest band, and the reference current of the tail mirror is 1.4 times larger at ff_cold than at ss_hot. At 4 nH the spiral's R_tank at ss_hot and 2.1 GHz is 174 Ω (``bin/hopcoil model -res high -cap high -temp 125 -freq 2.1e9`` on the 4 nH size file of 2026-12-25, before the fringe). Allowing 10% for the other losses, 0.6 V of swing needs 3.0 mA there, and 1.4 times that at ff_cold is about 4.3 mA with the bias branch, over the 4 mA row. In development runs of ``bin/hopcoil tank`` on 2026-12-25, made before the gate resistors and the final voltage margin were added, a 6 nH spiral needed 3.85 mA at ff_cold and the 8 nH spiral 3.25 mA, so 8 nH was chosen first.
+
+The layout then put about 100 fF of wiring on each tank node, and the tank is now sized with that allowance (see Sizing the tank). A larger inductance leaves less capacitance to everything on the tank, and band 0 at ``vco(vtune_cal)`` must still reach 2.50 GHz at ss_hot for calibration to the top of the range. The table gives, for the optimiser's spiral at each target, what the sizing predicts with 112 fF of wiring on each node: the least frequency of band 0 at ``vco(vtune_cal)`` over the corners (always at ss_hot), the least top of the range (``band_high``), the core current at ff_cold and gm·R_tank at ss_hot. Each line is from a development run of the sizing of commit b1848e6 on 2026-12-25, with a lead allowance of 1.5 Ω, on the size file of ``bin/hopcoil spiral -inductance L -max-side 250``. Every fixed capacitor is at its least size.
+
+=======  ====  ====  =================  ==============  ==============  ===============  =========
+Target   N     Z     outer size (µm)    band 0 at cal   f high (GHz)    idd ff_cold      gm·R_tank
+=======  ====  ====  =================  ==============  ==============  ===============  =========
+6 nH     5     20    214.36 × 210.37    2.512 GHz       2.670           4.08 mA (over)   2.23
+6.5 nH   6     24    194.45 × 178.34    2.455 GHz       2.602           3.96 mA          2.24
+7 nH     5     23    196.27 × 198.42    2.460 GHz       2.601           3.49 mA          2.22
+8 nH     6     26    177.84 × 196.00    2.408 GHz       2.519           3.13 mA          2.27
+9 nH     5     23    204.42 × 202.05    2.334 GHz       2.447 (under)   3.01 mA          2.24
+10 nH    6     26    206.38 × 181.62    2.269 GHz       2.366 (under)   2.54 mA          2.22
+=======  ====  ====  =================  ==============  ==============  ===============  =========
+
+Below 7 nH the pair and tail grow for the lower tank resistance, so band 0 gains little while the core current approaches its row, and above it band 0 falls. The same runs with 100 fF of wiring gave 2.475 GHz at 6.75 nH (3.61 mA at ff_cold), 2.480 GHz at 7 nH, 2.438 GHz at 7.25 nH and 2.440 GHz at 7.5 nH, so 7 nH is the default. Its inner end lies on the bottom turn, and the met4 underpass continues the last segment on one line to the spiral's edge (Z = 4N + 3).
 
 The chosen spiral
 ~~~~~~~~~~~~~~~~~
 
-``make`` sizes the spiral with the genetic optimiser at its defaults, with N from 1 to 6, both sides from 100 µm to 250 µm, w from 1.6 µm to 40 µm and s from 1.6 µm to 4 µm. The figures below are from the ``make`` step of the CI run of 2026-12-25 on commit 96faa56 (``.ci/run`` on a clean clone of main with an empty HOME), which ran ``bin/hopcoil spiral -freq 2.4e9 -inductance 8e-9 -max-side 250``. They are taken at the nominal corner and 27 °C.
+``make`` sizes the spiral with the genetic optimiser at its defaults, with N from 1 to 6, both sides from 100 µm to 250 µm, w from 1.6 µm to 40 µm and s from 1.6 µm to 4 µm. The figures below are from the ``make`` step of CIRUN, which ran ``bin/hopcoil spiral -freq 2.4e9 -inductance 7e-9 -max-side 250``. They are taken at the nominal corner and 27 °C.
 
 ====================  ===================
 Figure                Value
 ====================  ===================
-N, Z                  6, 26
-outer size            177.84 µm × 196.00 µm
-w, s                  6.69 µm, 1.6 µm
-centre-line length    3492.22 µm
-Ls                    7.840 nH
-Rs at 2.4 GHz         20.33 Ω
-Cox                   110.5 fF
-Q at 2.4 GHz          3.52
-Rp at 2.4 GHz         1478 Ω
-R_tank = Q ωLs        416 Ω
+N, Z                  5, 23
+outer size            196.27 µm × 198.42 µm
+w, s                  7.79 µm, 1.6 µm
+centre-line length    3325.79 µm
+Ls                    6.860 nH
+Rs at 2.4 GHz         16.62 Ω
+Cox                   119.0 fF
+Q at 2.4 GHz          3.76
+Rp at 2.4 GHz         1361 Ω
+R_tank = Q ωLs        389 Ω
 ====================  ===================
 
-The optimiser spent 17604 model evaluations (28005 draws for its start) in 34.4 s.
+The optimiser spent 13948 model evaluations (18136 draws for its start) in 20.7 s.
+
+The table is the paper's model, whose Ls is the Greenhouse sum over the met5 turns. The spiral's current also flows through via4 and the met4 underpass on its way to ``b``. The underpass of the default spiral continues the last segment on its line for 47 µm of centre line to the spiral's edge, and both it and the bottom turns below it carry current in the same direction, so the Greenhouse sum over the whole drawn path, underpass included, is 6.961 nH, 1.5% above the paper's 6.860 nH (``hopcoil::tank::drawn_inductance`` and ``hopcoil::greenhouse::inductance`` on the size file of the same run). ``hopcoil tank`` and the benches' substituted model use the drawn path, and the paper's study and the ``model`` bench keep the paper's model as written.
 
 A spiral with Z = 4N + 1 ends with a segment that runs left into the inner end, so the met4 underpass, which leaves the inner end to the right, would run back beneath the whole last segment. The model counts that overlap neither in Cs nor, through the opposite current in the underpass, in Ls. In the extraction of ``tests/fringe.test`` on 2026-12-25, Magic put 131 fF between the body and ``b`` of such a 4 nH spiral, where the model's Cs held 37 fF. ``hopcoil::geometry::spiral`` therefore refuses Z = 4N + 1, and both searches treat it as infeasible. The paper's free case gives its start four times the draws, since the bounds and the refused segment counts leave few feasible points.
 
@@ -309,43 +326,73 @@ Sizing the tank
 
 ``bin/hopcoil tank`` reads the spiral from the size file and the corners and row bounds from ``signoff/hopcoil.limits.toml``. It characterises the kit's devices with ngspice at every corner, one thread a run, and keeps every result in ``build/characterise/CORNER/``, keyed by the corner, the sizes, the biases and a checksum of the deck. A result file with a missing, garbled or non-finite value is run again once, and a result that is still bad stops the run with the file and line. The characterisation covers one pair finger over its source voltage, one pair finger at the peak of the swing over source voltage and amplitude, the bias branch with one tail finger over its drain voltage, one clamp finger over its excursion above ``vdd``, the switch at ``vb`` on and off, one varactor finger over gate and tuning voltage, the resistors and the input admittance of the clock buffer with its 20 fF load. MIMs are taken by the kit's own expression ca·(w + dw)(l + dw) at each corner.
 
-The mutual inductance M of the two spirals is summed over the segments of both, with the underpass, as the top cell will place them, mirror images with their facing outer edges 50 µm apart (``-gap``). Each side of the tank then sees Ls − M. Each state of the VCO, a band code and a tuning voltage at one corner, is solved as follows.
+Ls is the Greenhouse sum over the drawn path, underpass included. The mutual inductance M of the two spirals is summed over the segments of both, with the underpass, as the top cell will place them, mirror images with their facing outer edges 50 µm apart (``-gap``). Each side of the tank then sees Ls − M.
+
+The layout adds wiring capacitance on each tank node and lead resistance in series with each spiral, which the extraction shows and the schematic does not. The sizing never reads an extraction, so ``make`` stays one pass, and takes both as allowances instead:
+
+==============  =========  ==================================================================================
+Option          Default    Meaning
+==============  =========  ==================================================================================
+``-wire-cap``   110 fF     wiring capacitance on each tank node to AC ground, with any coupling to the other
+                           tank node counted twice, added to the node beside the pin load
+``-lead-ohm``   1.0 Ω      lead resistance in series with each spiral at the nominal sheet resistance and 27 °C,
+                           scaled at each corner by the met5 sheet and temperature factor that the benches use
+==============  =========  ==================================================================================
+
+``tests/allowance.test`` holds both against the built top cell. It extracts ``hopcoil_vco`` with ``signoff extract``, substitutes the spirals at ss_hot as the benches do, and sums every capacitor on each tank node by the net at its other end. In its run on CIRUN, ``outp`` carried 98.96 fF over 18 capacitors (33.2 fF to ``vss``, 16.6 fF for the 8.3 fF to ``outn`` counted twice, 15.2 fF to the tail, 20.4 fF to the bank's bottom plates and 7.2 fF to ``vdd``) and ``outn`` 97.70 fF, against the 110 fF allowance, and an allowance 0.5% under either figure is breached. The extraction holds no wire resistance (see Sign-off), so the lead is summed by hand from the drawn path instead: the met4 underpass from the inner via and the lead on to the core's axis, 79.7 µm at 7.79 µm wide, all taken as met4 although met5 runs beside it over the gap, gives at most 0.77 Ω at ss_hot against the allowance of 1.65 Ω there.
+
+The sizing reads the corners of the specification and any corner that ``signoff/hopcoil.toml`` adds (``-config``), since signoff holds the rows at both. Each state of the VCO, a band code and a tuning voltage at one corner, is solved as follows.
 
 - The resonance is where the susceptance of the spiral's grounded port and of everything else on the side crosses zero.
 - The spiral's loss is the real part of its grounded-port admittance, with Cs and the oxide and substrate branch of the hot end. The bank, varactor, clamp and buffer add their own loss, and the pin load its capacitance.
 - The single-ended swing A solves A = ((2/π) I_tail − I_clamp(A)) R(A), with the varactor's capacitance averaged over the swing. The pair's output conductance loads only the small signal, because each device is off for half of every period.
 - gm·R_tank takes gm of one side at its operating point and R_tank at the small signal, at band 0 and band 15 with ``vtune`` at ``vco(vtune_cal)``.
 
-The sizing repeats until the sizes stop changing: the fixed MIMs and the bank unit for band 0 at 2.50 GHz and band 15 at 2.30 GHz at every corner with a 1% edge margin, the tail for the swing row with 10% margin at ss_hot, the pair for gm·R_tank with 10% margin, the clamp for the device ratings with 0.12 V margin, and the varactor so that each side of ``vco(vtune_cal)`` reaches half the largest band step plus the count resolution of a 150-edge window, with 10% margin, and keeps the band overlap. Where the passes repeat in a cycle, every size takes its largest value of the cycle. ``vco(vtune_cal)`` is the voltage of mid-capacitance in the varactor's small-signal C-V at tt with its gate at ``vdd``, and every corner uses it. The bank switch's width follows from a quality factor of 8 of the unit at tt, and each gate resistor gives that bit's switch a gate time constant of 0.7 ns. The options that set the margins are printed by ``bin/hopcoil tank -help``. A row that the prediction cannot meet at some corner ends the run with an error that names the row and the corner.
+The sizing repeats until the sizes stop changing: the fixed MIMs and the bank unit for band 0 at 2.50 GHz and band 15 at 2.30 GHz at every corner with a 1% edge margin, the tail for the swing row with 10% margin at ss_hot, the pair for gm·R_tank with 10% margin, the clamp for the device ratings with 0.12 V margin, and the varactor so that each side of ``vco(vtune_cal)`` reaches half the largest band step plus the count resolution of a 150-edge window, with 10% margin, and keeps the band overlap. Where band 0 misses 2.50 GHz with the edge margin even with the least fixed MIMs (1 µm), they stay at that size, since nothing else the sizing sets raises band 0, and ``bin/hopcoil tank`` prints a note with the shortfall. Where the passes repeat in a cycle, every size takes its largest value of the cycle. ``vco(vtune_cal)`` is the voltage of mid-capacitance in the varactor's small-signal C-V at tt with its gate at ``vdd``, and every corner uses it. The bank switch's width follows from a quality factor of 8 of the unit at tt, and each gate resistor gives that bit's switch a gate time constant of 0.7 ns. The options that set the margins are printed by ``bin/hopcoil tank -help``. A row that the prediction cannot meet at some corner ends the run with an error that names the row and the corner.
 
-The sizes below are from ``build/sizes.tcl`` of the ``make`` step of the CI run of 2026-12-25 on commit 96faa56 (``.ci/run`` on a clean clone of main with an empty HOME).
+The sizes below are from ``build/sizes.tcl`` of the ``make`` step of CIRUN.
 
 ======================  ===========================================================
 Group                   Sizes
 ======================  ===========================================================
 pair M1, M2             W 60 µm in 20 fingers, L 0.15 µm
-tail M3, mirror M4      W 130 µm in 26 fingers and 5 µm, L 0.5 µm, so a ratio of 26
+tail M3, mirror M4      W 140 µm in 28 fingers and 5 µm, L 0.5 µm, so a ratio of 28
 bias R1                 ``res_high_po`` 1.41 µm × 37.64 µm, about 100 µA at tt
-bank unit               MIM 3.03 µm × 3.03 µm, switch 9.07 µm × 0.15 µm, 1, 2, 4, 8 units per bit
+bank unit               MIM 2.87 µm × 2.87 µm, switch 8.18 µm × 0.15 µm, 1, 2, 4, 8 units per bit
 bank bias               ``res_xhigh_po`` 0.35 µm × 1.36 µm per bottom plate, divider 0.35 µm × 3.31 µm over 2.80 µm
-gate resistors          ``res_xhigh_po`` 0.35 µm × 7.39, 3.69, 1.85 and 0.92 µm for bits 0 to 3
+gate resistors          ``res_xhigh_po`` 0.35 µm × 8.19, 4.09, 2.05 and 1.02 µm for bits 0 to 3
 varactor M5, M6         W 35 µm in 7 fingers, L 0.5 µm
 clamp M7, M8            ``nfet_01v8_lvt``, W 35 µm in 7 fingers, L 0.15 µm
-fixed MIMs C40, C41     2.16 µm × 2.16 µm each
+fixed MIMs C40, C41     1 µm × 1 µm each, the least size
 clock buffer            MIM 4 µm × 4 µm, feedback 0.35 µm × 20 µm, inverters 2/1 µm and 4/2 µm
 vtune                   0.90 V to 1.80 V, calibration voltage 1.12 V
-M, k                    67.7 pH, 0.0086
+M, k                    47.7 pH, 0.0069
 ======================  ===========================================================
+
+The same run printed the predicted least margins below, and a note that band 0 at ``vco(vtune_cal)`` reaches only 2.464 GHz at ss_hot, 1.46% under 2.50 GHz.
+
+================  ==================  =========
+Row               Least margin        at
+================  ==================  =========
+band_low          2.243 GHz (2.5%)    ff_cold
+band_high         2.603 GHz (4.1%)    ss_hot
+band_overlap      76.2%               ss_cold
+core_current      3.49 mA (12.8%)     ff_cold
+gm_rp             2.26 (12.9%)        ss_hot
+swing             0.683 V (13.8%)     ss_hot
+stress            1.821 V (0.129 V)   ff_cold
+body_forward      0 V                 every corner
+================  ==================  =========
 
 Benches
 ~~~~~~~
 
 The kit has no inductor model, so every VCO bench (``startup``, ``tune`` and ``cal``) reads ``$SIGNOFF_NETLIST`` and puts a model of the spirals in place of their met5 resistors. signoff hands over the flat extraction of ``hopcoil_vco``, and ``signoff sim --schematic`` the xschem netlist, whose ``hopcoil_spiral`` instances the bench first expands to their resistors. A netlist that defines no ``hopcoil_spiral`` subcircuit is taken as an extraction. The substitution runs these steps and prints each one in the bench's log:
 
-1. It reads both spirals back from ``build/gds/hopcoil_vco.gds`` as ``check-layout`` does (``HOPCOIL_SPIRAL=sizes`` takes them from the size file instead). The two must agree in every size. The model is evaluated at the corner's resistance, capacitance and temperature, and the two copies are coupled by k = M/Ls, with M summed over the drawn pair at the gap read back (0.008631 for the default spiral in the ``tune`` run at tt of the CI run on commit 01f4771, the same as the size file's ``vco(k)``).
+1. It reads both spirals back from ``build/gds/hopcoil_vco.gds`` as ``check-layout`` does (``HOPCOIL_SPIRAL=sizes`` takes them from the size file instead). The two must agree in every size. The model is evaluated at the corner's resistance, capacitance and temperature, and the two copies are coupled by k = M/Ls, with M summed over the drawn pair at the gap read back (0.006857 for the default spiral in the ``tune`` run at tt of CIRUN, the same as the size file's ``vco(k)``). Ls is taken over the drawn path, underpass included, as the sizing takes it (6.961 nH in that run).
 2. It finds the spiral of each side as the one ``res_generic_m5`` from ``vdd`` to ``outp`` (or ``outn``) whose width and length lie within 1% of the drawn spiral, with nets folded over signoff's ``NET__*`` pieces. No match, or more than one, stops the run, and so does a resistor of the spiral's size on neither side.
 3. It replaces both by one subcircuit that holds the two model copies, because ngspice cannot couple inductors in two different subcircuit instances. The models' substrate node is the cell's ``vss``.
-4. Magic puts each spiral's ``rm5`` body on a net of its own, which carries the body's capacitance to the substrate and its coupling to the met4 underpass. The model copies already hold Cs, Cox and the fringe, so the bench finds each body net (the one net that carries nothing but capacitors and signoff's float tie and couples to that side's tank net) and deletes its capacitors and its float tie. On the default layout each body net holds three capacitors of 247.7 fF in all (the ``tune`` run at tt of the CI run on commit 01f4771).
+4. Magic puts each spiral's ``rm5`` body on a net of its own, which carries the body's capacitance to the substrate and its coupling to the met4 underpass. The model copies already hold Cs, Cox and the fringe, so the bench finds each body net (the one net that carries nothing but capacitors and signoff's float tie and couples to that side's tank net) and deletes its capacitors and its float tie. On the default layout each body net holds three capacitors of 265.6 fF in all (the ``tune`` run at tt of CIRUN).
 5. It scales every extracted wire resistor by the corner's met5 sheet resistance over the nominal one and by the met5 resistivity at the corner's temperature over that at 27 °C, at which Magic extracts. The VCO is extracted without wire resistance (see Sign-off), so the log of every run says ``scaled 0 wire resistors``.
 6. It stops the bench when any node of the cell reaches neither a driven pin nor ground through resistors, sources, MOS channels and junctions or the model copies. signoff's float ties do not count, since they would hide an open.
 
@@ -354,7 +401,7 @@ The kit has no inductor model, so every VCO bench (``startup``, ``tune`` and ``c
 Results on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Before the VCO was laid out, signoff held each row on the schematic netlist (the ``ROW/schematic`` items). Once the top cell has a layout, signoff holds the rows on its extraction only (see Results after extraction). The figures below are from the sign-off run of the CI run of 2026-12-25 on commit 96faa56 (``.ci/run`` on a clean clone of main with an empty HOME) (``build/signoff/hopcoil/spec/``), beside the prediction that ``bin/hopcoil tank`` printed in the ``make`` step of the same run.
+Before the VCO was laid out, signoff held each row on the schematic netlist (the ``ROW/schematic`` items). Once the top cell has a layout, signoff holds the rows on its extraction only (see Results after extraction). The figures below are of the earlier 8 nH design, sized without layout allowances, from the sign-off run of the CI run of 2026-12-25 on commit 96faa56 (``.ci/run`` on a clean clone of main with an empty HOME) (``build/signoff/hopcoil/spec/``), beside the prediction that ``bin/hopcoil tank`` printed in the ``make`` step of the same run.
 
 ========  ===============  ===============  ============  ===============  ============  ==============  ==========
 Corner    f low (GHz)      f high (GHz)     overlap %     swing (V)        idd (mA)      gm_rp           stress (V)
@@ -383,7 +430,7 @@ Layout
 
 .. image:: hopcoil_vco.png
 
-The picture was drawn by ``make picture`` (``klayout -zz -r doc/picture.py``) from the top cell built on commit 1ea66a1. The two spirals are mirror images about the axis of the core, the left one as ``layout/spiral.tcl`` draws it and the right one flipped, with their facing outer edges exactly ``vco(gap_um)`` (50 µm) apart, the gap that M was computed for. Both port pairs face the core. Every block sits in the strip between the spirals, at least 8 µm from each spiral's outer edge, which leaves 34 µm of width. The bounding box of the top cell is that of the two spirals, 405.68 µm × 196.00 µm, or 79513 µm² against the ``area`` row's 250000 µm² (``hopcoil_vco.area_um2`` in the sign-off run of the CI run on commit 01f4771).
+The picture was drawn by ``make picture`` (``klayout -zz -r doc/picture.py``) from the top cell built on commit 3d3f019. The two spirals are mirror images about the axis of the core, the left one as ``layout/spiral.tcl`` draws it and the right one flipped, with their facing outer edges exactly ``vco(gap_um)`` (50 µm) apart, the gap that M was computed for. Both port pairs face the core. Every block sits in the strip between the spirals, at least 8 µm from each spiral's outer edge, which leaves 34 µm of width. The bounding box of the top cell is that of the two spirals, 442.54 µm × 198.42 µm, or 87809 µm² against the ``area`` row's 250000 µm² (``hopcoil_vco.area_um2`` in the sign-off run of CIRUN).
 
 ==========  ===========================================================================  ===========================================
 Cell        Drawn as                                                                     Placement
@@ -396,8 +443,8 @@ varactor    M5 and M6, each one cell, gates to the trunks, every diffusion on vt
 bank        per bit, 2^k MIM units on each side in a column under that side's trunk,     above the varactors, bit 3 lowest
             the switch floating between the bottom plates, the plate resistors from vb
             and the gate resistor from ``band[k]``
-fixcap      C40 and C41, each under its top plate's trunk, bottom plates crossing        above the bank
-            on met3
+fixcap      C40 and C41, each under its top plate's trunk with its top-plate contacts    above the bank
+            on the trunk's inner edge, bottom plates crossing on met3
 clamp       M7 and M8, each one ``nfet_01v8_lvt`` cell, sources rising to met5 vdd      below the vdd strap
 bias        R1 folded into three ``res_high_po`` segments of 12.55, 12.55 and 12.54     on the floor of the strip, right
             µm in series, and the divider R2, R3
@@ -405,32 +452,49 @@ buffer      the coupling MIM, the feedback resistor and both inverters, the pfet
             their own n-well with an n-tap ring open on its left side, on vdd_buf
 ==========  ===========================================================================  ===========================================
 
-Each spiral's ``b`` port, the end of its met4 underpass, joins the pair's tank terminal by a lead on met4 and met5 together, 6.69 µm wide and mirrored exactly. The met5 of each lead keeps 1.6 µm from the spiral's outer turn. From each lead a met4 trunk runs up the side of the strip over the MIM top plates to the clamps, and every tank device reaches it by a via stack at its outer end. The trunk of ``outp`` also runs down to the buffer's coupling MIM. The spirals' outer ends ``a`` join a met5 strap across the top of the strip, and a met5 ``vdd`` trunk runs down the axis to the clamps and the bias. ``vtune``, ``vb`` and ``band[3:0]`` rise on met4 from the floor of the strip. A p-tap ring with li1 and met1 on it surrounds the strip and is open in the middle of its floor, and each block's taps join it on one side only, so that no tap or supply forms a closed loop in the spirals' return flux. Every pin of the pin table is labelled on metal in the top cell: ``vdd`` on the met5 strap, ``outp`` and ``outn`` on the met5 of the leads, ``vss`` on the ring and the rest on the floor of the strip.
+Each spiral's ``b`` port, the end of its met4 underpass, joins the pair's tank terminal by a lead on met4 and met5 together, as wide as the spiral's trace (7.79 µm) and mirrored exactly. The met5 of each lead keeps 1.6 µm from the spiral's outer turn. From each lead a met4 trunk runs up the side of the strip over the MIM top plates to the clamps, and every tank device reaches it by a via stack at its outer end. The trunk of ``outp`` also runs down to the buffer's coupling MIM. The spirals' outer ends ``a`` join a met5 strap across the top of the strip, and a met5 ``vdd`` trunk runs down the axis to the clamps and the bias. ``vtune``, ``vb`` and ``band[3:0]`` rise on met4 from the floor of the strip. A p-tap ring with li1 and met1 on it surrounds the strip and is open in the middle of its floor, and each block's taps join it on one side only, so that no tap or supply forms a closed loop in the spirals' return flux. Every pin of the pin table is labelled on metal in the top cell: ``vdd`` on the met5 strap, ``outp`` and ``outn`` on the met5 of the leads, ``vss`` on the ring and the rest on the floor of the strip.
 
 Each generator reads its sizes through the strict size-file reader and stops with an error that names the size on a missing, garbled or non-positive value, and on a size its devices cannot take (an odd ``vco(pair_nf)``, which cannot pair the fingers on shared drains, or a resistor width that the kit's generator lacks). ``make`` writes every layout to a temporary name, checks with ``layout/has_cell.tcl`` that the file holds its cell, and only then renames it, so a Magic run that fails or writes no cell never leaves a file that the next ``make`` takes as good.
 
 Results after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Once the top cell has a layout, signoff holds every row of the VCO on the extraction of ``hopcoil_vco``. The figures are from the sign-off run of the CI run of 2026-12-25 on commit 01f4771 (``.ci/run`` on a clean clone of main with an empty HOME), whose ``values.csv`` was identical to that of a sign-off run on commit 1ea66a1 in the main checkout. The schematic's figures of the table above stand beside them in parentheses.
+Once the top cell has a layout, signoff holds every row of the VCO on the extraction of ``hopcoil_vco``. The figures are from the sign-off run of CIRUN, and the prediction that ``bin/hopcoil tank`` printed in the ``make`` step of the same run stands beside them in parentheses.
 
-========  ===============  ===============  ============  ===============  ============  ============  ===============
+========  ===============  ===============  ============  ===============  ============  ============  ==========
 Corner    f low (GHz)      f high (GHz)     overlap %     swing (V)        idd (mA)      gm_rp         stress (V)
-========  ===============  ===============  ============  ===============  ============  ============  ===============
-tt        1.964 (2.096)    2.442 (2.750)    78.3 (78.9)   1.098 (1.213)    2.66 (2.79)   3.39 (3.45)   1.841 (1.854)
-tt_cold   1.979 (2.107)    2.438 (2.752)    77.3 (75.5)   1.271 (1.396)    2.70 (2.84)   4.16 (4.08)   1.852 (1.864)
-tt_hot    1.925 (2.066)    2.442 (2.748)    76.7 (81.0)   0.881 (0.990)    2.57 (2.67)   2.59 (2.75)   1.825 (1.843)
-ss_cold   1.900 (2.024)    2.446 (2.732)    69.3 (73.4)   0.854 (0.968)    2.38 (2.51)   3.26 (3.32)   1.831 (1.849)
-ss_hot    1.780 (1.913)    2.399 (2.709)    70.1 (75.6)   0.565 (0.654)    2.26 (2.37)   1.93 (2.10)   1.800 (1.823)
-ff_cold   2.005 (2.160)    2.426 (2.748)    81.8 (82.2)   1.651 (1.719)    3.16 (3.29)   5.06 (4.75)   1.851 (1.936)
-ff_hot    1.999 (2.151)    2.428 (2.747)    83.0 (84.0)   1.299 (1.417)    2.97 (3.08)   3.43 (3.51)   1.837 (1.848)
-========  ===============  ===============  ============  ===============  ============  ============  ===============
+========  ===============  ===============  ============  ===============  ============  ============  ==========
+tt        2.184 (2.131)    2.700 (2.705)    80.9 (79.7)   1.249 (1.240)    2.86 (2.94)   3.67 (3.94)   1.839
+tt_cold   2.189 (2.150)    2.697 (2.714)    78.7 (78.4)   1.420 (1.458)    2.90 (2.99)   4.42 (4.89)   1.851
+tt_hot    2.163 (2.100)    2.704 (2.690)    81.2 (81.4)   1.038 (0.998)    2.75 (2.83)   2.89 (3.02)   1.824
+ss_cold   2.142 (2.046)    2.710 (2.647)    72.8 (76.2)   0.984 (0.987)    2.55 (2.62)   3.52 (3.81)   1.835
+ss_hot    2.035 (1.973)    2.703 (2.603)    72.7 (79.8)   0.696 (0.683)    2.42 (2.50)   2.19 (2.26)   1.800
+ff_cold   2.210 (2.243)    2.674 (2.762)    83.4 (80.7)   1.705 (1.723)    3.38 (3.49)   5.24 (5.96)   1.874
+ff_hot    2.208 (2.216)    2.676 (2.751)    84.3 (82.2)   1.437 (1.427)    3.18 (3.28)   3.72 (3.97)   1.838
+========  ===============  ===============  ============  ===============  ============  ============  ==========
 
-``band_low``, ``band_overlap``, ``core_current``, ``stress``, ``body_forward`` (at most 0.052 V, at tt_cold) and ``area`` hold after extraction. ``band_high`` misses at every corner, and ``gm_rp`` and ``swing`` miss at ss_hot. The extraction puts about 100 fF of wiring on each tank node (``signoff extract`` of ``hopcoil_vco`` on commit 1ea66a1): 43 fF to ``vss`` (of which the spiral's own met4 underpass holds about 17 fF, the figure of ``signoff extract`` of ``hopcoil_spiral`` alone on commit 589e294), 15 fF to the tail, 22 fF to the bank's bottom plates, 10 fF to the other tank node and 7 fF to ``vdd``. On a tank of about 430 fF that lowers band 0 by 11% and band 15 by 6%, and R_tank falls with the frequency. ``hopcoil tank`` sizes without any allowance for the layout yet, so the 1% edge margin and the 10% margins of swing and gm·R_tank do not cover it. The rows that miss stand in ``signoff/pending`` with their figures.
+Every row holds at every corner, ``body_forward`` (at most 0.054 V, at ff_cold), ``area`` and the calibration rows included. ``cal_error`` is at most 0.79% over the 21 targets (ss_cold at 2.40 GHz), and 0.43% at ss_hot and 2.50 GHz, where band 0 settles 0.4% under the target. The 30 mismatch samples at tt and 2.40 GHz give ``cal_error_mc`` from 0.03% to 0.59%, and ``cal_reach`` is at least 1.03% (ff_hot at 2.50 GHz). The least margin of each row is below.
 
-The calibration rows follow from the top band. At ``vco(vtune_cal)`` band 0 reaches only about 2.33 GHz at tt, so every target of 2.40 and 2.50 GHz settles on code 0 below its target. ``cal_error`` is at most 1.07% at 2.30 GHz over the corners, and 2.16% to 8.98% at 2.40 and 2.50 GHz. The 30 mismatch samples at tt and 2.40 GHz all settle on code 0, with ``cal_error_mc`` from 2.65% to 3.16%. ``cal_reach`` is negative at every 2.50 GHz target and at ss_hot and 2.40 GHz (−4.04% at worst), and at least 0.99% elsewhere.
+==============  ============================  ===============  =============
+Row             Least figure                  at               Margin
+==============  ============================  ===============  =============
+band_low        2.210 GHz (at most 2.30)      ff_cold          3.9%
+band_high       2.674 GHz (at least 2.50)     ff_cold          7.0%
+band_overlap    72.7% (at least 20)           ss_hot           264%
+core_current    3.38 mA (at most 4)           ff_cold          15.4%
+gm_rp           2.19 (at least 2)             ss_hot           9.3%
+swing           0.696 V (at least 0.6)        ss_hot           16.0%
+stress          1.874 V (at most 1.95)        ff_cold          0.076 V
+body_forward    0.054 V (at most 0.3)         ff_cold          82%
+area            87809 µm² (at most 250000)    the cell         64.9%
+cal_error       0.79% (at most 1.5)           ss_cold, 2.40    47.5%
+cal_error_mc    0.59% (at most 1.5)           sample 15        61.0%
+cal_reach       1.03% (at least 0)            ff_hot, 2.50     1.03 points
+==============  ============================  ===============  =============
 
-The bank fault ``tests/faults/switch_shorted.patch`` joins the drain and source of the switch of bit 0 on met1 in the bank generator, which merges ``bp0`` with ``bn0``, and ``lvs`` fails under it in the same sign-off run. The pair fault can no longer be caught, because ``gm_rp`` already misses at ss_hot without it, so it stands in ``signoff/pending`` until ``gm_rp`` holds.
+Three rows hold with less than 10%. ``band_low`` and ``band_high`` share the bank's span: band 0 at ``vco(vtune_cal)`` sets the top and must reach 2.50 GHz at ss_hot for calibration, band 15 sets the bottom at ff_cold, and any span added for margin widens every band step (see Band step). ``gm_rp`` holds 9.3% at ss_hot. Two more pair fingers would add about 8% to it and about 12 fF to each tank node, which would move band 0 at ``vco(vtune_cal)`` about 1% down at ss_hot, where ``cal_error`` at 2.50 GHz has 0.4% of shortfall already. The predicted figures put band 0 lower than the extraction does (2.60 against 2.70 GHz at ss_hot), because the extracted wiring, about 99 fF a node, is below the 110 fF allowance, and they put gm·R_tank 3% (ss_hot) to 14% (ff_cold) above the ``startup`` bench.
+
+The bank fault ``tests/faults/switch_shorted.patch`` joins the drain and source of the switch of bit 0 on met1 in the bank generator, which merges ``bp0`` with ``bn0``, and ``lvs`` fails under it in the same sign-off run. The pair fault ``tests/faults/pair_width_halved.patch`` turns the second half of the pair's twins into dummies in the layout, and halves the width and fingers of both pair devices in the schematic. ``gm_rp`` falls to 1.69 at ss_hot under it (``signoff sim signoff/hopcoil.toml startup --corner ss_hot`` on a copy of commit 3d3f019 with the patch applied), so the fault is caught.
 
 Band calibration
 ----------------
@@ -507,6 +571,16 @@ WINDOW, SHORT      Search (ns)      At 2.30, 2.40, 2.50  Any target
 
 No line fits the plan's 140 ns of simulated time for a whole run, which also holds the 3 ns start and the 15 ns after ``done``. The first line's search alone takes 140 ns, and it can miss the 1.5% row at 2.30 GHz. A coarse window must resolve the smallest band step to move the result by no more than one code, and at 0.43% that step leaves the coarse windows little shorter than the full one. The bench uses 25 and 10, the shortest pair in the study that keeps every target from 2.30 to 2.50 GHz within 1.5% with some margin, and a run simulates 222 ns.
 
+Band step
+~~~~~~~~~
+
+The design target is that half the largest band step at ``vco(vtune_cal)`` plus the count resolution (one edge in the 150 of a final window, 0.67%) stays under 1.0% at every corner, which would leave 0.5% of the 1.5% row as margin. The bank is already trimmed to what the rows need: the sizing sets it so that band 15 just reaches 2.30 GHz less the 1% edge margin at the fastest corner, and the fixed MIMs are at their least size. A 4-bit bank cannot reach the target for two reasons.
+
+- The count resolution leaves 0.33% for half a step, so no step may exceed 0.67%. Fifteen steps of 0.67% span a ratio of 1.105, while bands 0 and 15 must span 2.525/2.277 = 1.109 at one corner even if no corner moved the bands.
+- The corners do move them. In the prediction of the ``make`` step of CIRUN, band 0 at ``vco(vtune_cal)`` runs from 2.460 GHz (ss_hot) to 2.664 GHz (ff_cold) and band 15 from 2.013 to 2.300 GHz, so each corner's bank spans 1.16 (ff_cold) to 1.22 (ss_hot).
+
+The same prediction gives half the largest step plus the count resolution as 1.27% at ff_cold to 1.47% at ss_hot, the best figure this bank reaches. Reaching 1.0% would take both a fifth bit and a longer final window, and a longer window lengthens every ``cal`` run.
+
 Calibration on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -560,21 +634,21 @@ Figure      Meaning
 ``rp_ohm``  q ωLs, the equivalent parallel resistance used for the tank
 ==========  ==============================================================
 
-The stretch row ``spiral_q`` asks for a Q of at least 6. The sign-off run of the CI run of 2026-12-25 on commit 96faa56 (``.ci/run`` on a clean clone of main with an empty HOME) gave the values below for the 8 nH spiral, which ``.ci/run`` prints from ``build/signoff/hopcoil/spec/values.csv``.
+The stretch row ``spiral_q`` asks for a Q of at least 6. The sign-off run of CIRUN gave the values below for the 7 nH spiral, which ``.ci/run`` prints from ``build/signoff/hopcoil/spec/values.csv``.
 
 =========  ================  =========
 Corner     res, cap, temp    ``q``
 =========  ================  =========
-tt         nom, nom, 27      3.506
-tt_cold    nom, nom, −40     4.102
-tt_hot     nom, nom, 125     2.913
-ss_cold    high, high, −40   3.386
-ss_hot     high, high, 125   2.367
-ff_cold    low, low, −40     5.100
-ff_hot     low, low, 125     3.731
+tt         nom, nom, 27      3.747
+tt_cold    nom, nom, −40     4.378
+tt_hot     nom, nom, 125     3.118
+ss_cold    high, high, −40   3.611
+ss_hot     high, high, 125   2.534
+ff_cold    low, low, −40     5.442
+ff_hot     low, low, 125     3.990
 =========  ================  =========
 
-The row is met at no corner. An 8 nH spiral in 250 µm has a long, narrow trace, and the model's Q at tt is 3.52. A Q of 6 needs a smaller inductance (the 2 nH spiral reaches 6.33 at the nominal corner with the fringe), which the tank cannot use within the core current row, and even then falls below 6 at ss_hot (4.19 from ``bin/hopcoil model -res high -cap high -temp 125`` on the 2 nH size file of 2026-12-25).
+The row is met at no corner. A 7 nH spiral in 250 µm has a long, narrow trace, and the model's Q at tt is 3.76. A Q of 6 needs a smaller inductance (the 2 nH spiral reaches 6.33 at the nominal corner with the fringe), which the tank cannot use within the core current row, and even then falls below 6 at ss_hot (4.19 from ``bin/hopcoil model -res high -cap high -temp 125`` on the 2 nH size file of 2026-12-25).
 
 Runs at the crossings
 ~~~~~~~~~~~~~~~~~~~~~
@@ -593,6 +667,21 @@ ff_highrc_hot   ff       high, high  125   1.8
 ``make crossings`` builds the design and runs ``signoff/crossings.py``, which runs the ``model``, ``startup`` and ``tune`` benches at each crossing with ``signoff sim signoff/crossings.toml BENCH --corner NAME --samples 0 -j 1``, two runs at a time. It writes ``build/crossings/table.txt`` with the commit it ran on, each crossing's model files, each row's figure beside its limit and signoff's verdict, and the devices and band codes that set the ``tune`` figures. Every printed figure goes to ``build/crossings/figures.txt``, and each run keeps its folder under ``build/crossings/CORNER/BENCH/``. ``python3 signoff/crossings.py --table-only`` writes the table again from those folders.
 
 The script checks that each run took the crossing's models. signoff's header must include the transistor file of the corner's process and the kit's file for its res and cap, and the bench's log must name the same res and cap for the spiral model, because the benches fall back on the nominal passives when ``SIGNOFF_RES`` is unset. A missed row is a result and ends the script with status 0. A run that fails, a row that signoff could not measure, a missing or garbled log and a model file that does not match the corner end it with status 1, and the table lists each one.
+
+The table below is from ``make crossings`` on commit f202ebe (with changes to the documents only), 119 s for the 12 runs. Each cell gives the figure of the ``tune`` bench, or of ``startup`` for gm_rp and of ``model`` for Q.
+
+==============  ==========  ==========  =========  ========  =========  ==========  ========  =======  ====
+Crossing        f low       f high      overlap    idd       swing      stress      forward   gm_rp    Q
+==============  ==========  ==========  =========  ========  =========  ==========  ========  =======  ====
+ss_lowrc_cold   2.246 GHz   2.682 GHz   81.9%      3.26 mA   1.788 V    2.031 V     0.047 V   5.21     5.44
+ss_lowrc_hot    2.238 GHz   2.684 GHz   84.5%      3.06 mA   1.436 V    1.822 V     0.022 V   3.66     3.99
+ff_highrc_cold  2.101 GHz   2.687 GHz   76.9%      2.64 mA   1.129 V    1.846 V     0.046 V   3.76     3.61
+ff_highrc_hot   2.026 GHz   2.685 GHz   74.3%      2.51 mA   0.741 V    1.824 V     0.024 V   2.29     2.53
+==============  ==========  ==========  =========  ========  =========  ==========  ========  =======  ====
+
+Every binding row holds at three crossings. At ss_lowrc_cold the ``stress`` row misses, at 2.031 V against 1.95 V: the gate of a pair device (``xdut.x1``) rises 2.03 V over its source 160 ps after the bench steps ``vtune`` from 0.9 V to 1.8 V in band 0, and bands 0 and 1 reach 1.955 V in steady oscillation at ``vco(vtune_low)``. Three things add up there, by the logs of the same runs and by a rerun of the ``tune`` deck at ss_lowrc_cold that saved the clamp currents. The reference resistor is at its low corner, so the tail carries 3.26 mA against 2.55 mA at ss_cold. The tank resistance is higher than at ss_cold (336 Ω against 295 Ω in band 0 by the ``startup`` bench). And the ``nfet_01v8_lvt`` clamp, sized at ff_cold, conducts less at ss and −40 °C (0.19 mA at a tank node of 2.747 V against 0.27 mA at 2.651 V at ff_cold). The crossing is listed in ``signoff/pending`` with its figure.
+
+One repair was tried. With ss_lowrc_cold added as a corner of ``signoff/hopcoil.toml``, ``hopcoil tank`` sized the clamp for it at 24 fingers instead of 7. ``signoff sim`` on that design gave 1.872 V at ss_lowrc_cold, but the clamp's extra 47 fF on each tank node lowered band 0 at ``vco(vtune_cal)`` to 2.452 GHz at ss_hot, and ``cal_error`` at 2.50 GHz rose to 1.92% against the 1.5% row (development runs on commit 3d3f019 with the corner added). The corner was taken out again, since it broke a row of the specification's own corners. A tail whose current does not follow the reference resistor's corner, or amplitude control, would treat the cause, and neither is in this release.
 
 Run times
 ---------

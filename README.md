@@ -5,7 +5,7 @@ hopcoil sizes on-chip square spirals and LC tanks on SKY130. It evaluates the lu
 ## Quick start
 
 ```
-make          # size the default 8 nH spiral and the VCO's tank, netlist and draw them into build/
+make          # size the default 7 nH spiral and the VCO's tank, netlist and draw them into build/
 make test     # run every test; the last line is "N passed, N failed"
 make paper    # write the paper's 8 nH study to build/paper.txt
 make picture  # draw doc/hopcoil_vco.png from the built top cell
