@@ -51,6 +51,15 @@ set runs {}
 launch tune_cal tune.tcl cal
 launch tune tune.tcl {}
 launch cal_240 cal.tcl {} SIGNOFF_TARGET_GHZ=2.40
+
+# Run the tune bench at vtune_cal on the extraction too, which signoff holds
+puts "cal: signoff extract of hopcoil_vco"
+set extract_status [catch {exec signoff extract [file join $root signoff hopcoil.toml] hopcoil_vco 2>@1} extract_output]
+puts "cal: signoff extract ended with status $extract_status"
+if {$extract_status} {
+    puts $extract_output
+}
+launch tune_cal_extracted tune.tcl cal SIGNOFF_NETLIST=[file join $root build extracted hopcoil_vco.spice] HOPCOIL_SPIRAL=gds
 lassign [finish tune_cal] status tune_cal
 set freqs [band_table $tune_cal]
 puts "cal: band frequencies at vtune_cal: [join [lmap f $freqs {format %.4f [expr {$f / 1e9}]}] {, }] GHz"
@@ -107,6 +116,20 @@ test cal-windows-any-target "the FSM's worst error over any target at tt stays w
     }
     lassign [hopcoil::cosim::worst $settings $freqs $targets] error target code
     puts [format "cal: worst error %.3f%% at %.4f GHz on code %d over %d targets" $error [expr {$target / 1e9}] $code [llength $targets]]
+    expr {$error < 1.5}
+} -result 1
+
+# Hold the same windows over the band table of the extraction
+lassign [finish tune_cal_extracted] status tune_cal_extracted
+test cal-windows-any-target-extracted "the FSM's worst error over any target at tt on the extraction stays within 1.5%" -body {
+    set extracted [band_table $tune_cal_extracted]
+    puts "cal: band frequencies at vtune_cal on the extraction: [join [lmap f $extracted {format %.4f [expr {$f / 1e9}]}] {, }] GHz"
+    set targets {}
+    for {set f [lindex $extracted 15]} {$f <= [lindex $extracted 0]} {set f [expr {$f + 2e6}]} {
+        lappend targets $f
+    }
+    lassign [hopcoil::cosim::worst $settings $extracted $targets] error target code
+    puts [format "cal: worst error on the extraction %.3f%% at %.4f GHz on code %d over %d targets" $error [expr {$target / 1e9}] $code [llength $targets]]
     expr {$error < 1.5}
 } -result 1
 
