@@ -307,13 +307,14 @@ Every MOS device must stay within the kit's rating for 1.8 V devices, with VDS, 
 Sizing the tank
 ~~~~~~~~~~~~~~~
 
-``bin/hopcoil tank`` reads the spiral from the size file and the corners and row bounds from ``signoff/hopcoil.limits.toml``. It characterises the kit's devices with ngspice at every corner, one thread a run, and keeps every result in ``build/characterise/CORNER/``, keyed by the corner, the sizes, the biases and a checksum of the deck. A result file with a missing, garbled or non-finite value is run again once, and a result that is still bad stops the run with the file and line. The characterisation covers one pair finger over its source voltage, one pair finger at the peak of the swing over source voltage and amplitude, the bias branch with one tail finger over its drain voltage, one clamp finger over its excursion above ``vdd``, the switch at ``vb`` on and off, one varactor finger over gate and tuning voltage, the resistors and the input admittance of the clock buffer with its 20 fF load. MIMs are taken by the kit's own expression ca·(w + dw)(l + dw) at each corner.
+``bin/hopcoil tank`` reads the spiral from the size file and the corners and row bounds from ``signoff/hopcoil.limits.toml``. It characterises the kit's devices with ngspice at every corner, one thread a run, and keeps every result in ``build/characterise/CORNER/``, keyed by the corner, the sizes, the biases and a checksum of the deck. A result file with a missing, garbled or non-finite value is run again once, and a result that is still bad stops the run with the file and line. The characterisation covers one pair finger over its source voltage, with its terminal current at 2.4 GHz when its drain is driven at +1 and its gate at −1, one pair finger at the peak of the swing over source voltage and amplitude, the bias branch with one tail finger over its drain voltage, one clamp finger over its excursion above ``vdd``, the switch at ``vb`` on and off, one varactor finger over gate and tuning voltage, the resistors and the input admittance of the clock buffer with its 20 fF load. MIMs are taken by the kit's own expression ca·(w + dw)(l + dw) at each corner.
 
 The mutual inductance M of the two spirals is summed over the segments of both, with the underpass, as the top cell will place them, mirror images with their facing outer edges 50 µm apart (``-gap``). Each side of the tank then sees Ls − M. Each state of the VCO, a band code and a tuning voltage at one corner, is solved as follows.
 
 - The resonance is where the susceptance of the spiral's grounded port and of everything else on the side crosses zero.
 - The spiral's loss is the real part of its grounded-port admittance, with Cs and the oxide and substrate branch of the hot end. The bank, varactor, clamp and buffer add their own loss, and the pin load its capacitance.
-- The single-ended swing A solves A = ((2/π) I_tail − I_clamp(A)) R(A), with the varactor's capacitance averaged over the swing. The pair's output conductance loads only the small signal, because each device is off for half of every period.
+- The single-ended swing A solves A = ((2/π) I_tail − I_clamp(A)) R(A), with the varactor's capacitance averaged over the swing. The pair loads only the small signal, because each device is off for half of every period.
+- The pair's small-signal load on one side is its gm less the real part of that terminal current. BSIM4 reports gm and gds at the channel's own nodes, inside the kit's series source and drain resistance (rsh·nrs with rsh = 89.1·nf/w + 443.5 Ω per square), so the load holds the output conductance and the transconductance lost in that resistance. The ``startup`` bench adds back the gm that BSIM4 reports, so it counts the same load in R_tank. The pair finger is netlisted as the extraction writes it, with no nrd or nrs, so the kit's default of 0.14/w squares applies, half of the 0.29/w that xschem writes.
 - gm·R_tank takes gm of one side at its operating point and R_tank at the small signal, at band 0 and band 15 with ``vtune`` at ``vco(vtune_cal)``.
 
 The sizing repeats until the sizes stop changing: the fixed MIMs and the bank unit for band 0 at 2.50 GHz and band 15 at 2.30 GHz at every corner with a 1% edge margin, the tail for the swing row with 10% margin at ss_hot, the pair for gm·R_tank with 10% margin, the clamp for the device ratings with 0.12 V margin, and the varactor so that each side of ``vco(vtune_cal)`` reaches half the largest band step plus the count resolution of a 150-edge window, with 10% margin, and keeps the band overlap. Where the passes repeat in a cycle, every size takes its largest value of the cycle. ``vco(vtune_cal)`` is the voltage of mid-capacitance in the varactor's small-signal C-V at tt with its gate at ``vdd``, and every corner uses it. The bank switch's width follows from a quality factor of 8 of the unit at tt, and each gate resistor gives that bit's switch a gate time constant of 0.7 ns. The options that set the margins are printed by ``bin/hopcoil tank -help``. A row that the prediction cannot meet at some corner ends the run with an error that names the row and the corner.

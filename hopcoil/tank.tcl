@@ -170,28 +170,46 @@ proc hopcoil::tank::bias {corner sizes} {
     return [dict create iref [dict get $values iref] vgs [dict get $values vgs] vds $vds_list tail $tail]
 }
 
-# One pair finger with gate and drain on vdd, swept over its source voltage
-proc hopcoil::tank::pair_sweep {corner} {
+# One pair finger as the extraction writes it
+#
+# Magic writes no nrd or nrs for a finger, so the kit's default of
+# 0.14/w squares sets its series source and drain resistance, half of
+# the 0.29/w that xschem writes. The benches run on the extraction.
+proc hopcoil::tank::pair_finger {} {
     variable design
+    set w [dict get $design pair_finger]
+    set diffusion [lsearch -all -inline -not -glob [hopcoil::characterise::diffusion $w 1] nr*]
+    return "sky130_fd_pr__nfet_01v8 w=$w l=[dict get $design pair_l] nf=1 [join $diffusion]"
+}
+
+# One pair finger with gate and drain on vdd, swept over its source voltage
+#
+# BSIM4 reports gm and gds at the channel's own nodes, inside the kit's
+# series source and drain resistance, so each point also takes the
+# finger's terminal current at 2.4 GHz with its drain at +1 and its gate
+# at -1, as one side of the pair sees them. Its real part, side, is the
+# terminal output conductance less the terminal transconductance.
+proc hopcoil::tank::pair_sweep {corner} {
     set vdd [dict get $corner vdd]
     set vs_list [steps 0.3 1.4 0.02]
-    set lines [list \
-        "Xm top top s 0 sky130_fd_pr__nfet_01v8 w=[dict get $design pair_finger] l=[dict get $design pair_l] nf=1 [hopcoil::characterise::diffusion [dict get $design pair_finger] 1]" \
-        "vtop top 0 dc $vdd" "vs s 0 dc 0" \
+    set lines [list "Xm d g s 0 [pair_finger]" \
+        "vd d 0 dc $vdd ac 1" "vg g 0 dc $vdd ac 1 180" "vs s 0 dc 0" \
         .control "set num_threads=1" "set numdgt=12"]
     set names {}
     set i 0
     foreach vs $vs_list {
-        lappend lines "alter vs dc = $vs" op {*}[hopcoil::characterise::print_point nfet_01v8 $i] "destroy all"
-        lappend names {*}[hopcoil::characterise::point_names $i]
+        lappend lines "alter vs dc = $vs" op {*}[hopcoil::characterise::print_point nfet_01v8 $i] \
+            "ac lin 1 2.4e9 2.4e9" "let side_$i = real(-i(vd))" "print side_$i" "destroy all"
+        lappend names {*}[hopcoil::characterise::point_names $i] side_$i
         incr i
     }
     lappend lines .endc .end
-    set values [run pair $corner [list finger [dict get $design pair_finger] l [dict get $design pair_l]] $names $lines]
+    set values [run pair $corner [list finger [pair_finger]] $names $lines]
     set points {}
     set i 0
     foreach vs $vs_list {
-        lappend points [dict replace [hopcoil::characterise::point $values $i [expr {$vdd - $vs}]] vs $vs]
+        set point [hopcoil::characterise::point $values $i [expr {$vdd - $vs}]]
+        lappend points [dict replace $point vs $vs side [dict get $values side_$i]]
         incr i
     }
     return $points
@@ -203,12 +221,11 @@ proc hopcoil::tank::pair_sweep {corner} {
 # its gate at vdd + A and its drain at vdd - A, in triode, so the common
 # source falls below its balanced level. Each row sweeps the source.
 proc hopcoil::tank::pair_peak {corner} {
-    variable design
     set vdd [dict get $corner vdd]
     set amplitudes [steps 0.2 1.2 0.1]
     set sources [steps 0.1 1.5 0.02]
     set lines [list \
-        "Xm d g s 0 sky130_fd_pr__nfet_01v8 w=[dict get $design pair_finger] l=[dict get $design pair_l] nf=1 [hopcoil::characterise::diffusion [dict get $design pair_finger] 1]" \
+        "Xm d g s 0 [pair_finger]" \
         "vg g 0 dc $vdd" "vd d 0 dc $vdd" "vs s 0 dc 0" \
         .control "set num_threads=1" "set numdgt=12" "let peak = 0"]
     set names {}
@@ -224,7 +241,7 @@ proc hopcoil::tank::pair_peak {corner} {
         incr i
     }
     lappend lines .endc .end
-    set values [run peak $corner [list finger [dict get $design pair_finger] l [dict get $design pair_l]] $names $lines]
+    set values [run peak $corner [list finger [pair_finger]] $names $lines]
     set table {}
     for {set i 0} {$i < [llength $amplitudes]} {incr i} {
         lappend table [lmap j [steps 0 [expr {[llength $sources] - 1}] 1] {dict get $values peak_${i}_$j}]
@@ -445,7 +462,7 @@ proc hopcoil::tank::pair_point {data sizes} {
         set vs [interp $rising_id $falling_vs $id "pair finger current"]
     }
     set result [dict create vs $vs id $id]
-    foreach key {gm gds cgg cgd cdb} {
+    foreach key {gm gds cgg cgd cdb side} {
         dict set result $key [expr {[interp [lmap p $points {dict get $p vs}] [lmap p $points {dict get $p $key}] $vs "pair source voltage"] * $nf}]
     }
     return $result
@@ -489,11 +506,14 @@ proc hopcoil::tank::bank_bit {data sizes k on omega} {
 
 # Everything on one side of the tank except the spiral
 #
-# The pair's output conductance at its balanced point loads only the
-# small signal; once the pair switches, each device is off for half the
+# The pair loads the small signal with its gm less the terminal
+# conductance of one side, gm + side. That holds the output conductance
+# and the transconductance lost in the kit's series resistance, which
+# the startup bench also leaves in R_tank, since it adds back the gm that
+# BSIM4 reports. Once the pair switches, each device is off for half the
 # period and simulation shows the swing of a tank without it.
 proc hopcoil::tank::rest {data sizes band vtune amplitude omega options pair} {
-    set g [expr {$amplitude > 0 ? 0.0 : [dict get $pair gds]}]
+    set g [expr {$amplitude > 0 ? 0.0 : [dict get $pair gm] + [dict get $pair side]}]
     set c [expr {[dict get $pair cgg] + 3.0 * [dict get $pair cgd] + [dict get $pair cdb]}]
 
     # Add the loads, the buffer on one side and the fixed pair of MIMs

@@ -133,6 +133,27 @@ test tank-swing-hand "the amplitude equation at no clamp gives (4/pi) I R" -body
     near [expr {2.0 * $a}] [expr {4.0 / acos(-1) * 2e-3 * 300.0}] 1e-9
 } -result ok
 
+# Hold the pair finger's terminal conductance to the kit's series resistance
+#
+# The kit's nfet_01v8 puts rsh = 89.1 nf/w + 443.5 ohm per square in
+# series with its source and drain, over 0.14/w squares when the
+# netlist gives no nrd or nrs. With its drain at +1 and its gate at -1,
+# the finger then draws (gds - gm) / (1 + (gm + gmb) r + 2 gds r).
+test tank-pair-side "the pair finger's side conductance at vs 0.86 V within 1% of the hand value with its series resistance" -body {
+    hopcoil::characterise::configure -root [file join $root build characterise]
+    set corners [hopcoil::corners::read $limits]
+    set points [hopcoil::tank::pair_sweep [hopcoil::corners::find $corners tt]]
+    set point [lsearch -inline -index 1 -real -exact [lmap p $points {list $p [dict get $p vs]}] 0.86]
+    set point [lindex $point 0]
+    set w [dict get $hopcoil::tank::design pair_finger]
+    set r [expr {(89.1 / $w + 443.5) * 0.14 / $w}]
+    dict with point {}
+    set hand [expr {($gds - $gm) / (1.0 + ($gm + $gmb) * $r + 2.0 * $gds * $r)}]
+    puts [format "tank: side of one pair finger at vs 0.86 V, tt: %.5g mS, by hand %.5g mS (gm %.5g mS, r %.4g ohm)" \
+        [expr {$side * 1e3}] [expr {$hand * 1e3}] [expr {$gm * 1e3}] $r]
+    near $side $hand 0.01
+} -result ok
+
 puts "tank: the command line refuses bad input"
 
 test tank-option-garbled "a garbled margin fails" -body {
