@@ -1,6 +1,7 @@
 # Second calculations of the VCO's bench figures at tt
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $root benches vco.tcl]
 
 set folder [scratch vco_second]
 set sizes_path [file join $root build sizes.tcl]
@@ -132,5 +133,81 @@ test second-stress "varactor VGS within 0.1 V of vdd + A - vtune_low with A from
     puts [format "vco_second: varactor VGS %.3f V from the tune bench, vdd + A - vtune_low = %.3f V, stress_max_v %.3f V" $got $hand $largest]
     list [expr {abs($got - $hand) <= 0.1 ? "ok" : "off by [expr {$got - $hand}] V"}] [expr {$largest >= $got}]
 } -result {ok 1}
+
+# Read the forward figure from stress lines as the tune bench does
+proc forward_of {output devices} {
+    set picked [vcobench::stress_pick $devices [vcobench::figures $output [vcobench::stress_names $devices]]]
+    lassign [dict get $picked forward] value device
+    return [list [format %.4f $value] $device]
+}
+
+# Run kit nfets inside a stand-in hopcoil_vco whose pins sources hold
+#
+# Each element line goes into the stand-in cell and each pin voltage
+# into a source. The deck goes through the tune bench's device list,
+# stress lines, deck writer, reader and picker, with a transient whose
+# window opens at 5 ns as the tune bench's does.
+proc forward_run {name elements voltages} {
+    set dir [file join $::folder forward_$name]
+    bench_environment $dir
+    set cells [file join $dir cells.spice]
+    set channel [open $cells w]
+    puts $channel ".subckt hopcoil_vco [join $vcobench::pins]"
+    puts $channel [join $elements \n]
+    puts $channel "Rclk clk vss 1k\n.ends hopcoil_vco"
+    close $channel
+    set devices [vcobench::devices [hopcoil::slurp $cells CASE test]]
+    set sources [lmap {pin volts} $voltages {string cat "V$pin $pin 0 dc $volts"}]
+    set settings [dict create header [file join $dir header.spice] vdd 1.8]
+    set deck [file join $dir forward.spice]
+    vcobench::deck $deck "forward junction case $name" $settings $cells $sources \
+        [list "tran 10p 10n" {*}[vcobench::stress_control $devices 5e-9]]
+    set ::env(SPICE_USERINIT_DIR) $dir
+    try {
+        set output [vcobench::ngspice $deck [file join $dir forward.log]]
+    } finally {
+        unset ::env(SPICE_USERINIT_DIR)
+    }
+    set result [forward_of $output $devices]
+    puts "vco_second: forward case $name gives [join $result { on }]"
+    return $result
+}
+
+# Hold the pins so that one junction is forward by 0.4 V
+#
+# The body sits on band0 at 0.1 V and the gate on vtune at 0.2 V, so a
+# body or gate read as a drain, or a sign turned, gives another figure.
+set pins {vtune 0.2 band0 0.1 band1 0 band2 0 band3 0 outp -0.3 outn 0.3}
+set nfet "sky130_fd_pr__nfet_01v8 w=1 l=0.15"
+
+puts "vco_second: forward junctions of kit nfets held by sources"
+
+test second-forward-drain "a drain junction held 0.4 V forward gives forward_max_v 0.4 V within 1 mV" -body {
+    lassign [forward_run drain [list "XM1 outp vtune outn band\[0\] $nfet"] $pins] value device
+    list [near $value 0.4 0.0025] $device
+} -result {ok xdut.xm1}
+
+test second-forward-source "a source junction held 0.4 V forward gives 0.4 V within 1 mV" -body {
+    lassign [forward_run source [list "XM1 outn vtune outp band\[0\] $nfet"] $pins] value device
+    list [near $value 0.4 0.0025] $device
+} -result {ok xdut.xm1}
+
+test second-forward-reverse "both junctions reverse by 0.2 V and more give no forward bias, -0.2 V" -body {
+    forward_run reverse [list "XM1 outp vtune outn band\[0\] $nfet"] [dict replace $pins outp 0.5]
+} -result {-0.2000 xdut.xm1}
+
+test second-forward-largest "the larger of 0.4 V and 0.25 V forward wins in either order" -body {
+    set pair [list "XM1 outp vtune vdd band\[0\] $nfet" "XM2 outn vtune vdd band\[0\] $nfet"]
+    set held [dict replace $pins outn -0.15]
+    list [forward_run first $pair $held] [forward_run last [lreverse $pair] $held]
+} -result {{0.4000 xdut.xm1} {0.4000 xdut.xm1}}
+
+test second-forward-missing "a forward figure that ngspice did not print fails" -body {
+    forward_of "s0_ds = 1\ns0_gs = 1\ns0_gd = 1\ns0_bs = 1\n" [list [dict create name xdut.xm1 type n]]
+} -returnCodes error -match glob -result "*printed no line 's0_fw = number'*"
+
+test second-forward-garbled "a garbled forward figure fails" -body {
+    forward_of "s0_ds = 1\ns0_gs = 1\ns0_gd = 1\ns0_bs = 1\ns0_fw = 0.4V\n" [list [dict create name xdut.xm1 type n]]
+} -returnCodes error -match glob -result "*not a finite number*"
 
 cleanupTests
