@@ -35,21 +35,24 @@ proc near {got want tolerance} {
         [expr {$tolerance * 100}] [expr {$off * 100}]]
 }
 
-# Give a VCO bench at tt the environment that signoff gives it
+# Give a VCO bench at one corner, tt unless named, the environment that signoff gives it
 #
 # The folder gets a .spiceinit that selects the kit's compatibility
 # mode, as signoff's runs do, and the corner's model header.
-proc bench_environment {dir} {
+proc bench_environment {dir {name tt}} {
     file mkdir $dir
     set channel [open [file join $dir .spiceinit] w]
     puts $channel "set ngbehavior=hsa\nset ng_nomodcheck"
     close $channel
     set corners [hopcoil::corners::read [file join $::root signoff hopcoil.limits.toml]]
+    set corner [hopcoil::corners::find $corners $name]
     set header [file join $dir header.spice]
     set channel [open $header w]
-    puts $channel [hopcoil::corners::header [hopcoil::corners::find $corners tt]]
+    puts $channel [hopcoil::corners::header $corner]
     close $channel
     return [list SPICE_USERINIT_DIR=$dir SIGNOFF_NETLIST=[file join $::root build spice hopcoil_vco.spice] \
-        SIGNOFF_HEADER=$header SIGNOFF_DIR=$dir SIGNOFF_CORNER=tt SIGNOFF_TEMP=27 SIGNOFF_VDD=1.8 \
-        SIGNOFF_RES=typ SIGNOFF_CAP=typ HOPCOIL_SIZES=[file join $::root build sizes.tcl] HOPCOIL_SPIRAL=sizes]
+        SIGNOFF_HEADER=$header SIGNOFF_DIR=$dir SIGNOFF_CORNER=$name SIGNOFF_TEMP=[dict get $corner temp] \
+        SIGNOFF_VDD=[dict get $corner vdd] SIGNOFF_RES=[string map {nom typ} [dict get $corner res]] \
+        SIGNOFF_CAP=[string map {nom typ} [dict get $corner cap]] HOPCOIL_SIZES=[file join $::root build sizes.tcl] \
+        HOPCOIL_SPIRAL=sizes]
 }
