@@ -80,7 +80,8 @@ test generators-bias-width {the bias stops on a width the kit's res_high_po lack
 } -result {1 1 0}
 
 test generators-off-grid {a finger width off the generators' 0.01 um grid stops the pair} -body {
-    lassign [generate pair [variant pair-off-grid vco pair_w 60.1]] status output written
+    set width [format %.6g [expr {3.005 * [dict get $sizes vco pair_nf]}]]
+    lassign [generate pair [variant pair-off-grid vco pair_w $width]] status output written
     list $status [string match "*w = 3.005 um is off the 0.01 um grid*" $output] $written
 } -result {1 1 0}
 

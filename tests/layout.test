@@ -123,8 +123,8 @@ proc vco_says {name patterns args} {
 }
 
 test layout-vco-pair {a correct pair with strap, leads, rings and devices passes} -body {
-    vco_says pair {"*left_N = 6*" "*right_outer = upper left corner, first along x, clockwise*"
-        "*gap = 50.0000*" "*mirror_error = 0.0000*" "*loops = 0*" "*check-layout PASS"}
+    vco_says pair [list "*left_N = [dict get $sizes spiral N]*" "*right_outer = upper left corner, first along x, clockwise*" \
+        "*gap = 50.0000*" "*mirror_error = 0.0000*" "*loops = 0*" "*check-layout PASS"]
 } -result {0 1 1 1 1 1 1}
 
 test layout-vco-read-pair {read_pair returns both spirals, left first} -body {

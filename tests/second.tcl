@@ -110,7 +110,7 @@ proc second::names {count} {
 # source swapped when vds < 0, and its overlap and junction terms on the
 # instance's own terminals.
 proc second::device {values index nets volts node} {
-    variable matrix
+    # Take each terminal's swing
     set v {}
     foreach terminal {d g s b} net $nets {
         dict set v $terminal [expr {[dict exists $volts $net] ? [dict get $volts $net] : 0.0}]
@@ -134,6 +134,7 @@ proc second::device {values index nets volts node} {
         dict set charge $b [expr {[dict get $charge $b] - $q}]
     }
 
+    # Sum the charge of the terminals on the node
     set sum 0.0
     foreach terminal {d g s b} net $nets {
         if {$net eq $node} {
@@ -163,10 +164,11 @@ proc second::kind {device} {
 # The node swings at +1 and the other tank node at -1. Every other net
 # is an AC ground, which holds for the bank's bottom plates only while
 # every switch is on (band 15). The clock buffer's input bin is taken
-# in series, with bin's own capacitance counted to ground; the gain of
-# the first inverter is left out, so its Miller capacitance is too.
+# in series, with bin's own capacitance counted to ground. The gain of
+# the first inverter is left out, and its Miller capacitance with it.
 # Returns the parts as a dict in F.
 proc second::node {node other capacitors floating devices values load} {
+    # Sort each capacitor on the node or on bin
     set parts [dict create wire 0.0 mim 0.0 coupling 0.0 load $load pair 0.0 varactor 0.0 clamp 0.0 other 0.0]
     set into_bin 0.0
     set bin 0.0
@@ -211,7 +213,7 @@ proc second::node {node other capacitors floating devices values load} {
 # C is the mean of both tank nodes' parts plus the spiral model's Cs and
 # its hot end's oxide and substrate branch. The spiral's Rs turns L into
 # L (1 + (Rs / omega L)^2) in parallel, which puts the zero of Im(Y)
-# about 1.5% under 1/(2 pi sqrt(L C)), so L takes it. Both depend on the
+# about 1.6% under 1/(2 pi sqrt(L C)) at band 15, so L takes it. Both depend on the
 # frequency, so the frequency is iterated from 2.4 GHz. elements holds
 # the model's rs, cs, cox, csi and rsi, and l is Ls - M.
 proc second::frequency {text devices values mim elements l load} {
@@ -220,6 +222,7 @@ proc second::frequency {text devices values mim elements l load} {
     if {[llength $floating] != 2} {
         error "the extraction has [llength $floating] nets of capacitors alone ([join $floating {, }]), not the two body nets of the spirals"
     }
+    # Sum both nodes' parts
     set parts {}
     foreach {node other} {outp outn outn outp} {
         dict set parts $node [node $node $other $capacitors $floating $devices $values $load]
@@ -233,6 +236,7 @@ proc second::frequency {text devices values mim elements l load} {
     foreach key {rs cs cox csi rsi} {
         set $key [dict get $elements $key]
     }
+    # Iterate the frequency
     set f 2.4e9
     for {set i 0} {$i < 20} {incr i} {
         set omega [expr {2.0 * acos(-1) * $f}]
