@@ -462,7 +462,7 @@ proc hopcoil::tank::pair_point {data sizes} {
         set vs [interp $rising_id $falling_vs $id "pair finger current"]
     }
     set result [dict create vs $vs id $id]
-    foreach key {gm gds cgg cgd cdb side} {
+    foreach key {gm cgg cgd cdb side} {
         dict set result $key [expr {[interp [lmap p $points {dict get $p vs}] [lmap p $points {dict get $p $key}] $vs "pair source voltage"] * $nf}]
     }
     return $result
