@@ -174,7 +174,7 @@ proc hopcoil::tank::bias {corner sizes} {
 #
 # Magic writes no nrd or nrs for a finger, so the kit's default of
 # 0.14/w squares sets its series source and drain resistance, half of
-# the 0.29/w that xschem writes. The benches run on the extraction.
+# the 0.29/w that xschem writes. signoff holds the rows on the extraction.
 proc hopcoil::tank::pair_finger {} {
     variable design
     set w [dict get $design pair_finger]
