@@ -432,6 +432,8 @@ The calibration rows follow from the top band. At ``vco(vtune_cal)`` band 0 reac
 
 The bank fault ``tests/faults/switch_shorted.patch`` joins the drain and source of the switch of bit 0 on met1 in the bank generator, which merges ``bp0`` with ``bn0``, and ``lvs`` fails under it in the same sign-off run. The pair fault can no longer be caught, because ``gm_rp`` already misses at ss_hot without it, so it stands in ``signoff/pending`` until ``gm_rp`` holds.
 
+The bank MSB faults ``tests/faults/msb_quarter.patch`` and ``tests/faults/msb_halved.patch`` draw bit 3 with 2 and with 4 of its 8 units on each side, and its switch with as many fingers, in the bank generator and in the schematic alike, so both still match in ``lvs``. Their opening lines give the threshold: W, the width of a band in steps, and the overlap (W − d)/W expected at d = 5 and d = 3, at every corner. After a change to the design, run ``signoff sim signoff/hopcoil.toml tune --samples 0`` and then ``tclsh tests/faults/msb_threshold.tcl -write`` to write them again. In ``signoff run signoff/hopcoil.toml --only faults`` on commit 42828c9 with both patches, the quarter fault took ``band_overlap`` to 4.8% at ss_hot and 18.0% at ss_cold, so it is caught. Under the halved fault the least overlap was 47.1%, at ss_hot, so that fault is not caught and stands in ``signoff/pending``. Both measured figures lie above the (W − d)/W that the patches' opening lines expect at the ss corners, by 6 to 22 points, so the formula is a guide only and the fault run decides.
+
 Band calibration
 ----------------
 
@@ -606,4 +608,4 @@ Most of ``make`` is ``bin/hopcoil tank``, which characterises the seven corners 
 Tests
 -----
 
-``make test`` runs the tcltest files in ``tests/`` and ends with ``N passed, N failed``. ``tests/genetic.test`` holds the optimiser's hand cases (rank fitness, roulette, crossover, rounding and mutation), a full run of the paper's fixed case at 1.6 GHz whose every generation is checked for a falling best Q and every individual against every constraint by its own code, the same for the free case with the element bounds, two runs of one seed, the infeasible constraint sets and garbled options. ``tests/paper.test`` runs ``bin/hopcoil paper`` once and holds the optimiser within 1% of the grid at each frequency. ``tests/extract.test`` covers the extraction of Table 1. ``tests/fringe.test`` holds Cox against one Magic run of its own, as described under the fringe capacitance. ``tests/mutual.test`` holds M of two closed square turns ten sides apart against the dipole value within 5%, with the sign flipped by a mirror, and two straight filaments against Grover's formula. ``tests/characterise.test`` covers the corner reader, the model headers, the cache (a garbled result is run again, and one that stays bad stops the run) and hand checks of the characterised devices. ``tests/tank.test`` holds every row the sizing enforces just inside and just past its bound, the worst corner and the least overlap in both orders, garbled options, a size file with no spiral and an infeasible load that must name ``band_high``. ``tests/schematic.test`` netlists the VCO from a size file in ``tests/cases/`` and checks every device, net and size, and that no ideal element is in the block. ``tests/bench_vco.test`` covers the spiral substitution, the parsers and the pickers of the benches on a stand-in netlist. ``tests/vco_second.test`` runs ``startup`` and ``tune`` at tt on the built schematic and holds them to second calculations: the predicted gm·R_tank within 30%, the frequency of band 15 at 1.8 V within 10% of 1/(2π√(LC)) from the characterised capacitances, the predicted swing within 5% of (4/π) I_tail R_tank where the clamp is off and within 20% of the bench, ``idd_ma`` within 10% of the mirror ratio times the reference current, and the varactor's largest VGS within 0.1 V of vdd + A − vtune_low. ``tests/cosim.test`` covers the FSM's settings file (garbled, missing and unknown keys, an odd ratio, a target one count past the counter's width), the target count of 2.40 GHz by hand, the cycle count of a search, the silicon setting's counts and the Verilog's defaults, and ``hopcoil::cosim::outcomes`` and ``worst`` on band tables whose counts come out whole, with a tie and the worst target in both orders. ``tests/band_select.test`` runs the FSM in Icarus against a behavioural oscillator whose band counts are given: targets that end on code 0 and code 15 just inside and just outside the range, a target exactly between bands 7 and 8 found from either side by the phase of the oscillator (both end on 7), a coarse decision that drops bit 3 on a band above the target and is corrected by the final comparison, a reset during step 2 followed by a new start that repeats the clean run window by window, the silicon setting against the bench setting on the same tables, garbled targets and band files, a ratio of 3 and a window past the FSM's 16-bit timer, which must stop at the start of simulation. ``tests/cal.test`` runs the ``tune`` bench in both modes and five ``cal`` runs at tt. It holds the code at 2.40 GHz to one that the ``tune`` bench's band table allows and its frequency to that band's within 0.25%, ``offset_pct`` and its sign and ``reach_pct`` to the ``tune`` bench's figures, the chosen windows over every target between bands 15 and 0 to 1.5%, and targets just inside and just outside bands 0 and 15 to codes 0 and 15. It also makes the bench fail on a garbled target, a target count past 12 bits and a missing, stale or unloadable FSM model, and makes ``make`` fail without Verilator on ``PATH`` and on Verilog that Verilator rejects. ``tests/generators.test`` runs every layout generator (the spiral, the eight blocks and the top cell) in Magic on a size file with one size it reads left out and with that size garbled, and on an odd pair finger count, a bias width that the kit lacks and a negative size. Each must stop with an error that names the size and write no GDS. It also holds ``layout/has_cell.tcl`` on the built top cell, on a GDS without the cell, an empty file, a text file, a GDS cut short and a missing file, and makes a block into a scratch folder from a broken size file and with no Magic technology, neither of which may leave a GDS, and from the built size file, which must. ``tests/layout.test`` holds ``check-layout`` on top cells that it writes with KLayout from the built spiral: the correct pair, the gap one grid step too wide or too narrow, each spiral moved by one grid step in x and y and by 0.002 µm, a translated, a rotated, a missing and a third spiral, a closed tap ring, a met1 ring closed over an open tap ring and the open ring, each keep-out layer at 7.99 µm and 8.01 µm, and unreadable or wrong files. It also checks the built ``hopcoil_vco``. ``tests/bench_vco.test`` holds the substitution on a stand-in extraction in ``tests/cases/vco_extracted.spice``: no spiral, three spirals, a body net with its capacitors deleted and logged, a body net that cannot be told, a node left without a DC path, the substrate on ``vss``, the wire factor at ss_hot against the hand value, and which resistors are scaled. ``tests/extracted.test`` extracts the built top cell with ``signoff extract`` and runs the ``startup`` bench at tt on the extraction and on the schematic. It holds gm summed over the extracted fingers of each side within 5% of the schematic's device at full width (13.77 mS over 20 fingers against 14.17 mS in its run on commit 75bdcd2). A case that fails and stays in is listed with its reason in ``tests/misses``, and is reported as a listed miss without failing the run. The planted faults are patches in ``tests/faults/`` that ``signoff`` applies to a copy of the project: ``turn_dropped.patch`` drops the innermost turn, which ``check-layout`` must catch, ``met5_spacing.patch`` cuts a met5 spacing to 0.8 µm, which DRC must catch, and ``pair_width_halved.patch`` halves the width of the cross-coupled pair, which ``gm_rp`` must catch, and ``switch_shorted.patch`` shorts the switch of bit 0 in the bank's layout, which ``lvs`` must catch.
+``make test`` runs the tcltest files in ``tests/`` and ends with ``N passed, N failed``. ``tests/genetic.test`` holds the optimiser's hand cases (rank fitness, roulette, crossover, rounding and mutation), a full run of the paper's fixed case at 1.6 GHz whose every generation is checked for a falling best Q and every individual against every constraint by its own code, the same for the free case with the element bounds, two runs of one seed, the infeasible constraint sets and garbled options. ``tests/paper.test`` runs ``bin/hopcoil paper`` once and holds the optimiser within 1% of the grid at each frequency. ``tests/extract.test`` covers the extraction of Table 1. ``tests/fringe.test`` holds Cox against one Magic run of its own, as described under the fringe capacitance. ``tests/mutual.test`` holds M of two closed square turns ten sides apart against the dipole value within 5%, with the sign flipped by a mirror, and two straight filaments against Grover's formula. ``tests/characterise.test`` covers the corner reader, the model headers, the cache (a garbled result is run again, and one that stays bad stops the run) and hand checks of the characterised devices. ``tests/tank.test`` holds every row the sizing enforces just inside and just past its bound, the worst corner and the least overlap in both orders, garbled options, a size file with no spiral and an infeasible load that must name ``band_high``. ``tests/schematic.test`` netlists the VCO from a size file in ``tests/cases/`` and checks every device, net and size, and that no ideal element is in the block. ``tests/bench_vco.test`` covers the spiral substitution, the parsers and the pickers of the benches on a stand-in netlist. ``tests/vco_second.test`` runs ``startup`` and ``tune`` at tt on the built schematic and holds them to second calculations: the predicted gm·R_tank within 30%, the frequency of band 15 at 1.8 V within 10% of 1/(2π√(LC)) from the characterised capacitances, the predicted swing within 5% of (4/π) I_tail R_tank where the clamp is off and within 20% of the bench, ``idd_ma`` within 10% of the mirror ratio times the reference current, and the varactor's largest VGS within 0.1 V of vdd + A − vtune_low. ``tests/cosim.test`` covers the FSM's settings file (garbled, missing and unknown keys, an odd ratio, a target one count past the counter's width), the target count of 2.40 GHz by hand, the cycle count of a search, the silicon setting's counts and the Verilog's defaults, and ``hopcoil::cosim::outcomes`` and ``worst`` on band tables whose counts come out whole, with a tie and the worst target in both orders. ``tests/band_select.test`` runs the FSM in Icarus against a behavioural oscillator whose band counts are given: targets that end on code 0 and code 15 just inside and just outside the range, a target exactly between bands 7 and 8 found from either side by the phase of the oscillator (both end on 7), a coarse decision that drops bit 3 on a band above the target and is corrected by the final comparison, a reset during step 2 followed by a new start that repeats the clean run window by window, the silicon setting against the bench setting on the same tables, garbled targets and band files, a ratio of 3 and a window past the FSM's 16-bit timer, which must stop at the start of simulation. ``tests/cal.test`` runs the ``tune`` bench in both modes and five ``cal`` runs at tt. It holds the code at 2.40 GHz to one that the ``tune`` bench's band table allows and its frequency to that band's within 0.25%, ``offset_pct`` and its sign and ``reach_pct`` to the ``tune`` bench's figures, the chosen windows over every target between bands 15 and 0 to 1.5%, and targets just inside and just outside bands 0 and 15 to codes 0 and 15. It also makes the bench fail on a garbled target, a target count past 12 bits and a missing, stale or unloadable FSM model, and makes ``make`` fail without Verilator on ``PATH`` and on Verilog that Verilator rejects. ``tests/generators.test`` runs every layout generator (the spiral, the eight blocks and the top cell) in Magic on a size file with one size it reads left out and with that size garbled, and on an odd pair finger count, a bias width that the kit lacks and a negative size. Each must stop with an error that names the size and write no GDS. It also holds ``layout/has_cell.tcl`` on the built top cell, on a GDS without the cell, an empty file, a text file, a GDS cut short and a missing file, and makes a block into a scratch folder from a broken size file and with no Magic technology, neither of which may leave a GDS, and from the built size file, which must. ``tests/layout.test`` holds ``check-layout`` on top cells that it writes with KLayout from the built spiral: the correct pair, the gap one grid step too wide or too narrow, each spiral moved by one grid step in x and y and by 0.002 µm, a translated, a rotated, a missing and a third spiral, a closed tap ring, a met1 ring closed over an open tap ring and the open ring, each keep-out layer at 7.99 µm and 8.01 µm, and unreadable or wrong files. It also checks the built ``hopcoil_vco``. ``tests/bench_vco.test`` holds the substitution on a stand-in extraction in ``tests/cases/vco_extracted.spice``: no spiral, three spirals, a body net with its capacitors deleted and logged, a body net that cannot be told, a node left without a DC path, the substrate on ``vss``, the wire factor at ss_hot against the hand value, and which resistors are scaled. ``tests/extracted.test`` extracts the built top cell with ``signoff extract`` and runs the ``startup`` bench at tt on the extraction and on the schematic. It holds gm summed over the extracted fingers of each side within 5% of the schematic's device at full width (13.77 mS over 20 fingers against 14.17 mS in its run on commit 75bdcd2). A case that fails and stays in is listed with its reason in ``tests/misses``, and is reported as a listed miss without failing the run. The planted faults are patches in ``tests/faults/`` that ``signoff`` applies to a copy of the project: ``turn_dropped.patch`` drops the innermost turn, which ``check-layout`` must catch, ``met5_spacing.patch`` cuts a met5 spacing to 0.8 µm, which DRC must catch, and ``pair_width_halved.patch`` halves the width of the cross-coupled pair, which ``gm_rp`` must catch, ``switch_shorted.patch`` shorts the switch of bit 0 in the bank's layout, which ``lvs`` must catch, and ``msb_quarter.patch`` and ``msb_halved.patch`` draw bit 3 of the bank with a quarter and with half of its units, which ``band_overlap`` must catch. ``tests/msb_threshold.test`` holds ``tests/faults/msb_threshold.tcl``, which writes the threshold into the opening lines of both MSB patches, on hand band tables: W and the expected and measured overlaps by hand, an expected overlap of 19.9% and 20.1% against the 20% row, the corner of least overlap in both orders, and a missing, garbled, doubled, non-tuning, reversed, stale or schematic tune log, which must fail. It also checks that both patches carry their figures and apply to the tree.
