@@ -497,6 +497,8 @@ Three rows hold with less than 10%. ``band_low`` and ``band_high`` share the ban
 
 The bank fault ``tests/faults/switch_shorted.patch`` joins the drain and source of the switch of bit 0 on met1 in the bank generator, which merges ``bp0`` with ``bn0``, and ``lvs`` fails under it in the same sign-off run. The pair fault ``tests/faults/pair_width_halved.patch`` turns the second half of the pair's twins into dummies in the layout, and halves the width and fingers of both pair devices in the schematic. ``gm_rp`` falls to 1.69 at ss_hot under it (``signoff sim signoff/hopcoil.toml startup --corner ss_hot`` on a copy of commit 3d3f019 with the patch applied), so the fault is caught.
 
+The bank MSB faults ``tests/faults/msb_quarter.patch`` and ``tests/faults/msb_halved.patch`` draw bit 3 with 2 and with 4 of its 8 units on each side, and its switch with as many fingers, in the bank generator and in the schematic alike, so both still match in ``lvs``. Their opening lines give the threshold: W, the width of a band in steps, and the overlap (W − d)/W expected at d = 5 and d = 3, at every corner. After a change to the design, run ``signoff sim signoff/hopcoil.toml tune --samples 0`` and then ``tclsh tests/faults/msb_threshold.tcl -write`` to write them again. In ``signoff run signoff/hopcoil.toml --only faults`` on commit 42828c9 with both patches, the quarter fault took ``band_overlap`` to 4.8% at ss_hot and 18.0% at ss_cold, so it is caught. Under the halved fault the least overlap was 47.1%, at ss_hot, so that fault is not caught and stands in ``signoff/pending``. Both measured figures lie above the (W − d)/W that the patches' opening lines expect at the ss corners, by 6 to 22 points, so the formula is a guide only and the fault run decides.
+
 Band calibration
 ----------------
 
@@ -725,4 +727,4 @@ Tests
 
 The capacitors of the spirals' body nets are left out, as the benches delete them. A garbled capacitor or MIM, an extraction without the two body nets, a missing device capacitance and a missing or garbled gm·R_tank must fail.
 
-``tests/crossings.test`` runs ``signoff/crossings.py`` with a stand-in for ``signoff sim`` on a scratch configuration with two crossings. It checks that no more than two runs overlap (one with ``--jobs 1``), that every run asks for one core, one thread and no samples, and the table's rows, verdicts and commit. A missed binding row with exit status 1 must end the script with status 0. It then breaks one file of a copy of the runs at a time: exit status 1 with no missed binding row, exit status 2 beside a missed row, a row not measured, judged twice, not judged or not expected, a garbled, non-finite or repeated figure, a missing log, a bench that took other passives or names none, a header with another process, passives, vdd or a temperature one degree off, and a missing or garbled record and configuration. Each must end the script with status 1. A case that fails and stays in is listed with its reason in ``tests/misses``, and is reported as a listed miss without failing the run. The planted faults are patches in ``tests/faults/`` that ``signoff`` applies to a copy of the project: ``turn_dropped.patch`` drops the innermost turn, which ``check-layout`` must catch, ``met5_spacing.patch`` cuts a met5 spacing to 0.8 µm, which DRC must catch, and ``pair_width_halved.patch`` halves the width of the cross-coupled pair, which ``gm_rp`` must catch, and ``switch_shorted.patch`` shorts the switch of bit 0 in the bank's layout, which ``lvs`` must catch.
+``tests/crossings.test`` runs ``signoff/crossings.py`` with a stand-in for ``signoff sim`` on a scratch configuration with two crossings. It checks that no more than two runs overlap (one with ``--jobs 1``), that every run asks for one core, one thread and no samples, and the table's rows, verdicts and commit. A missed binding row with exit status 1 must end the script with status 0. It then breaks one file of a copy of the runs at a time: exit status 1 with no missed binding row, exit status 2 beside a missed row, a row not measured, judged twice, not judged or not expected, a garbled, non-finite or repeated figure, a missing log, a bench that took other passives or names none, a header with another process, passives, vdd or a temperature one degree off, and a missing or garbled record and configuration. Each must end the script with status 1. ``tests/msb_threshold.test`` holds ``tests/faults/msb_threshold.tcl``, which writes the threshold into the opening lines of both MSB patches, on hand band tables: W and the expected and measured overlaps by hand, an expected overlap of 19.9% and 20.1% against the 20% row, the corner of least overlap in both orders, and a missing, garbled, doubled, non-tuning, reversed, stale or schematic tune log, which must fail. A case that fails and stays in is listed with its reason in ``tests/misses``, and is reported as a listed miss without failing the run. The planted faults are patches in ``tests/faults/`` that ``signoff`` applies to a copy of the project: ``turn_dropped.patch`` drops the innermost turn, which ``check-layout`` must catch, ``met5_spacing.patch`` cuts a met5 spacing to 0.8 µm, which DRC must catch, and ``pair_width_halved.patch`` halves the width of the cross-coupled pair, which ``gm_rp`` must catch, and ``switch_shorted.patch`` shorts the switch of bit 0 in the bank's layout, which ``lvs`` must catch, and ``msb_quarter.patch`` and ``msb_halved.patch`` draw bit 3 of the bank with a quarter and with half of its units, which ``band_overlap`` must catch.
