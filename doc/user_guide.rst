@@ -339,7 +339,7 @@ Option          Default    Meaning
                            scaled at each corner by the met5 sheet and temperature factor that the benches use
 ==============  =========  ==================================================================================
 
-``tests/allowance.test`` holds both against the built top cell. It extracts ``hopcoil_vco`` with ``signoff extract``, substitutes the spirals at ss_hot as the benches do, and sums every capacitor on each tank node by the net at its other end. In its run on CIRUN, ``outp`` carried 98.96 fF over 18 capacitors (33.2 fF to ``vss``, 16.6 fF for the 8.3 fF to ``outn`` counted twice, 15.2 fF to the tail, 20.4 fF to the bank's bottom plates and 7.2 fF to ``vdd``) and ``outn`` 97.70 fF, against the 110 fF allowance, and an allowance 0.5% under either figure is breached. The extraction holds no wire resistance (see Sign-off), so the lead is summed by hand from the drawn path instead: the met4 underpass from the inner via and the lead on to the core's axis, 79.7 µm at 7.79 µm wide, all taken as met4 although met5 runs beside it over the gap, gives at most 0.77 Ω at ss_hot against the allowance of 1.65 Ω there.
+``tests/allowance.test`` holds both against the built top cell. It extracts ``hopcoil_vco`` with ``signoff extract``, substitutes the spirals at ss_hot as the benches do, and sums every capacitor on each tank node by the net at its other end. In its run on CIRUN, ``outp`` carried 101.44 fF over 18 capacitors (33.5 fF to ``vss``, 18.1 fF for the 9.0 fF to ``outn`` counted twice, 16.5 fF to the tail, 19.4 fF to the bottom plates of bits 1 to 3 and 6.2 fF to ``vdd``) and ``outn`` 100.45 fF, against the 110 fF allowance, and an allowance 0.5% under either figure is breached. The extraction holds no wire resistance (see Sign-off), so the lead is summed by hand from the drawn path instead: the met4 underpass from the inner via and the lead on to the core's axis, 79.7 µm at 7.79 µm wide, all taken as met4 although met5 runs beside it over the gap, gives at most 0.77 Ω at ss_hot against the allowance of 1.65 Ω there.
 
 The sizing reads the corners of the specification and any corner that ``signoff/hopcoil.toml`` adds (``-config``), since signoff holds the rows at both. Each state of the VCO, a band code and a tuning voltage at one corner, is solved as follows.
 
@@ -356,32 +356,32 @@ The sizes below are from ``build/sizes.tcl`` of the ``make`` step of CIRUN.
 ======================  ===========================================================
 Group                   Sizes
 ======================  ===========================================================
-pair M1, M2             W 60 µm in 20 fingers, L 0.15 µm
+pair M1, M2             W 66 µm in 22 fingers, L 0.15 µm
 tail M3, mirror M4      W 140 µm in 28 fingers and 5 µm, L 0.5 µm, so a ratio of 28
 bias R1                 ``res_high_po`` 1.41 µm × 37.64 µm, about 100 µA at tt
-bank unit               MIM 2.87 µm × 2.87 µm, switch 8.18 µm × 0.15 µm, 1, 2, 4, 8 units per bit
+bank unit               MIM 2.90 µm × 2.90 µm, switch 8.34 µm × 0.15 µm, 1, 2, 4, 8 units per bit
 bank bias               ``res_xhigh_po`` 0.35 µm × 1.36 µm per bottom plate, divider 0.35 µm × 3.31 µm over 2.80 µm
-gate resistors          ``res_xhigh_po`` 0.35 µm × 8.19, 4.09, 2.05 and 1.02 µm for bits 0 to 3
+gate resistors          ``res_xhigh_po`` 0.35 µm × 8.03, 4.02, 2.01 and 1.00 µm for bits 0 to 3
 varactor M5, M6         W 35 µm in 7 fingers, L 0.5 µm
-clamp M7, M8            ``nfet_01v8_lvt``, W 35 µm in 7 fingers, L 0.15 µm
+clamp M7, M8            ``nfet_01v8_lvt``, W 30 µm in 6 fingers, L 0.15 µm
 fixed MIMs C40, C41     1 µm × 1 µm each, the least size
 clock buffer            MIM 4 µm × 4 µm, feedback 0.35 µm × 20 µm, inverters 2/1 µm and 4/2 µm
 vtune                   0.90 V to 1.80 V, calibration voltage 1.12 V
 M, k                    47.7 pH, 0.0069
 ======================  ===========================================================
 
-The same run printed the predicted least margins below, and a note that band 0 at ``vco(vtune_cal)`` reaches only 2.464 GHz at ss_hot, 1.46% under 2.50 GHz.
+The passes of that run cycled between 20 and 22 pair fingers, so every size took its largest value of the cycle. The same run printed the predicted least margins below, and a note that band 0 at ``vco(vtune_cal)`` reaches only 2.436 GHz at ss_hot, 2.55% under 2.50 GHz.
 
 ================  ==================  =========
 Row               Least margin        at
 ================  ==================  =========
-band_low          2.243 GHz (2.5%)    ff_cold
-band_high         2.603 GHz (4.1%)    ss_hot
-band_overlap      76.2%               ss_cold
-core_current      3.49 mA (12.8%)     ff_cold
-gm_rp             2.26 (12.9%)        ss_hot
-swing             0.683 V (13.8%)     ss_hot
-stress            1.821 V (0.129 V)   ff_cold
+band_low          2.219 GHz (3.5%)    ff_cold
+band_high         2.572 GHz (2.9%)    ss_hot
+band_overlap      75.8%               ss_cold
+core_current      3.49 mA (12.7%)     ff_cold
+gm_rp             2.24 (12.1%)        ss_hot
+swing             0.675 V (12.4%)     ss_hot
+stress            1.833 V (0.117 V)   ff_cold
 body_forward      0 V                 every corner
 ================  ==================  =========
 
@@ -493,7 +493,7 @@ cal_error_mc    0.59% (at most 1.5)           sample 15        61.0%
 cal_reach       1.03% (at least 0)            ff_hot, 2.50     1.03 points
 ==============  ============================  ===============  =============
 
-Three rows hold with less than 10%. ``band_low`` and ``band_high`` share the bank's span: band 0 at ``vco(vtune_cal)`` sets the top and must reach 2.50 GHz at ss_hot for calibration, band 15 sets the bottom at ff_cold, and any span added for margin widens every band step (see Band step). ``gm_rp`` holds 9.3% at ss_hot. Two more pair fingers would add about 8% to it and about 12 fF to each tank node, which would move band 0 at ``vco(vtune_cal)`` about 1% down at ss_hot, where ``cal_error`` at 2.50 GHz has 0.4% of shortfall already. The predicted figures put band 0 lower than the extraction does (2.60 against 2.70 GHz at ss_hot), because the extracted wiring, about 99 fF a node, is below the 110 fF allowance, and they put gm·R_tank 3% (ss_hot) to 14% (ff_cold) above the ``startup`` bench.
+Three rows hold with less than 10%. ``band_low`` and ``band_high`` share the bank's span: band 0 at ``vco(vtune_cal)`` sets the top and must reach 2.50 GHz at ss_hot for calibration, band 15 sets the bottom at ff_cold, and any span added for margin widens every band step (see Band step). ``gm_rp`` holds 9.3% at ss_hot. Two more pair fingers would add about 8% to it and about 12 fF to each tank node, which would move band 0 at ``vco(vtune_cal)`` about 1% down at ss_hot, where ``cal_error`` at 2.50 GHz has 0.4% of shortfall already. The predicted figures put band 0 lower than the extraction does (2.60 against 2.70 GHz at ss_hot), because the extracted wiring, about 101 fF a node, is below the 110 fF allowance, and they put gm·R_tank 3% (ss_hot) to 14% (ff_cold) above the ``startup`` bench.
 
 The bank fault ``tests/faults/switch_shorted.patch`` joins the drain and source of the switch of bit 0 on met1 in the bank generator, which merges ``bp0`` with ``bn0``, and ``lvs`` fails under it in the same sign-off run. The pair fault ``tests/faults/pair_width_halved.patch`` turns the second half of the pair's twins into dummies in the layout, and halves the width and fingers of both pair devices in the schematic. ``gm_rp`` falls to 1.69 at ss_hot under it (``signoff sim signoff/hopcoil.toml startup --corner ss_hot`` on a copy of commit 3d3f019 with the patch applied), so the fault is caught.
 
@@ -580,9 +580,9 @@ Band step
 The design target is that half the largest band step at ``vco(vtune_cal)`` plus the count resolution (one edge in the 150 of a final window, 0.67%) stays under 1.0% at every corner, which would leave 0.5% of the 1.5% row as margin. The bank is already trimmed to what the rows need: the sizing sets it so that band 15 just reaches 2.30 GHz less the 1% edge margin at the fastest corner, and the fixed MIMs are at their least size. A 4-bit bank cannot reach the target for two reasons.
 
 - The count resolution leaves 0.33% for half a step, so no step may exceed 0.67%. Fifteen steps of 0.67% span a ratio of 1.105, while bands 0 and 15 must span 2.525/2.277 = 1.109 at one corner even if no corner moved the bands.
-- The corners do move them. In the prediction of the ``make`` step of CIRUN, band 0 at ``vco(vtune_cal)`` runs from 2.460 GHz (ss_hot) to 2.664 GHz (ff_cold) and band 15 from 2.013 to 2.300 GHz, so each corner's bank spans 1.16 (ff_cold) to 1.22 (ss_hot).
+- The corners do move them. In the prediction of the ``make`` step of CIRUN, band 0 at ``vco(vtune_cal)`` runs from 2.433 GHz (ss_hot) to 2.634 GHz (ff_cold) and band 15 from 1.991 to 2.274 GHz, so each corner's bank spans 1.16 (ff_cold) to 1.22 (ss_hot).
 
-The same prediction gives half the largest step plus the count resolution as 1.27% at ff_cold to 1.47% at ss_hot, the best figure this bank reaches. Reaching 1.0% would take both a fifth bit and a longer final window, and a longer window lengthens every ``cal`` run.
+The same prediction gives half the largest step plus the count resolution as 1.27% at ff_cold to 1.46% at ss_hot, the best figure this bank reaches. Reaching 1.0% would take both a fifth bit and a longer final window, and a longer window lengthens every ``cal`` run.
 
 Calibration on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

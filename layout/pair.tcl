@@ -135,8 +135,8 @@ proc blocks::pair {} {
     foreach y [list [expr {[lindex $rail_top 1] + 0.6}] [expr {[lindex $rail_bottom 0] - 0.94}]] {
         lay::rect psubdiff $x_term_left $y [expr {$x_term_right}] [expr {$y + 0.34}]
         lay::rect psc [expr {$x_term_left + 0.2}] [expr {$y + 0.085}] [expr {$x_term_right - 0.2}] [expr {$y + 0.255}]
-        lay::rect li [expr {$x_term_left + 0.2}] [expr {$y + 0.085}] [expr {$x_term_right - 0.2}] [expr {$y + 0.255}]
-        lappend taps [list li [expr {$x_term_left + 0.2}] [expr {$y + 0.085}] [expr {$x_term_right - 0.2}] [expr {$y + 0.255}]]
+        lay::rect li [expr {$x_term_left + 0.12}] [expr {$y + 0.085}] [expr {$x_term_right - 0.12}] [expr {$y + 0.255}]
+        lappend taps [list li [expr {$x_term_left + 0.12}] [expr {$y + 0.085}] [expr {$x_term_right - 0.12}] [expr {$y + 0.255}]]
     }
 
     return [dict create cell $cell \
