@@ -431,7 +431,7 @@ Layout
 
 .. image:: hopcoil_vco.png
 
-The picture was drawn by ``make picture`` (``klayout -zz -r doc/picture.py``) from the top cell built on commit 3d3f019. The two spirals are mirror images about the axis of the core, the left one as ``layout/spiral.tcl`` draws it and the right one flipped, with their facing outer edges exactly ``vco(gap_um)`` (50 µm) apart, the gap that M was computed for. Both port pairs face the core. Every block sits in the strip between the spirals, at least 8 µm from each spiral's outer edge, which leaves 34 µm of width. The bounding box of the top cell is that of the two spirals, 442.54 µm × 198.42 µm, or 87809 µm² against the ``area`` row's 250000 µm² (``hopcoil_vco.area_um2`` in the sign-off run of CIRUN).
+The picture was drawn by ``make picture`` (``klayout -zz -r doc/picture.py``) from the top cell built on commit 8d5af0e. The two spirals are mirror images about the axis of the core, the left one as ``layout/spiral.tcl`` draws it and the right one flipped, with their facing outer edges exactly ``vco(gap_um)`` (50 µm) apart, the gap that M was computed for. Both port pairs face the core. Every block sits in the strip between the spirals, at least 8 µm from each spiral's outer edge, which leaves 34 µm of width. The bounding box of the top cell is that of the two spirals, 442.54 µm × 198.42 µm, or 87809 µm² against the ``area`` row's 250000 µm² (``hopcoil_vco.area_um2`` in the sign-off run of CIRUN).
 
 ==========  ===========================================================================  ===========================================
 Cell        Drawn as                                                                     Placement
@@ -497,7 +497,7 @@ Three rows hold with less than 10%. ``band_low`` and ``band_high`` share the ban
 
 The bank fault ``tests/faults/switch_shorted.patch`` joins the drain and source of the switch of bit 0 on met1 in the bank generator, which merges ``bp0`` with ``bn0``, and ``lvs`` fails under it in the same sign-off run. The pair fault ``tests/faults/pair_width_halved.patch`` turns the second half of the pair's twins into dummies in the layout, and halves the width and fingers of both pair devices in the schematic. ``gm_rp`` falls to 1.69 at ss_hot under it (``signoff sim signoff/hopcoil.toml startup --corner ss_hot`` on a copy of commit 3d3f019 with the patch applied), so the fault is caught.
 
-The bank MSB faults ``tests/faults/msb_quarter.patch`` and ``tests/faults/msb_halved.patch`` draw bit 3 with 2 and with 4 of its 8 units on each side, and its switch with as many fingers, in the bank generator and in the schematic alike, so both still match in ``lvs``. Their opening lines give the threshold: W, the width of a band in steps, and the overlap (W − d)/W expected at d = 5 and d = 3, at every corner. After a change to the design, run ``signoff sim signoff/hopcoil.toml tune --samples 0`` and then ``tclsh tests/faults/msb_threshold.tcl -write`` to write them again. In ``signoff run signoff/hopcoil.toml --only faults`` on commit 42828c9 with both patches, the quarter fault took ``band_overlap`` to 4.8% at ss_hot and 18.0% at ss_cold, so it is caught. Under the halved fault the least overlap was 47.1%, at ss_hot, so that fault is not caught and stands in ``signoff/pending``. Both measured figures lie above the (W − d)/W that the patches' opening lines expect at the ss corners, by 6 to 22 points, so the formula is a guide only and the fault run decides.
+The bank MSB faults ``tests/faults/msb_quarter.patch`` and ``tests/faults/msb_halved.patch`` draw bit 3 with 2 and with 4 of its 8 units on each side, and its switch with as many fingers, in the bank generator and in the schematic alike, so both still match in ``lvs``. Their opening lines give the threshold: W, the width of a band in steps, and the overlap (W − d)/W expected at d = 5 and d = 3, at every corner. After a change to the design, run ``signoff sim signoff/hopcoil.toml tune --samples 0`` and then ``tclsh tests/faults/msb_threshold.tcl -write`` to write them again. In the sign-off run of CIRUN, the quarter fault took ``band_overlap`` to QUARTER_SSHOT% at ss_hot and QUARTER_SSCOLD% at ss_cold, so it is caught. Under the halved fault the least overlap was HALVED_SSHOT%, at ss_hot, so that fault is not caught and stands in ``signoff/pending``. The measured figures lie above the (W − d)/W that the patches' opening lines expect at the ss corners, because the bank's steps are not even, so the formula is a guide only and the fault run decides. Note that ``signoff run --only faults`` alone first runs every row of the clean design again on one core and met its time-out in a development run, so run the faults with ``--only spec,faults``.
 
 Band calibration
 ----------------
@@ -671,18 +671,18 @@ ff_highrc_hot   ff       high, high  125   1.8
 
 The script checks that each run took the crossing's models. signoff's header must include the transistor file of the corner's process and the kit's file for its res and cap, and the bench's log must name the same res and cap for the spiral model, because the benches fall back on the nominal passives when ``SIGNOFF_RES`` is unset. A missed row is a result and ends the script with status 0. A run that fails, a row that signoff could not measure, a missing or garbled log and a model file that does not match the corner end it with status 1, and the table lists each one.
 
-The table below is from ``make crossings`` on commit f202ebe (with changes to the documents only), 119 s for the 12 runs. Each cell gives the figure of the ``tune`` bench, or of ``startup`` for gm_rp and of ``model`` for Q.
+The table below is from ``make crossings`` in the main checkout at commit 6352fb1 with the changes of commit 8d5af0e in place, 118 s for the 12 runs. Each cell gives the figure of the ``tune`` bench, or of ``startup`` for gm_rp and of ``model`` for Q.
 
 ==============  ==========  ==========  =========  ========  =========  ==========  ========  =======  ====
 Crossing        f low       f high      overlap    idd       swing      stress      forward   gm_rp    Q
 ==============  ==========  ==========  =========  ========  =========  ==========  ========  =======  ====
-ss_lowrc_cold   2.246 GHz   2.682 GHz   81.9%      3.26 mA   1.788 V    2.031 V     0.047 V   5.21     5.44
-ss_lowrc_hot    2.238 GHz   2.684 GHz   84.5%      3.06 mA   1.436 V    1.822 V     0.022 V   3.66     3.99
-ff_highrc_cold  2.101 GHz   2.687 GHz   76.9%      2.64 mA   1.129 V    1.846 V     0.046 V   3.76     3.61
-ff_highrc_hot   2.026 GHz   2.685 GHz   74.3%      2.51 mA   0.741 V    1.824 V     0.024 V   2.29     2.53
+ss_lowrc_cold   2.216 GHz   2.636 GHz   81.6%      3.25 mA   1.788 V    2.014 V     0.049 V   5.36     5.44
+ss_lowrc_hot    2.211 GHz   2.641 GHz   84.3%      3.07 mA   1.422 V    1.820 V     0.020 V   3.75     3.99
+ff_highrc_cold  2.079 GHz   2.648 GHz   76.5%      2.64 mA   1.117 V    1.847 V     0.047 V   3.84     3.61
+ff_highrc_hot   2.003 GHz   2.649 GHz   73.8%      2.52 mA   0.732 V    1.824 V     0.024 V   2.32     2.53
 ==============  ==========  ==========  =========  ========  =========  ==========  ========  =======  ====
 
-Every binding row holds at three crossings. At ss_lowrc_cold the ``stress`` row misses, at 2.031 V against 1.95 V: the gate of a pair device (``xdut.x1``) rises 2.03 V over its source 160 ps after the bench steps ``vtune`` from 0.9 V to 1.8 V in band 0, and bands 0 and 1 reach 1.955 V in steady oscillation at ``vco(vtune_low)``. Three things add up there, by the logs of the same runs and by a rerun of the ``tune`` deck at ss_lowrc_cold that saved the clamp currents. The reference resistor is at its low corner, so the tail carries 3.26 mA against 2.55 mA at ss_cold. The tank resistance is higher than at ss_cold (336 Ω against 295 Ω in band 0 by the ``startup`` bench). And the ``nfet_01v8_lvt`` clamp, sized at ff_cold, conducts less at ss and −40 °C (0.19 mA at a tank node of 2.747 V against 0.27 mA at 2.651 V at ff_cold). The crossing is listed in ``signoff/pending`` with its figure.
+Every binding row holds at three crossings. At ss_lowrc_cold the ``stress`` row misses, at 2.014 V against 1.95 V, on the drain to source voltage of a pair device (``xdut.x2``). In the same run on the 20-finger design of commit f202ebe it missed at 2.031 V, on the gate of a pair device 160 ps after the bench steps ``vtune`` from 0.9 V to 1.8 V in band 0, and bands 0 and 1 reached 1.955 V in steady oscillation at ``vco(vtune_low)``. Three things add up there, by the logs of those runs and by a rerun of the ``tune`` deck at ss_lowrc_cold that saved the clamp currents. The reference resistor is at its low corner, so the tail carries 3.26 mA against 2.55 mA at ss_cold. The tank resistance is higher than at ss_cold (336 Ω against 295 Ω in band 0 by the ``startup`` bench). And the ``nfet_01v8_lvt`` clamp, sized at ff_cold, conducts less at ss and −40 °C (0.19 mA at a tank node of 2.747 V against 0.27 mA at 2.651 V at ff_cold). The crossing is listed in ``signoff/pending`` with its figure.
 
 One repair was tried. With ss_lowrc_cold added as a corner of ``signoff/hopcoil.toml``, ``hopcoil tank`` sized the clamp for it at 24 fingers instead of 7. ``signoff sim`` on that design gave 1.872 V at ss_lowrc_cold, but the clamp's extra 47 fF on each tank node lowered band 0 at ``vco(vtune_cal)`` to 2.452 GHz at ss_hot, and ``cal_error`` at 2.50 GHz rose to 1.92% against the 1.5% row (development runs on commit 3d3f019 with the corner added). The corner was taken out again, since it broke a row of the specification's own corners. A tail whose current does not follow the reference resistor's corner, or amplitude control, would treat the cause, and neither is in this release.
 
