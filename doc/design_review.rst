@@ -48,7 +48,7 @@ The table holds each finding of the design review of the hopcoil plan, with the 
      - medium
      - shrinking bit 3 by 10% raises the 7-to-8 overlap to 84%
      - The planted fault ``tests/faults/msb_quarter.patch`` draws bit 3 with a quarter of its units in the bank generator and the schematic, so bands 7 and 8 lie 5 unit steps apart, and ``tests/faults/msb_halved.patch`` halves it as a second case. The threshold stands in the opening lines of each patch
-     - the ``msb_quarter`` and ``msb_halved`` fault entries on ``spec:band_overlap``. In ``signoff run signoff/hopcoil.toml --only spec,faults`` on commit 14bfead (the 20-finger design of commit 42828c9 with both patches), ``band_overlap`` fell to 4.8% at ss_hot under the quarter fault, which is caught, and stayed at 47.1% or more under the halved one, which stands in ``signoff/pending``
+     - the ``msb_quarter`` and ``msb_halved`` fault entries on ``spec:band_overlap``. In the sign-off run of the CI run of 2026-12-26 on commit dbbf874, ``band_overlap`` fell to 2.7% at ss_hot under the quarter fault, which is caught, and stayed at 45.8% or more under the halved one, which stands in ``signoff/pending``
    * - 7
      - The bench budget broke the 60-minute CI limit
      - high
@@ -136,7 +136,7 @@ The second round read the plan again before the VCO was designed. Findings 11 to
      - medium
      - a pair in moderate inversion loses less than a third of its gm when its width is halved, so gm·Rp can stay above 2
      - The fault is the patch ``tests/faults/pair_width_halved.patch``, planted by ``signoff``. The design was not changed for it
-     - the ``pair_width_halved`` fault entry, which ``gm_rp/schematic`` caught at ss_hot before the layout; the patch now also turns half of the pair's twins into dummies in the layout, and ``gm_rp`` on the extraction catches it (1.69 at ss_hot by ``signoff sim signoff/hopcoil.toml startup --corner ss_hot`` on a copy of commit 3d3f019 with the patch)
+     - the ``pair_width_halved`` fault entry, which ``gm_rp/schematic`` caught at ss_hot before the layout; the patch now also turns half of the pair's twins into dummies in the layout, and ``gm_rp`` on the extraction catches it (1.57 at ss_hot in the sign-off run of the CI run of 2026-12-26 on commit dbbf874)
    * - 19
      - Starting the oscillator from ``.ic`` near its settled amplitude
      - low
@@ -182,7 +182,7 @@ The third round read the plan again before the VCO was laid out, with the VCO as
      - medium
      - a band W steps wide overlaps its neighbour by (W − d)/W at d steps apart, so halving bit 3 (d = 3) leaves about 20% at ss_cold and passes
      - bit 3 is planted with a quarter of its units (d = 5) in ``tests/faults/msb_quarter.patch``, with W and (W − d)/W at every corner in its opening lines, which ``tests/faults/msb_threshold.tcl`` writes from the ``tune`` bench's band edges. The halved case is ``tests/faults/msb_halved.patch``
-     - ``tests/msb_threshold.test``; the ``msb_quarter`` fault, caught at ss_hot (4.8%) and ss_cold (18.0%), and the ``msb_halved`` fault, not caught (47.1% at ss_hot) and listed in ``signoff/pending``, in ``signoff run signoff/hopcoil.toml --only spec,faults`` on commit 14bfead (the 20-finger design of commit 42828c9 with both patches)
+     - ``tests/msb_threshold.test``; the ``msb_quarter`` fault, caught at ss_hot (2.7%) and ss_cold (17.0%), and the ``msb_halved`` fault, not caught (45.8% at ss_hot) and listed in ``signoff/pending``, in the sign-off run of the CI run of 2026-12-26 on commit dbbf874
    * - 24
      - The time fallback cannot absorb a likely slowdown
      - medium

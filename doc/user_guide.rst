@@ -213,7 +213,7 @@ Below 7 nH the pair and tail grow for the lower tank resistance, so band 0 gains
 The chosen spiral
 ~~~~~~~~~~~~~~~~~
 
-``make`` sizes the spiral with the genetic optimiser at its defaults, with N from 1 to 6, both sides from 100 µm to 250 µm, w from 1.6 µm to 40 µm and s from 1.6 µm to 4 µm. The figures below are from the ``make`` step of CIRUN, which ran ``bin/hopcoil spiral -freq 2.4e9 -inductance 7e-9 -max-side 250``. They are taken at the nominal corner and 27 °C.
+``make`` sizes the spiral with the genetic optimiser at its defaults, with N from 1 to 6, both sides from 100 µm to 250 µm, w from 1.6 µm to 40 µm and s from 1.6 µm to 4 µm. The figures below are from the ``make`` step of the CI run of 2026-12-26 on commit dbbf874 (``.ci/run`` on a clean clone of main with an empty HOME), which ran ``bin/hopcoil spiral -freq 2.4e9 -inductance 7e-9 -max-side 250``. They are taken at the nominal corner and 27 °C.
 
 ====================  ===================
 Figure                Value
@@ -230,7 +230,7 @@ Rp at 2.4 GHz         1361 Ω
 R_tank = Q ωLs        389 Ω
 ====================  ===================
 
-The optimiser spent 13948 model evaluations (18136 draws for its start) in 20.7 s.
+The optimiser spent 13948 model evaluations (18136 draws for its start) in 21.6 s.
 
 The table is the paper's model, whose Ls is the Greenhouse sum over the met5 turns. The spiral's current also flows through via4 and the met4 underpass on its way to ``b``. The underpass of the default spiral continues the last segment on its line for 47 µm of centre line to the spiral's edge, and both it and the bottom turns below it carry current in the same direction, so the Greenhouse sum over the whole drawn path, underpass included, is 6.961 nH, 1.5% above the paper's 6.860 nH (``hopcoil::tank::drawn_inductance`` and ``hopcoil::greenhouse::inductance`` on the size file of the same run). ``hopcoil tank`` and the benches' substituted model use the drawn path, and the paper's study and the ``model`` bench keep the paper's model as written.
 
@@ -339,7 +339,7 @@ Option          Default    Meaning
                            scaled at each corner by the met5 sheet and temperature factor that the benches use
 ==============  =========  ==================================================================================
 
-``tests/allowance.test`` holds both against the built top cell. It extracts ``hopcoil_vco`` with ``signoff extract``, substitutes the spirals at ss_hot as the benches do, and sums every capacitor on each tank node by the net at its other end. In its run on CIRUN, ``outp`` carried 101.44 fF over 18 capacitors (33.5 fF to ``vss``, 18.1 fF for the 9.0 fF to ``outn`` counted twice, 16.5 fF to the tail, 19.4 fF to the bottom plates of bits 1 to 3 and 6.2 fF to ``vdd``) and ``outn`` 100.45 fF, against the 110 fF allowance, and an allowance 0.5% under either figure is breached. The extraction holds no wire resistance (see Sign-off), so the lead is summed by hand from the drawn path instead: the met4 underpass from the inner via and the lead on to the core's axis, 79.7 µm at 7.79 µm wide, all taken as met4 although met5 runs beside it over the gap, gives at most 0.77 Ω at ss_hot against the allowance of 1.65 Ω there.
+``tests/allowance.test`` holds both against the built top cell. It extracts ``hopcoil_vco`` with ``signoff extract``, substitutes the spirals at ss_hot as the benches do, and sums every capacitor on each tank node by the net at its other end. In a run of ``tclsh tests/allowance.test`` in the clone of the CI run of 2026-12-26 on commit dbbf874 (``.ci/run`` on a clean clone of main with an empty HOME) after it, ``outp`` carried 101.44 fF over 18 capacitors (33.5 fF to ``vss``, 18.1 fF for the 9.0 fF to ``outn`` counted twice, 16.5 fF to the tail, 19.4 fF to the bottom plates of bits 1 to 3 and 6.2 fF to ``vdd``) and ``outn`` 100.45 fF, against the 110 fF allowance, and an allowance 0.5% under either figure is breached. The extraction holds no wire resistance (see Sign-off), so the lead is summed by hand from the drawn path instead: the met4 underpass from the inner via and the lead on to the core's axis, 79.7 µm at 7.79 µm wide, all taken as met4 although met5 runs beside it over the gap, gives at most 0.77 Ω at ss_hot against the allowance of 1.65 Ω there.
 
 The sizing reads the corners of the specification and any corner that ``signoff/hopcoil.toml`` adds (``-config``), since signoff holds the rows at both. Each state of the VCO, a band code and a tuning voltage at one corner, is solved as follows.
 
@@ -351,7 +351,7 @@ The sizing reads the corners of the specification and any corner that ``signoff/
 
 The sizing repeats until the sizes stop changing: the fixed MIMs and the bank unit for band 0 at 2.50 GHz and band 15 at 2.30 GHz at every corner with a 1% edge margin, the tail for the swing row with 10% margin at ss_hot, the pair for gm·R_tank with 10% margin, the clamp for the device ratings with 0.12 V margin, and the varactor so that each side of ``vco(vtune_cal)`` reaches half the largest band step plus the count resolution of a 150-edge window, with 10% margin, and keeps the band overlap. Where band 0 misses 2.50 GHz with the edge margin even with the least fixed MIMs (1 µm), they stay at that size, since nothing else the sizing sets raises band 0, and ``bin/hopcoil tank`` prints a note with the shortfall. Where the passes repeat in a cycle, every size takes its largest value of the cycle. ``vco(vtune_cal)`` is the voltage of mid-capacitance in the varactor's small-signal C-V at tt with its gate at ``vdd``, and every corner uses it. The bank switch's width follows from a quality factor of 8 of the unit at tt, and each gate resistor gives that bit's switch a gate time constant of 0.7 ns. The options that set the margins are printed by ``bin/hopcoil tank -help``. A row that the prediction cannot meet at some corner ends the run with an error that names the row and the corner.
 
-The sizes below are from ``build/sizes.tcl`` of the ``make`` step of CIRUN.
+The sizes below are from ``build/sizes.tcl`` of the ``make`` step of the CI run of 2026-12-26 on commit dbbf874 (``.ci/run`` on a clean clone of main with an empty HOME).
 
 ======================  ===========================================================
 Group                   Sizes
@@ -390,10 +390,10 @@ Benches
 
 The kit has no inductor model, so every VCO bench (``startup``, ``tune`` and ``cal``) reads ``$SIGNOFF_NETLIST`` and puts a model of the spirals in place of their met5 resistors. signoff hands over the flat extraction of ``hopcoil_vco``, and ``signoff sim --schematic`` the xschem netlist, whose ``hopcoil_spiral`` instances the bench first expands to their resistors. A netlist that defines no ``hopcoil_spiral`` subcircuit is taken as an extraction. The substitution runs these steps and prints each one in the bench's log:
 
-1. It reads both spirals back from ``build/gds/hopcoil_vco.gds`` as ``check-layout`` does (``HOPCOIL_SPIRAL=sizes`` takes them from the size file instead). The two must agree in every size. The model is evaluated at the corner's resistance, capacitance and temperature, and the two copies are coupled by k = M/Ls, with M summed over the drawn pair at the gap read back (0.006857 for the default spiral in the ``tune`` run at tt of CIRUN, the same as the size file's ``vco(k)``). Ls is taken over the drawn path, underpass included, as the sizing takes it (6.961 nH in that run).
+1. It reads both spirals back from ``build/gds/hopcoil_vco.gds`` as ``check-layout`` does (``HOPCOIL_SPIRAL=sizes`` takes them from the size file instead). The two must agree in every size. The model is evaluated at the corner's resistance, capacitance and temperature, and the two copies are coupled by k = M/Ls, with M summed over the drawn pair at the gap read back (0.006857 for the default spiral in the ``tune`` run at tt of the CI run of 2026-12-26 on commit dbbf874 (``.ci/run`` on a clean clone of main with an empty HOME), the same as the size file's ``vco(k)``). Ls is taken over the drawn path, underpass included, as the sizing takes it (6.961 nH in that run).
 2. It finds the spiral of each side as the one ``res_generic_m5`` from ``vdd`` to ``outp`` (or ``outn``) whose width and length lie within 1% of the drawn spiral, with nets folded over signoff's ``NET__*`` pieces. No match, or more than one, stops the run, and so does a resistor of the spiral's size on neither side.
 3. It replaces both by one subcircuit that holds the two model copies, because ngspice cannot couple inductors in two different subcircuit instances. The models' substrate node is the cell's ``vss``.
-4. Magic puts each spiral's ``rm5`` body on a net of its own, which carries the body's capacitance to the substrate and its coupling to the met4 underpass. The model copies already hold Cs, Cox and the fringe, so the bench finds each body net (the one net that carries nothing but capacitors and signoff's float tie and couples to that side's tank net) and deletes its capacitors and its float tie. On the default layout each body net holds three capacitors of 265.6 fF in all (the ``tune`` run at tt of CIRUN).
+4. Magic puts each spiral's ``rm5`` body on a net of its own, which carries the body's capacitance to the substrate and its coupling to the met4 underpass. The model copies already hold Cs, Cox and the fringe, so the bench finds each body net (the one net that carries nothing but capacitors and signoff's float tie and couples to that side's tank net) and deletes its capacitors and its float tie. On the default layout each body net holds three capacitors of 265.6 fF in all (the ``tune`` run at tt of the CI run of 2026-12-26 on commit dbbf874 (``.ci/run`` on a clean clone of main with an empty HOME)).
 5. It scales every extracted wire resistor by the corner's met5 sheet resistance over the nominal one and by the met5 resistivity at the corner's temperature over that at 27 °C, at which Magic extracts. The VCO is extracted without wire resistance (see Sign-off), so the log of every run says ``scaled 0 wire resistors``.
 6. It stops the bench when any node of the cell reaches neither a driven pin nor ground through resistors, sources, MOS channels and junctions or the model copies. signoff's float ties do not count, since they would hide an open.
 
@@ -431,7 +431,7 @@ Layout
 
 .. image:: hopcoil_vco.png
 
-The picture was drawn by ``make picture`` (``klayout -zz -r doc/picture.py``) from the top cell built on commit 8d5af0e. The two spirals are mirror images about the axis of the core, the left one as ``layout/spiral.tcl`` draws it and the right one flipped, with their facing outer edges exactly ``vco(gap_um)`` (50 µm) apart, the gap that M was computed for. Both port pairs face the core. Every block sits in the strip between the spirals, at least 8 µm from each spiral's outer edge, which leaves 34 µm of width. The bounding box of the top cell is that of the two spirals, 442.54 µm × 198.42 µm, or 87809 µm² against the ``area`` row's 250000 µm² (``hopcoil_vco.area_um2`` in the sign-off run of CIRUN).
+The picture was drawn by ``make picture`` (``klayout -zz -r doc/picture.py``) from the top cell built on commit 8d5af0e. The two spirals are mirror images about the axis of the core, the left one as ``layout/spiral.tcl`` draws it and the right one flipped, with their facing outer edges exactly ``vco(gap_um)`` (50 µm) apart, the gap that M was computed for. Both port pairs face the core. Every block sits in the strip between the spirals, at least 8 µm from each spiral's outer edge, which leaves 34 µm of width. The bounding box of the top cell is that of the two spirals, 442.54 µm × 198.42 µm, or 87809 µm² against the ``area`` row's 250000 µm² (``hopcoil_vco.area_um2`` in the sign-off run of the CI run of 2026-12-26 on commit dbbf874 (``.ci/run`` on a clean clone of main with an empty HOME)).
 
 ==========  ===========================================================================  ===========================================
 Cell        Drawn as                                                                     Placement
@@ -460,44 +460,44 @@ Each generator reads its sizes through the strict size-file reader and stops wit
 Results after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Once the top cell has a layout, signoff holds every row of the VCO on the extraction of ``hopcoil_vco``. The figures are from the sign-off run of CIRUN, and the prediction that ``bin/hopcoil tank`` printed in the ``make`` step of the same run stands beside them in parentheses.
+Once the top cell has a layout, signoff holds every row of the VCO on the extraction of ``hopcoil_vco``. The figures are from the sign-off run of the CI run of 2026-12-26 on commit dbbf874 (``.ci/run`` on a clean clone of main with an empty HOME), and the prediction that ``bin/hopcoil tank`` printed in the ``make`` step of the same run stands beside them in parentheses.
 
 ========  ===============  ===============  ============  ===============  ============  ============  ==========
 Corner    f low (GHz)      f high (GHz)     overlap %     swing (V)        idd (mA)      gm_rp         stress (V)
 ========  ===============  ===============  ============  ===============  ============  ============  ==========
-tt        2.184 (2.131)    2.700 (2.705)    80.9 (79.7)   1.249 (1.240)    2.86 (2.94)   3.67 (3.94)   1.839
-tt_cold   2.189 (2.150)    2.697 (2.714)    78.7 (78.4)   1.420 (1.458)    2.90 (2.99)   4.42 (4.89)   1.851
-tt_hot    2.163 (2.100)    2.704 (2.690)    81.2 (81.4)   1.038 (0.998)    2.75 (2.83)   2.89 (3.02)   1.824
-ss_cold   2.142 (2.046)    2.710 (2.647)    72.8 (76.2)   0.984 (0.987)    2.55 (2.62)   3.52 (3.81)   1.835
-ss_hot    2.035 (1.973)    2.703 (2.603)    72.7 (79.8)   0.696 (0.683)    2.42 (2.50)   2.19 (2.26)   1.800
-ff_cold   2.210 (2.243)    2.674 (2.762)    83.4 (80.7)   1.705 (1.723)    3.38 (3.49)   5.24 (5.96)   1.874
-ff_hot    2.208 (2.216)    2.676 (2.751)    84.3 (82.2)   1.437 (1.427)    3.18 (3.28)   3.72 (3.97)   1.838
+tt        2.159 (2.109)    2.659 (2.672)    80.6 (79.4)   1.236 (1.228)    2.86 (2.94)   3.76 (3.78)   1.840
+tt_cold   2.164 (2.128)    2.655 (2.681)    78.2 (77.9)   1.407 (1.448)    2.89 (2.99)   4.52 (4.55)   1.851
+tt_hot    2.138 (2.077)    2.666 (2.656)    81.1 (81.1)   1.026 (0.986)    2.76 (2.83)   2.94 (2.95)   1.825
+ss_cold   2.119 (2.025)    2.673 (2.616)    72.2 (75.8)   0.975 (0.978)    2.56 (2.62)   3.60 (3.65)   1.833
+ss_hot    2.013 (1.952)    2.669 (2.572)    72.1 (79.5)   0.689 (0.675)    2.43 (2.50)   2.23 (2.24)   1.800
+ff_cold   2.180 (2.219)    2.630 (2.727)    83.2 (80.2)   1.712 (1.741)    3.38 (3.49)   5.38 (5.37)   1.876
+ff_hot    2.180 (2.191)    2.632 (2.715)    84.4 (81.8)   1.429 (1.427)    3.18 (3.28)   3.79 (3.80)   1.838
 ========  ===============  ===============  ============  ===============  ============  ============  ==========
 
-Every row holds at every corner, ``body_forward`` (at most 0.054 V, at ff_cold), ``area`` and the calibration rows included. ``cal_error`` is at most 0.79% over the 21 targets (ss_cold at 2.40 GHz), and 0.43% at ss_hot and 2.50 GHz, where band 0 settles 0.4% under the target. The 30 mismatch samples at tt and 2.40 GHz give ``cal_error_mc`` from 0.03% to 0.59%, and ``cal_reach`` is at least 1.03% (ff_hot at 2.50 GHz). The least margin of each row is below.
+Every row holds at every corner, ``body_forward`` (at most 0.053 V, at ff_cold), ``area`` and the calibration rows included. ``cal_error`` is at most 0.79% over the 21 targets (tt_cold at 2.40 GHz), and 0.02% at ss_hot and 2.50 GHz. The 30 mismatch samples at tt and 2.40 GHz give ``cal_error_mc`` from 0.03% to 0.80%, and ``cal_reach`` is at least 0.77% (tt_cold at 2.40 GHz). The least margin of each row is below.
 
 ==============  ============================  ===============  =============
 Row             Least figure                  at               Margin
 ==============  ============================  ===============  =============
-band_low        2.210 GHz (at most 2.30)      ff_cold          3.9%
-band_high       2.674 GHz (at least 2.50)     ff_cold          7.0%
-band_overlap    72.7% (at least 20)           ss_hot           264%
-core_current    3.38 mA (at most 4)           ff_cold          15.4%
-gm_rp           2.19 (at least 2)             ss_hot           9.3%
-swing           0.696 V (at least 0.6)        ss_hot           16.0%
-stress          1.874 V (at most 1.95)        ff_cold          0.076 V
-body_forward    0.054 V (at most 0.3)         ff_cold          82%
+band_low        2.180 GHz (at most 2.30)      ff_cold          5.2%
+band_high       2.630 GHz (at least 2.50)     ff_cold          5.2%
+band_overlap    72.1% (at least 20)           ss_hot           261%
+core_current    3.38 mA (at most 4)           ff_cold          15.5%
+gm_rp           2.23 (at least 2)             ss_hot           11.4%
+swing           0.689 V (at least 0.6)        ss_hot           14.8%
+stress          1.876 V (at most 1.95)        ff_cold          0.074 V
+body_forward    0.053 V (at most 0.3)         ff_cold          82%
 area            87809 µm² (at most 250000)    the cell         64.9%
-cal_error       0.79% (at most 1.5)           ss_cold, 2.40    47.5%
-cal_error_mc    0.59% (at most 1.5)           sample 15        61.0%
-cal_reach       1.03% (at least 0)            ff_hot, 2.50     1.03 points
+cal_error       0.79% (at most 1.5)           tt_cold, 2.40    47.1%
+cal_error_mc    0.80% (at most 1.5)           sample 10        46.9%
+cal_reach       0.77% (at least 0)            tt_cold, 2.40    0.77 points
 ==============  ============================  ===============  =============
 
-Three rows hold with less than 10%. ``band_low`` and ``band_high`` share the bank's span: band 0 at ``vco(vtune_cal)`` sets the top and must reach 2.50 GHz at ss_hot for calibration, band 15 sets the bottom at ff_cold, and any span added for margin widens every band step (see Band step). ``gm_rp`` holds 9.3% at ss_hot. Two more pair fingers would add about 8% to it and about 12 fF to each tank node, which would move band 0 at ``vco(vtune_cal)`` about 1% down at ss_hot, where ``cal_error`` at 2.50 GHz has 0.4% of shortfall already. The predicted figures put band 0 lower than the extraction does (2.60 against 2.70 GHz at ss_hot), because the extracted wiring, about 101 fF a node, is below the 110 fF allowance, and they put gm·R_tank 3% (ss_hot) to 14% (ff_cold) above the ``startup`` bench.
+Two rows hold with less than the 10% aimed at, ``band_low`` and ``band_high``, and neither can gain without the other losing. They share the bank's span: band 0 at ``vco(vtune_cal)`` sets the top and must reach 2.50 GHz at ss_hot for calibration, band 15 sets the bottom at ff_cold, and any span added for margin widens every band step (see Band step), which the varactor must then cover. ``stress`` holds 0.074 V, more than the 0.05 V aimed at. The prediction puts gm·R_tank within 1.4% of the ``startup`` bench at every corner (it ran 3% to 14% high before the pair's series resistance was counted, see Sizing the tank), and the top of the range within 3.7%, under the bench at the ss corners and over it at the ff corners.
 
-The bank fault ``tests/faults/switch_shorted.patch`` joins the drain and source of the switch of bit 0 on met1 in the bank generator, which merges ``bp0`` with ``bn0``, and ``lvs`` fails under it in the same sign-off run. The pair fault ``tests/faults/pair_width_halved.patch`` turns the second half of the pair's twins into dummies in the layout, and halves the width and fingers of both pair devices in the schematic. ``gm_rp`` falls to 1.69 at ss_hot under it (``signoff sim signoff/hopcoil.toml startup --corner ss_hot`` on a copy of commit 3d3f019 with the patch applied), so the fault is caught.
+The bank fault ``tests/faults/switch_shorted.patch`` joins the drain and source of the switch of bit 0 on met1 in the bank generator, which merges ``bp0`` with ``bn0``, and ``lvs`` fails under it in the same sign-off run. The pair fault ``tests/faults/pair_width_halved.patch`` turns the second half of the pair's twins into dummies in the layout, and halves the width and fingers of both pair devices in the schematic. ``gm_rp`` falls to 1.57 at ss_hot under it in the same sign-off run, so the fault is caught.
 
-The bank MSB faults ``tests/faults/msb_quarter.patch`` and ``tests/faults/msb_halved.patch`` draw bit 3 with 2 and with 4 of its 8 units on each side, and its switch with as many fingers, in the bank generator and in the schematic alike, so both still match in ``lvs``. Their opening lines give the threshold: W, the width of a band in steps, and the overlap (W − d)/W expected at d = 5 and d = 3, at every corner. After a change to the design, run ``signoff sim signoff/hopcoil.toml tune --samples 0`` and then ``tclsh tests/faults/msb_threshold.tcl -write`` to write them again. In the sign-off run of CIRUN, the quarter fault took ``band_overlap`` to QUARTER_SSHOT% at ss_hot and QUARTER_SSCOLD% at ss_cold, so it is caught. Under the halved fault the least overlap was HALVED_SSHOT%, at ss_hot, so that fault is not caught and stands in ``signoff/pending``. The measured figures lie above the (W − d)/W that the patches' opening lines expect at the ss corners, because the bank's steps are not even, so the formula is a guide only and the fault run decides. Note that ``signoff run --only faults`` alone first runs every row of the clean design again on one core and met its time-out in a development run, so run the faults with ``--only spec,faults``.
+The bank MSB faults ``tests/faults/msb_quarter.patch`` and ``tests/faults/msb_halved.patch`` draw bit 3 with 2 and with 4 of its 8 units on each side, and its switch with as many fingers, in the bank generator and in the schematic alike, so both still match in ``lvs``. Their opening lines give the threshold: W, the width of a band in steps, and the overlap (W − d)/W expected at d = 5 and d = 3, at every corner. After a change to the design, run ``signoff sim signoff/hopcoil.toml tune --samples 0`` and then ``tclsh tests/faults/msb_threshold.tcl -write`` to write them again. In the sign-off run of the CI run of 2026-12-26 on commit dbbf874 (``.ci/run`` on a clean clone of main with an empty HOME), the quarter fault took ``band_overlap`` to 2.7% at ss_hot and 17.0% at ss_cold, so it is caught. Under the halved fault the least overlap was 45.8%, at ss_hot, so that fault is not caught and stands in ``signoff/pending``. The measured figures lie above the (W − d)/W that the patches' opening lines expect at the ss corners, because the bank's steps are not even, so the formula is a guide only and the fault run decides. Note that ``signoff run --only faults`` alone first runs every row of the clean design again on one core and met its time-out in a development run, so run the faults with ``--only spec,faults``.
 
 Band calibration
 ----------------
@@ -580,7 +580,7 @@ Band step
 The design target is that half the largest band step at ``vco(vtune_cal)`` plus the count resolution (one edge in the 150 of a final window, 0.67%) stays under 1.0% at every corner, which would leave 0.5% of the 1.5% row as margin. The bank is already trimmed to what the rows need: the sizing sets it so that band 15 just reaches 2.30 GHz less the 1% edge margin at the fastest corner, and the fixed MIMs are at their least size. A 4-bit bank cannot reach the target for two reasons.
 
 - The count resolution leaves 0.33% for half a step, so no step may exceed 0.67%. Fifteen steps of 0.67% span a ratio of 1.105, while bands 0 and 15 must span 2.525/2.277 = 1.109 at one corner even if no corner moved the bands.
-- The corners do move them. In the prediction of the ``make`` step of CIRUN, band 0 at ``vco(vtune_cal)`` runs from 2.433 GHz (ss_hot) to 2.634 GHz (ff_cold) and band 15 from 1.991 to 2.274 GHz, so each corner's bank spans 1.16 (ff_cold) to 1.22 (ss_hot).
+- The corners do move them. In the prediction of the ``make`` step of the CI run of 2026-12-26 on commit dbbf874 (``.ci/run`` on a clean clone of main with an empty HOME), band 0 at ``vco(vtune_cal)`` runs from 2.433 GHz (ss_hot) to 2.634 GHz (ff_cold) and band 15 from 1.991 to 2.274 GHz, so each corner's bank spans 1.16 (ff_cold) to 1.22 (ss_hot).
 
 The same prediction gives half the largest step plus the count resolution as 1.27% at ff_cold to 1.46% at ss_hot, the best figure this bank reaches. Reaching 1.0% would take both a fifth bit and a longer final window, and a longer window lengthens every ``cal`` run.
 
@@ -637,7 +637,7 @@ Figure      Meaning
 ``rp_ohm``  q ωLs, the equivalent parallel resistance used for the tank
 ==========  ==============================================================
 
-The stretch row ``spiral_q`` asks for a Q of at least 6. The sign-off run of CIRUN gave the values below for the 7 nH spiral, which ``.ci/run`` prints from ``build/signoff/hopcoil/spec/values.csv``.
+The stretch row ``spiral_q`` asks for a Q of at least 6. The sign-off run of the CI run of 2026-12-26 on commit dbbf874 (``.ci/run`` on a clean clone of main with an empty HOME) gave the values below for the 7 nH spiral, which ``.ci/run`` prints from ``build/signoff/hopcoil/spec/values.csv``.
 
 =========  ================  =========
 Corner     res, cap, temp    ``q``
@@ -689,15 +689,15 @@ One repair was tried. With ss_lowrc_cold added as a corner of ``signoff/hopcoil.
 Run times
 ---------
 
-Times are wall-clock seconds from the CI run of 2026-12-25 on commit 01f4771 (``.ci/run`` on a clean clone of main with an empty HOME), on this machine, where nproc reports 8 cores. Its sign-off run holds every row on the extracted VCO.
+Times are wall-clock seconds from the CI run of 2026-12-26 on commit dbbf874 (``.ci/run`` on a clean clone of main with an empty HOME), on this machine, where nproc reports 8 cores. Its sign-off run holds every row on the extracted VCO, and its faults took 397 s of it, most of that the ``tune`` runs of the two MSB faults at seven corners each.
 
 ==============================================  =======
 Step                                            Time
 ==============================================  =======
-``make``                                        208 s
-``make test``                                   282 s
-``signoff run signoff/hopcoil.toml``            561 s
-whole ``.ci/run``                               1051 s
+``make``                                        188 s
+``make test``                                   400 s
+``signoff run signoff/hopcoil.toml``            968 s
+whole ``.ci/run``                               1556 s
 ==============================================  =======
 
 The extracted VCO runs about twice as slowly as its schematic, because Magic writes each finger as its own device and adds about 200 wiring capacitors. The slowdown k was measured on the first extraction of the whole VCO, before any block was tuned, with one run of each kind at tt by ``signoff sim signoff/hopcoil.toml BENCH --corner tt --samples 0`` (``--schematic`` for the schematic, and ``--at target_ghz=2.40`` for ``cal``) on commit 3f4e883, one run at a time with no other job running. The time is what the bench's log gives for ngspice.

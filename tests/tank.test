@@ -233,6 +233,12 @@ puts "tank: the command line refuses bad input"
 test tank-option-garbled "a garbled margin fails" -body {
     hopcoil::tank::size -margin ten -limits $limits
 } -returnCodes error -match glob -result {*option -margin must be a positive number, not 'ten'*}
+test tank-option-wire-cap-garbled "a garbled wiring allowance fails" -body {
+    hopcoil::tank::size -wire-cap 100fF -limits $limits
+} -returnCodes error -match glob -result {*option -wire-cap must be a positive number, not '100fF'*}
+test tank-option-lead-negative "a negative lead allowance fails" -body {
+    hopcoil::tank::size -lead-ohm -0.5 -limits $limits
+} -returnCodes error -match glob -result {*option -lead-ohm must be a positive number, not '-0.5'*}
 test tank-option-unknown "an unknown option fails" -body {
     hopcoil::tank::size -gain 2
 } -returnCodes error -match glob -result {*unknown option '-gain'*}
