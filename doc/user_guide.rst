@@ -667,9 +667,9 @@ ff_highrc_cold  ff       high, high  −40   1.8
 ff_highrc_hot   ff       high, high  125   1.8
 ==============  =======  ==========  ====  =====
 
-``make crossings`` builds the design and runs ``signoff/crossings.py``, which runs the ``model``, ``startup`` and ``tune`` benches at each crossing with ``signoff sim signoff/crossings.toml BENCH --corner NAME --samples 0 -j 1``, two runs at a time. It writes ``build/crossings/table.txt`` with the commit it ran on, each crossing's model files, each row's figure beside its limit and signoff's verdict, and the devices and band codes that set the ``tune`` figures. Every printed figure goes to ``build/crossings/figures.txt``, and each run keeps its folder under ``build/crossings/CORNER/BENCH/``. ``python3 signoff/crossings.py --table-only`` writes the table again from those folders.
+``make crossings`` builds the design and runs ``signoff/crossings.py``, which runs the ``model``, ``startup`` and ``tune`` benches at each crossing with ``signoff sim signoff/crossings.toml BENCH --corner NAME --samples 0 -j 1``, two runs at a time. It writes ``build/crossings/table.txt`` with the commit it ran on, the passives each crossing's benches took, each row's figure beside its limit and signoff's verdict, and the devices and band codes that set the ``tune`` figures. Every printed figure goes to ``build/crossings/figures.txt``, and each run keeps its folder under ``build/crossings/CORNER/BENCH/``. ``python3 signoff/crossings.py --table-only`` writes the table again from those folders.
 
-The script checks that each run took the crossing's models. signoff's header must include the transistor file of the corner's process and the kit's file for its res and cap, and the bench's log must name the same res and cap for the spiral model, because the benches fall back on the nominal passives when ``SIGNOFF_RES`` is unset. A missed row is a result and ends the script with status 0. A run that fails, a row that signoff could not measure, a missing or garbled log and a model file that does not match the corner end it with status 1, and the table lists each one.
+The script checks that each bench took the crossing's passives, because the benches fall back on the nominal passives when ``SIGNOFF_RES`` is unset: the bench's log must name the crossing's res and cap for the spiral model. A missed row is a result and ends the script with status 0. A run that fails, a row that signoff could not measure, a missing or garbled log and a bench that took other passives end it with status 1, and the table lists each one.
 
 The table below is from ``make crossings`` in the main checkout at commit 6352fb1 with the changes of commit 8d5af0e in place, 118 s for the 12 runs. Each cell gives the figure of the ``tune`` bench, or of ``startup`` for gm_rp and of ``model`` for Q.
 
@@ -727,4 +727,4 @@ Tests
 
 The capacitors of the spirals' body nets are left out, as the benches delete them. A garbled capacitor or MIM, an extraction without the two body nets, a missing device capacitance and a missing or garbled gm·R_tank must fail.
 
-``tests/crossings.test`` runs ``signoff/crossings.py`` with a stand-in for ``signoff sim`` on a scratch configuration with two crossings. It checks that no more than two runs overlap (one with ``--jobs 1``), that every run asks for one core, one thread and no samples, and the table's rows, verdicts and commit. A missed binding row with exit status 1 must end the script with status 0. It then breaks one file of a copy of the runs at a time: exit status 1 with no missed binding row, exit status 2 beside a missed row, a row not measured, judged twice, not judged or not expected, a garbled, non-finite or repeated figure, a missing log, a bench that took other passives or names none, a header with another process, passives, vdd or a temperature one degree off, and a missing or garbled record and configuration. Each must end the script with status 1. ``tests/msb_threshold.test`` holds ``tests/faults/msb_threshold.tcl``, which writes the threshold into the opening lines of both MSB patches, on hand band tables: W and the expected and measured overlaps by hand, an expected overlap of 19.9% and 20.1% against the 20% row, the corner of least overlap in both orders, and a missing, garbled, doubled, non-tuning, reversed, stale or schematic tune log, which must fail. A case that fails and stays in is listed with its reason in ``tests/misses``, and is reported as a listed miss without failing the run. The planted faults are patches in ``tests/faults/`` that ``signoff`` applies to a copy of the project: ``turn_dropped.patch`` drops the innermost turn, which ``check-layout`` must catch, ``met5_spacing.patch`` cuts a met5 spacing to 0.8 µm, which DRC must catch, and ``pair_width_halved.patch`` halves the width of the cross-coupled pair, which ``gm_rp`` must catch, and ``switch_shorted.patch`` shorts the switch of bit 0 in the bank's layout, which ``lvs`` must catch, and ``msb_quarter.patch`` and ``msb_halved.patch`` draw bit 3 of the bank with a quarter and with half of its units, which ``band_overlap`` must catch.
+``tests/crossings.test`` runs ``signoff/crossings.py`` with a stand-in for ``signoff sim`` on a scratch configuration with two crossings. It checks that no more than two runs overlap (one with ``--jobs 1``), that every run asks for one core, one thread and no samples, and the table's rows, verdicts and commit. A missed binding row with exit status 1 must end the script with status 0. It then breaks one file of a copy of the runs at a time: exit status 1 with no missed binding row, exit status 2 beside a missed row, a row not measured, judged twice, not judged or not expected, a garbled, non-finite or repeated figure, a missing log, a bench that took other passives or names none, and a missing or garbled record and configuration. Each must end the script with status 1. ``tests/msb_threshold.test`` holds ``tests/faults/msb_threshold.tcl``, which writes the threshold into the opening lines of both MSB patches, on hand band tables: W and the expected and measured overlaps by hand, an expected overlap of 19.9% and 20.1% against the 20% row, the corner of least overlap in both orders, and a missing, garbled, doubled, non-tuning, reversed, stale or schematic tune log, which must fail. A case that fails and stays in is listed with its reason in ``tests/misses``, and is reported as a listed miss without failing the run. The planted faults are patches in ``tests/faults/`` that ``signoff`` applies to a copy of the project: ``turn_dropped.patch`` drops the innermost turn, which ``check-layout`` must catch, ``met5_spacing.patch`` cuts a met5 spacing to 0.8 µm, which DRC must catch, and ``pair_width_halved.patch`` halves the width of the cross-coupled pair, which ``gm_rp`` must catch, and ``switch_shorted.patch`` shorts the switch of bit 0 in the bank's layout, which ``lvs`` must catch, and ``msb_quarter.patch`` and ``msb_halved.patch`` draw bit 3 of the bank with a quarter and with half of its units, which ``band_overlap`` must catch.

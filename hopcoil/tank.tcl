@@ -817,7 +817,7 @@ proc hopcoil::tank::plan {all sizes options rows} {
             "band_high: band 0 reaches [dict get $rows band_high] GHz at every corner even with the largest fixed capacitor"]
         # Where band 0 misses the top even with the least fixed capacitor,
         # keep the least, since nothing else the plan sizes raises band 0;
-        # the prediction then reports band_high as not met
+        # the command prints the shortfall as a note
         dict set sizes fix_cap_w [format %.4g [expr {max($steps - 1, $least) * $grid}]]
         dict set sizes fix_cap_l [dict get $sizes fix_cap_w]
 

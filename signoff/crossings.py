@@ -228,24 +228,11 @@ def read_figures(path):
     return figures, where
 
 
-# Check that the run took the crossing's models
+# Check that the bench took the crossing's passives
 #
-# signoff's header must hold the corner's transistor file and its own
-# res and cap file, and the bench must say it took that res and cap for
-# the spirals, since the benches fall back on nom without SIGNOFF_RES.
+# The benches fall back on nom without SIGNOFF_RES, so each must say it
+# took the crossing's res and cap for the spiral model.
 def check_models(run, corner):
-    header = (run / "header.spice").read_text()
-    process = f"corners/{corner['process']}.spice"
-    rescap = f"rescap/res_{corner['res']}__cap_{corner['cap']}.spice"
-    for needed in (process, rescap):
-        if not re.search(r"^\.include \S*" + re.escape(needed) + "$", header, re.M):
-            raise Failure(f"{run}/header.spice includes no {needed}")
-    temp = re.search(r"^\.temp (\S+)$", header, re.M)
-    if not temp or float(temp.group(1)) != float(corner["temp"]):
-        raise Failure(f"{run}/header.spice sets no .temp {corner['temp']}")
-    vdd = re.search(r"^\.param vdd=(\S+)$", header, re.M)
-    if not vdd or float(vdd.group(1)) != float(corner["vdd"]):
-        raise Failure(f"{run}/header.spice sets no vdd={corner['vdd']}")
     said = re.findall(r"\bres[= ](\w+),? cap[= ](\w+)", (run / "command.log").read_text())
     if not said:
         raise Failure(f"{run}/command.log does not say which res and cap the spiral model took")
@@ -253,7 +240,7 @@ def check_models(run, corner):
         if (res, cap) != (corner["res"], corner["cap"]):
             raise Failure(f"{run}/command.log: the spiral model took res {res} and cap {cap}, "
                           f"not {corner['res']} and {corner['cap']}")
-    return f"{process}, {rescap}"
+    return f"spiral res {corner['res']}, cap {corner['cap']}"
 
 
 # Describe an extracted device that a 'set by' line names

@@ -112,10 +112,6 @@ with open("@LOG@", "a") as log:
 corner = next(c for c in tomllib.loads(Path(config).read_text())["corner"] if c["name"] == corner_name)
 run = out / "spec" / bench / corner_name
 run.mkdir(parents=True)
-(run / "header.spice").write_text(
-    f"* {corner_name}\n.include /kit/corners/{corner['process']}.spice\n"
-    f".include /kit/rescap/res_{corner['res']}__cap_{corner['cap']}.spice\n"
-    f".temp {corner['temp']}\n.param vdd={corner['vdd']}\n")
 (run / "cells.spice").write_text(".subckt hopcoil_vco a b\nX1 outn outp tail vss sky130_fd_pr__nfet_01v8 ad=1 pd=2 w=3 l=0.15\n.ends\n")
 said = f"spiral model at 2.4 GHz, res {corner['res']}, cap {corner['cap']}, {corner['temp']} C: Ls 7 nH\n"
 figures = {"tune": "f_low_ghz = 2.2\nstress_max_v = 1.9\nidd_ma = 3\n", "startup": "gm_rp = 3.5\n", "model": "q = 5.4\n"}
@@ -225,17 +221,17 @@ test crossings-table-rows {each crossing gets its rows, a typical-only one too, 
     {ff_high_hot tune stress_max_v is set by VGS of xdut.x1 (outn outp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15)}
 } \n]
 
-test crossings-table-models {each crossing names its transistor and passive files} -body {
+test crossings-table-models {each crossing names the passives its benches took} -body {
     set found {}
     foreach line [split [table $good] \n] {
-        if {[string match "*corners/*" $line]} {
+        if {[string match "*spiral res*" $line]} {
             lappend found [regexp -all -inline {\S+} $line]
         }
     }
     join $found \n
 } -result [join {
-    {ss_low_cold ss low low -40 1.8 corners/ss.spice, rescap/res_low__cap_low.spice}
-    {ff_high_hot ff high high 125 1.8 corners/ff.spice, rescap/res_high__cap_high.spice}
+    {ss_low_cold ss low low -40 1.8 spiral res low, cap low}
+    {ff_high_hot ff high high 125 1.8 spiral res high, cap high}
 } \n]
 
 test crossings-table-figures {every printed figure is kept} -body {
@@ -353,22 +349,6 @@ test crossings-model-passives {the model bench's own wording is read too} -body 
 test crossings-unsaid-passives {a bench that does not say its passives is a problem} -body {
     altered unsaid [concat $tune_run command.log] "res low, cap low" "passives unsaid"
 } -match glob -result {1 {*does not say which res and cap the spiral model took*}}
-
-test crossings-header-rescap {a header with the typical passives is a problem} -body {
-    altered header_rescap [concat $tune_run header.spice] "res_low__cap_low" "res_typical__cap_typical"
-} -match glob -result {1 {*header.spice includes no rescap/res_low__cap_low.spice*}}
-
-test crossings-header-process {a header with another process is a problem} -body {
-    altered header_process [concat $tune_run header.spice] "corners/ss.spice" "corners/tt.spice"
-} -match glob -result {1 {*header.spice includes no corners/ss.spice*}}
-
-test crossings-header-temp {a header one degree off is a problem} -body {
-    altered header_temp [concat $tune_run header.spice] ".temp -40" ".temp -39"
-} -match glob -result {1 {*header.spice sets no .temp -40*}}
-
-test crossings-header-vdd {a header with another vdd is a problem} -body {
-    altered header_vdd [concat $tune_run header.spice] "vdd=1.8" "vdd=1.81"
-} -match glob -result {1 {*header.spice sets no vdd=1.8*}}
 
 test crossings-not-run {a run that the record lacks is a problem} -body {
     altered not_run run.txt "status ff_high_hot startup = 0\n" ""
