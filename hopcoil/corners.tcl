@@ -248,7 +248,7 @@ proc hopcoil::corners::header {corner args} {
         set root $::env(PDK_ROOT)
     }
     if {$kit eq ""} {
-        set kit sky130A
+        set kit [hopcoil::kit]
     }
     check $corner
     set folder [file join $root $kit libs.tech combined]

@@ -11,7 +11,7 @@ proc hopcoil::cosim::fail {message} {
 # Read and check the settings
 proc hopcoil::cosim::settings {path} {
     variable keys
-    set all [hopcoil::sizes::read $path]
+    set all [hopcoil::sizes::read $path 0]
     if {![dict exists $all cosim]} {
         fail "cosim: $path sets no cosim(...)"
     }

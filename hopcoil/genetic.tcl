@@ -4,7 +4,7 @@ namespace eval hopcoil::genetic {
     namespace export search fitness cumulate pick cross
     variable names {N Z L1 L2 w s}
     variable defaults {-genes {} -fixed {} -square 0 -step 0 -seed 1 -population 50 -generations 150
-        -pc 0.3 -pm 0.2 -a 0.05 -draws 100000 -halvings 20 -history 0}
+        -pc 0.3 -pm 0.2 -a 0.05 -draws 100000 -halvings 20 -history 0 -progress {}}
 }
 
 proc hopcoil::genetic::fail {message} {
@@ -263,6 +263,10 @@ proc hopcoil::genetic::search {process args} {
             fail "genetic: only [llength $population] of ${-population} start points met the constraints in ${-draws} draws; constraints: $described"
         }
         dict incr counts draws
+        if {${-progress} ne "" && [dict get $counts draws] % 1000 == 0} {
+            {*}${-progress} [dict create stage start draws [dict get $counts draws] found [llength $population] \
+                wanted ${-population} evaluations $evaluations]
+        }
         set individual [trial $layout $constraints [draw $layout state] evaluations]
         if {$individual ne ""} {
             lappend population $individual
@@ -333,6 +337,10 @@ proc hopcoil::genetic::search {process args} {
         set leader [lindex [rank [linsert $population 0 $elite]] 0]
         lappend best [dict get $leader q]
         lappend spent $evaluations
+        if {${-progress} ne ""} {
+            {*}${-progress} [dict create stage generation generation $generation generations ${-generations} \
+                q [dict get $leader q] evaluations $evaluations]
+        }
         if {${-history}} {
             lappend history [lmap individual $population {dict get $individual genes}]
         }

@@ -30,7 +30,7 @@ proc hopcoil::grid::steps {low high step} {
 # sum count as model evaluations.
 proc hopcoil::grid::search {process args} {
     lassign [hopcoil::constraints::options grid \
-        {-turns {1 2 3 4 5 6} -segments {0} -sides {} -widths {} -spaces {}} $args] mine options
+        {-turns {1 2 3 4 5 6} -segments {0} -sides {} -widths {} -spaces {} -progress {}} $args] mine options
     set constraints [hopcoil::constraints::new grid $process $mine]
     dict with options {}
     foreach name {-turns -segments -sides -widths -spaces} {
@@ -55,6 +55,10 @@ proc hopcoil::grid::search {process args} {
                 if {$w < $min_width - 1e-9} { continue }
                 foreach s ${-spaces} {
                     if {$s < $min_space - 1e-9} { continue }
+                    if {${-progress} ne ""} {
+                        {*}${-progress} [dict create stage grid N $N Z $Z w $w s $s evaluated $evaluated \
+                            q [expr {$best eq "" ? "none" : [dict get $best model q]}]]
+                    }
                     foreach side ${-sides} {
                         if {$side > $max_side + 1e-9} { continue }
                         incr evaluated

@@ -25,6 +25,9 @@ proc hopcoil::model::elements {geometry process f} {
     # Correct resistivity to the temperature
     set dt [expr {[dict get $process temp] - [dict get $process tref]}]
     set rho [expr {[dict get $process rho_ohm_m] * (1.0 + [dict get $process tc1] * $dt + [dict get $process tc2] * $dt * $dt)}]
+    if {$rho <= 0} {
+        fail "model: the kit's temperature fit of the metal gives a resistivity of $rho ohm m at [dict get $process temp] C, so the model does not hold there"
+    }
 
     # Find the skin depth and effective thickness
     set t [expr {$t_um * 1e-6}]
@@ -122,4 +125,18 @@ proc hopcoil::model::evaluate {geometry process f {ls ""}} {
         set ls [hopcoil::greenhouse::inductance $geometry [dict get $process t_um]]
     }
     return [quality $elements $ls]
+}
+
+# Find the self-resonant frequency at which the model's Q falls to zero
+#
+# Cp is taken at the frequency of the model, so the figure is near
+# rather than exact where the substrate branch moves with frequency.
+proc hopcoil::model::self_resonance {model} {
+    dict with model {}
+    set ctotal [expr {$cs + $cp}]
+    set headroom [expr {1.0 - $rs * $rs * $ctotal / $ls}]
+    if {$headroom <= 0} {
+        return 0.0
+    }
+    return [expr {sqrt($headroom / ($ls * $ctotal)) / (2.0 * acos(-1))}]
 }

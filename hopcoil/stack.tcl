@@ -26,14 +26,11 @@ proc hopcoil::stack::number {word path line} {
     return [expr {double($word)}]
 }
 
-# Read a kit's stack at nominal, high and low corners
-proc hopcoil::stack::read {args} {
+# Check that a kit has a reader and a folder under the root, and return the folder
+proc hopcoil::stack::check_kit {kit {root ""}} {
     variable kits
-    set options [dict merge [dict create -kit sky130A -root ""] $args]
-    set kit [dict get $options -kit]
-    set root [dict get $options -root]
     if {$root eq ""} {
-        if {![info exists ::env(PDK_ROOT)]} {
+        if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
             fail "stack: PDK_ROOT is not set"
         }
         set root $::env(PDK_ROOT)
@@ -45,6 +42,15 @@ proc hopcoil::stack::read {args} {
     if {![file isdirectory $folder]} {
         fail "stack: kit '$kit' not found in $folder"
     }
+    return $folder
+}
+
+# Read a kit's stack at nominal, high and low corners
+proc hopcoil::stack::read {args} {
+    set options [dict merge [dict create -kit [hopcoil::kit] -root ""] $args]
+    set kit [dict get $options -kit]
+    set folder [check_kit $kit [dict get $options -root]]
+    set root [file dirname $folder]
 
     set tech [file join $folder libs.tech magic $kit.tech]
     set combined [file join $folder libs.tech combined continuous]

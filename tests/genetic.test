@@ -405,16 +405,16 @@ foreach method {genetic grid} {
     } -result {1 1 0}
     test genetic-cli-garbled-$method "spiral -method $method exits non-zero on a garbled option" -body {
         lassign [hopcoil_run spiral -method $method -inductance 4e-9 -max-side 250x] status output
-        list $status [string match "*max-side must be a number*" $output]
+        list [expr {$status != 0}] [string match "*-max-side must be a positive number, not '250x'*" $output]
     } -result {1 1}
 }
 test genetic-cli-garbled-population "spiral exits non-zero on a garbled population" -body {
     lassign [hopcoil_run spiral -inductance 4e-9 -max-side 250 -population many] status output
-    list $status [string match "*-population must be a whole number*" $output]
+    list [expr {$status != 0}] [string match "*-population must be a whole number*" $output]
 } -result {1 1}
 test genetic-cli-bad-method "spiral exits non-zero on an unknown method" -body {
     lassign [hopcoil_run spiral -inductance 4e-9 -max-side 250 -method anneal] status output
-    list $status [string match "*-method must be genetic or grid*" $output]
+    list [expr {$status != 0}] [string match "*-method must be genetic or grid*" $output]
 } -result {1 1}
 
 cleanupTests

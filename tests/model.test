@@ -140,7 +140,7 @@ test model-cli-q "command line prints the model's Q" -body {
 } -result {0 ok}
 test model-cli-zero-frequency "command line exits non-zero at 0 Hz" -body {
     lassign [hopcoil_run model -sizes $sizes -freq 0] status output
-    list $status [string match "*frequency must be a positive number*" $output] [string match "*while executing*" $output]
+    list [expr {$status != 0}] [string match "*-freq must be a positive number, not '0'*" $output] [string match "*while executing*" $output]
 } -result {1 1 0}
 
 cleanupTests

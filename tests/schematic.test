@@ -360,9 +360,9 @@ test schematic-no-vco "a size file without the vco block fails" -body {
 } -result {1 1 0}
 
 test schematic-garbled-sizes "a garbled line in the size file fails before xschem runs" -body {
-    set path [sizes_without garbled.tcl {^$}]
+    set path [sizes_without garbled.tcl "^$hopcoil::sizes::marker\$"]
     set channel [open $path a]
-    puts $channel "set vco(extra) \{24"
+    puts $channel "set vco(extra) \{24\n$hopcoil::sizes::marker"
     close $channel
     lassign [netlist garbled $path] status output target
     list $status [string match "*garbled.tcl is not a number*" $output] [file exists $target]

@@ -3,9 +3,12 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set work [scratch sizes]
 
-# Write a size file from lines of text
-proc size_file {name lines} {
+# Write a size file from lines of text, with the end marker unless told not to
+proc size_file {name lines {ended 1}} {
     set path [file join $::work $name]
+    if {$ended} {
+        lappend lines $hopcoil::sizes::marker
+    }
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
@@ -85,6 +88,18 @@ test sizes-nan-value "NaN is not a number" -body {
 test sizes-empty-file "a file of comments only fails" -body {
     attempt [size_file empty.tcl {{# nothing}}]
 } -match glob -result {1 {HOPCOIL SIZES} {*holds no sizes}}
+test sizes-no-marker "a file without its end marker fails as cut short" -body {
+    attempt [size_file cut.tcl {{set spiral(N) 4} {set spiral(w) 6}} 0]
+} -match glob -result {1 {HOPCOIL SIZES} {*cut.tcl ends without its last line '# end of sizes', so it was cut short*}}
+test sizes-after-marker "a size after the end marker fails" -body {
+    attempt [size_file after.tcl {{set spiral(N) 4} {# end of sizes} {set spiral(w) 6}} 0]
+} -match glob -result {1 {HOPCOIL SIZES} {*line 3 of *after.tcl follows the end marker*}}
+test sizes-write-marker "the writer ends the file with the marker" -body {
+    set channel [open $roundtrip r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    lindex $lines end
+} -result {# end of sizes}
 test sizes-missing-file "a missing file fails" -body {
     attempt [file join $work absent.tcl]
 } -match glob -result [list 1 {HOPCOIL SIZES} "*cannot read [file join $work absent.tcl]"]
@@ -103,7 +118,7 @@ test sizes-get-missing-block "get fails on a missing block" -body {
 # Exit non-zero on a missing size file from the command line
 test sizes-cli-missing-file "command line exits non-zero on a missing size file" -body {
     lassign [hopcoil_run model -sizes [file join $work absent.tcl]] status output
-    list $status [string match "*cannot read*absent.tcl*" $output]
+    list [expr {$status != 0}] [string match "*cannot read*absent.tcl*" $output]
 } -result {1 1}
 
 test sizes-write-nan {the writer refuses a value its reader would refuse} -body {

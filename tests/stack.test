@@ -206,8 +206,9 @@ test stack-unknown-kit-api "reader refuses a made-up kit" -body {
     list [catch {hopcoil::stack::read -kit nokit} message] $message
 } -match glob -result [list 1 "*kit 'nokit'*[file join $env(PDK_ROOT) nokit]*"]
 test stack-unknown-kit-cli "command line exits non-zero on a made-up kit" -body {
-    hopcoil_run stack -kit nokit
-} -match glob -result "1 *kit 'nokit'*"
+    lassign [hopcoil_run stack -kit nokit] status output
+    list [expr {$status != 0}] [string match "*kit 'nokit'*" $output]
+} -result {1 1}
 
 # Refuse a root without the kit and a shell without PDK_ROOT
 file mkdir [file join $work empty]

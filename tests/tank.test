@@ -245,13 +245,13 @@ test tank-option-unknown "an unknown option fails" -body {
 test tank-no-spiral "a size file with no spiral block fails" -body {
     set path [file join $folder no_spiral.tcl]
     set channel [open $path w]
-    puts $channel "set vco(pair_w) 10"
+    puts $channel "set vco(pair_w) 10\n$hopcoil::sizes::marker"
     close $channel
     hopcoil::tank::size -sizes $path -limits $limits
 } -returnCodes error -match glob -result {*has no spiral block*}
 test tank-cli-garbled "the command line reports a garbled gap" -body {
     lassign [hopcoil_run tank -sizes [file join $folder no_spiral.tcl] -gap wide] status output
-    list $status [string match {*option -gap must be a positive number*} $output]
+    list [expr {$status != 0}] [string match {*-gap must be a positive number, not 'wide'*} $output]
 } -result {1 1}
 
 puts "tank: an infeasible target names its row"

@@ -63,3 +63,4 @@ set vco(bank_gate_l0) 5.6
 set vco(bank_gate_l1) 2.8
 set vco(bank_gate_l2) 1.4
 set vco(bank_gate_l3) 0.7
+# end of sizes

@@ -25,3 +25,4 @@ set vco(k) 0.01
 set vco(vtune_cal) 1.3
 set vco(vtune_high) 1.8
 set vco(vtune_low) 0.9
+# end of sizes

@@ -2,6 +2,51 @@
 
 hopcoil sizes on-chip square spirals and LC tanks on SKY130. It evaluates the lumped physical model of a spiral (Greenhouse inductance, skin-effect series resistance, oxide and substrate branches) and picks the geometry with the best Q at a target inductance, by the genetic algorithm of its reference paper or by a brute-force grid. It then sizes the tank and devices of a 2.4 GHz NMOS cross-coupled VCO from that spiral and from ngspice characterisation of the kit's devices at every corner. Every schematic and layout is generated from the size file it writes, so a new sizing run rebuilds the whole cell. The VCO's top cell `hopcoil_vco` places its blocks between the two spirals, and its benches run on the extraction of that layout. A band-select FSM in Verilog calibrates the band code, and the `cal` bench runs it against the transistor VCO through ngspice's `d_cosim`.
 
+## Set-up
+
+You need a Debian machine with these tools on `PATH`, at the versions with which hopcoil was last run:
+
+| Tool | Version |
+|---|---|
+| tclsh with tcllib | 8.6.16, tcllib 2.0 |
+| GNU Make | 4.4.1 |
+| Magic | 8.3.629 |
+| xschem | 3.4.7 |
+| ngspice, with its `vlnggen` script | 45 |
+| Verilator and g++ | 5.046, 12.4.0 |
+| Icarus Verilog (`iverilog`, `vvp`) | 13.0 |
+| Netgen | 1.5.321 |
+| KLayout, and `python3` with its `klayout` module | 0.30.8, Python 3.11.7 |
+| `signoff` | 1.6c |
+
+The sky130A kit must lie in `$PDK_ROOT/sky130A`. Set the two variables before you build:
+
+```
+export PDK_ROOT=/opt/pdk PDK=sky130A
+```
+
+Every command of hopcoil and the Makefile read the kit from `PDK`, and `-kit` on the command line takes precedence. A kit that is missing, or that hopcoil has no reader for, stops the command before any work with a message that names it.
+
+The `signoff` command is installed with the machine (`/usr/local/bin/signoff`), not with hopcoil. It reads the project's configuration in `signoff/hopcoil.toml` and compares the project's copy of the specification with the locked one in `../shared/lock`, so the clone must sit next to that folder. `.ci/run` installs the Debian packages that the flow needs (`tcl`, `tcllib`, `make`, `patch`, `g++`) with `apt-get` where they are missing, and KLayout's Python module with `pip`, then runs `make`, `make test` and the whole sign-off. It needs nothing from your home folder.
+
+In the CI run of 2026-12-26 on commit a79b3e0, on 8 cores, `make` took 204 s, `make test` took 377 s and `signoff run signoff/hopcoil.toml` took 910 s. `make test` ends with the line `N passed, N failed`, and it is green when no test failed. Cases that fail today are listed with their reasons in `tests/misses`, and they are printed but do not fail the run.
+
+The sign-off ends with `SIGNOFF OPEN` today, with exit status 0. That verdict means that every check that failed is on the list in `signoff/pending`, so the block is not signed off. Only a last line of `SIGNOFF PASS` is signed off. The report is `build/signoff/hopcoil/report.json`, the figures of every bench at every corner are in `build/signoff/hopcoil/spec/values.csv`, and each tool's script, command line and log lie under `build/signoff/hopcoil/`.
+
+### Your own spiral
+
+`make` sizes the VCO's spiral into `build/sizes.tcl`, and every netlist and layout of the VCO is built from that file. To size a spiral of your own, give it a size file of its own with `-out`, so that the VCO's is left as it was:
+
+```
+bin/hopcoil spiral -inductance 3e-9 -max-side 150 -freq 5e9 -out my_spiral.tcl
+bin/hopcoil model -sizes my_spiral.tcl
+bin/hopcoil netlist -sizes my_spiral.tcl -out my_spiral.spice
+```
+
+`model` and `netlist` take the frequency of the size file unless you give `-freq`. `spiral` refuses a design frequency at which the best spiral has no positive Q or lies above its own self-resonance. To rebuild the VCO around another spiral instead, give the Makefile's variables, for example `make INDUCTANCE=6e-9 MAX_SIDE=200`. A change of `FREQ`, `INDUCTANCE`, `MAX_SIDE` or `PDK` rebuilds the size file and everything made from it.
+
+Every size file ends with the line `# end of sizes`, and a file without it is refused as cut short. Each command checks its options and its output path before it starts, and `hopcoil COMMAND -help` lists its options with their defaults.
+
 ## Quick start
 
 ```
