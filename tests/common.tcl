@@ -56,3 +56,69 @@ proc bench_environment {dir {name tt}} {
         SIGNOFF_CAP=[string map {nom typ} [dict get $corner cap]] HOPCOIL_SIZES=[file join $::root build sizes.tcl] \
         HOPCOIL_SPIRAL=sizes]
 }
+
+# Copy the sources and the built outputs into a scratch tree that make finds made
+#
+# cp -a keeps every mtime, and make -t then marks each target as made, so
+# that a test of the Makefile waits for no sizing and no layout. Every
+# mtime is then moved 100 s back, so that a test can make a source newer
+# than its targets and still older than what make writes next. A tie left
+# by the whole seconds counts as made, as before.
+proc built_tree {name} {
+    set folder [scratch $name]
+    foreach part {Makefile bin hopcoil layout design rtl signoff doc} {
+        exec cp -a [file join $::root $part] $folder
+    }
+    file mkdir [file join $folder tests] [file join $folder build]
+    foreach part {cases fixtures} {
+        exec cp -a [file join $::root tests $part] [file join $folder tests]
+    }
+    foreach part {sizes.tcl spice gds cosim} {
+        set path [file join $::root build $part]
+        if {![file exists $path]} {
+            error "built_tree: $path is missing, so run make in $::root first"
+        }
+        exec cp -a $path [file join $folder build]
+    }
+    exec make -C $folder -t
+    foreach {path data} [snapshot $folder] {
+        set path $folder$path
+        file mtime $path [expr {[file mtime $path] - 100}]
+    }
+    return $folder
+}
+
+# Record the mtime and contents of every file under a folder
+proc snapshot {folder} {
+    set files [dict create]
+    set pending [list $folder]
+    while {[llength $pending] > 0} {
+        set pending [lassign $pending dir]
+        foreach path [lsort [glob -nocomplain -directory $dir *]] {
+            if {[file isdirectory $path]} {
+                lappend pending $path
+                continue
+            }
+            set channel [open $path rb]
+            set data [read $channel]
+            close $channel
+            dict set files [string range $path [string length $folder] end] [list [file mtime $path] $data]
+        }
+    }
+    return $files
+}
+
+# List the files that differ between two snapshots
+proc changed {before after} {
+    set names {}
+    foreach name [lsort -unique [concat [dict keys $before] [dict keys $after]]] {
+        if {![dict exists $before $name]} {
+            lappend names "new $name"
+        } elseif {![dict exists $after $name]} {
+            lappend names "gone $name"
+        } elseif {[dict get $before $name] ne [dict get $after $name]} {
+            lappend names "changed $name"
+        }
+    }
+    return $names
+}
