@@ -14,15 +14,49 @@ MAX_SIDE ?= 250
 COSIM_DIR ?= build/cosim
 COSIM_SOURCE ?= rtl/band_select.v
 
-MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+KIT := $(PDK_ROOT)/$(PDK)
+MAGICRC := $(KIT)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 BLOCKS := pair tail varactor bank fixcap clamp bias buffer
 # SIZES and GDS_DIR let a test draw a block from its own size file into its own folder
 SIZES ?= build/sizes.tcl
 GDS_DIR ?= build/gds
 BLOCK_GDS := $(foreach block,$(BLOCKS),$(GDS_DIR)/hopcoil_vco_$(block).gds)
-XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 PACKAGE := $(wildcard hopcoil/*.tcl)
+
+comma := ,
+SIZE_RECORD := build/sizes.values
+
+# Stop before any step when PDK names no kit under PDK_ROOT
+# Magic starts without a technology when its startup file is missing, and xschem without its symbols.
+ifneq ($(MAKECMDGOALS),clean)
+ifeq ($(strip $(PDK)),)
+$(error PDK is empty, and it must name a kit folder under PDK_ROOT ($(PDK_ROOT)))
+endif
+ifeq ($(realpath $(KIT)),)
+$(error PDK is $(PDK), and there is no kit folder $(KIT) under PDK_ROOT)
+endif
+KIT_MISSING := $(filter-out $(wildcard $(MAGICRC) $(XSCHEMRC)),$(MAGICRC) $(XSCHEMRC))
+ifneq ($(KIT_MISSING),)
+$(error PDK is $(PDK), and the kit folder $(KIT) holds no $(subst $() ,$(comma) ,$(strip $(patsubst $(KIT)/%,%,$(KIT_MISSING)))))
+endif
+
+# Record the values that the sizing reads, so that a change of them remakes the size file
+# The record is rewritten while make reads this file, and only when a value changed, so that make -q and make -n see the change.
+SIZE_VALUES := $(strip FREQ=$(FREQ) INDUCTANCE=$(INDUCTANCE) MAX_SIDE=$(MAX_SIDE) PDK=$(PDK) kit=$(realpath $(KIT)))
+ifneq ($(SIZE_VALUES),$(strip $(file <$(SIZE_RECORD))))
+$(shell mkdir -p build)
+$(file >$(SIZE_RECORD).part,$(SIZE_VALUES))
+$(shell mv -f $(SIZE_RECORD).part $(SIZE_RECORD))
+ifneq ($(.SHELLSTATUS),0)
+$(error cannot write $(SIZE_RECORD), which records the values of the size file)
+endif
+endif
+endif
+
+# Read a size file strictly, because xschem ignores a Tcl error in it and netlists with the sizes set before the error
+read_sizes = @printf 'lappend auto_path {%s}\npackage require hopcoil\nif {[catch {hopcoil::sizes::read {%s}} message]} {puts stderr $$message; exit 1}\n' $(CURDIR) $(1) | tclsh /dev/stdin
 
 all: build/sizes.tcl build/spice/hopcoil_spiral.spice build/spice/hopcoil_vco.spice build/gds/hopcoil_spiral.gds \
 	$(GDS_DIR)/hopcoil_vco.gds $(COSIM_DIR)/band_select.so
@@ -31,39 +65,50 @@ all: build/sizes.tcl build/spice/hopcoil_spiral.spice build/spice/hopcoil_vco.sp
 .DELETE_ON_ERROR:
 
 # Size spiral, then tank, so that a failed tank leaves no size file
-build/sizes.tcl: $(PACKAGE) bin/hopcoil signoff/hopcoil.limits.toml signoff/hopcoil.toml
+build/sizes.tcl: $(PACKAGE) bin/hopcoil signoff/hopcoil.limits.toml signoff/hopcoil.toml $(SIZE_RECORD)
 	bin/hopcoil spiral -freq $(FREQ) -inductance $(INDUCTANCE) -max-side $(MAX_SIDE) -out $@.part
 	bin/hopcoil tank -sizes $@.part
 	mv $@.part $@
 
+# Write the record again when make clean removed it earlier in the same run
+$(SIZE_RECORD):
+	$(shell mkdir -p $(dir $@))$(file >$@,$(SIZE_VALUES))
+
 # Netlist spiral with its sizes
 # xschem writes no netlist when ~/.xschem is missing, so it gets a HOME of its own under build/.
 # Undo stays in memory to let parallel xschem runs share that HOME.
+# Every netlist is written to a temporary name and renamed only when it passes its checks.
 build/spice/hopcoil_spiral.spice: design/hopcoil_spiral.sch design/hopcoil_spiral.sym build/sizes.tcl
 	mkdir -p build/spice build/xschem/.xschem
+	rm -f $(@:.spice=.part.spice)
+	$(call read_sizes,build/sizes.tcl)
 	HOME=$(CURDIR)/build/xschem xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1; source build/sizes.tcl' \
-	  -o build/spice --netlist_filename hopcoil_spiral.spice $<
-	@if grep -q '=?' $@; then echo "$@: a size is missing from build/sizes.tcl"; rm $@; exit 1; fi
+	  -o build/spice --netlist_filename $(notdir $(@:.spice=.part.spice)) $<
+	@if ! test -s $(@:.spice=.part.spice); then echo "$@: xschem wrote no netlist"; exit 1; fi
+	@if grep -q '=?' $(@:.spice=.part.spice); then echo "$@: a size is missing from build/sizes.tcl"; exit 1; fi
+	@if ! grep -q '^\.subckt hopcoil_spiral ' $(@:.spice=.part.spice); then \
+	  echo "$@: xschem wrote no hopcoil_spiral subcircuit"; exit 1; fi
+	mv $(@:.spice=.part.spice) $@
 
 # Netlist VCO with its sizes
 # SIZES, VCO_SCHEMATIC and VCO_NETLIST let a test netlist its own size file or schematic into its own folder.
 # Point XSCHEM_USER_LIBRARY_PATH at design/, because xschem looks for the spiral's symbol only in the current folder and the kit's paths.
-# Read the size file strictly first, because xschem ignores a Tcl error in it and netlists with the sizes set before the error.
 VCO_SCHEMATIC ?= design/hopcoil_vco.sch
 VCO_NETLIST ?= build/spice/hopcoil_vco.spice
+VCO_PART := $(basename $(VCO_NETLIST)).part.spice
 $(VCO_NETLIST): $(VCO_SCHEMATIC) design/hopcoil_vco.sym design/hopcoil_spiral.sch design/hopcoil_spiral.sym $(SIZES)
 	mkdir -p $(dir $@) build/xschem/.xschem
-	rm -f $@
-	@printf 'lappend auto_path {%s}\npackage require hopcoil\nif {[catch {hopcoil::sizes::read {%s}} message]} {puts stderr $$message; exit 1}\n' \
-	  $(CURDIR) $(SIZES) | tclsh /dev/stdin
+	rm -f $(VCO_PART)
+	$(call read_sizes,$(SIZES))
 	HOME=$(CURDIR)/build/xschem XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/design xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1; source $(SIZES)' \
-	  -o $(dir $@) --netlist_filename $(notdir $@) $<
-	@if ! test -s $@; then echo "$@: xschem wrote no netlist"; exit 1; fi
-	@if grep -q '=?' $@; then echo "$@: a size is missing from $(SIZES)"; grep '=?' $@ | head -n 4; rm $@; exit 1; fi
-	@if grep -q 'IS MISSING' $@ || ! grep -q '^\.subckt hopcoil_spiral ' $@; then \
-	  echo "$@: a symbol or the hopcoil_spiral subcircuit is missing"; grep 'IS MISSING' $@; rm $@; exit 1; fi
+	  -o $(dir $@) --netlist_filename $(notdir $(VCO_PART)) $<
+	@if ! test -s $(VCO_PART); then echo "$@: xschem wrote no netlist"; exit 1; fi
+	@if grep -q '=?' $(VCO_PART); then echo "$@: a size is missing from $(SIZES)"; grep '=?' $(VCO_PART) | head -n 4; exit 1; fi
+	@if grep -q 'IS MISSING' $(VCO_PART) || ! grep -q '^\.subckt hopcoil_spiral ' $(VCO_PART); then \
+	  echo "$@: a symbol or the hopcoil_spiral subcircuit is missing"; grep 'IS MISSING' $(VCO_PART); exit 1; fi
+	mv $(VCO_PART) $@
 
 # Draw spiral from its sizes
 # Every layout is written to a temporary name and renamed only when it holds its cell.
@@ -92,15 +137,19 @@ $(GDS_DIR)/hopcoil_vco.gds: layout/vco.tcl layout/lib.tcl $(BLOCK_GDS) build/gds
 # Build the band-select FSM for d_cosim with Verilator through ngspice's vlnggen
 # vlnggen ends without an error status when Verilator fails, so the rule checks for the library itself.
 # The flags file records the parameters that the cal bench must find.
+# The library is built in a folder beside COSIM_DIR, which takes its place only when the library is there.
+COSIM_PART := $(COSIM_DIR:%/=%).part
 $(COSIM_DIR)/band_select.so: $(COSIM_SOURCE) rtl/band_select.tcl hopcoil/cosim.tcl bin/hopcoil
 	@command -v verilator > /dev/null || { echo "$@: verilator is not on PATH, and ngspice's vlnggen needs it to build the FSM"; exit 1; }
 	@command -v ngspice > /dev/null || { echo "$@: ngspice is not on PATH, and its vlnggen builds the FSM"; exit 1; }
+	rm -rf $(COSIM_PART)
+	mkdir -p $(COSIM_PART)
+	bin/hopcoil cosim-flags -settings rtl/band_select.tcl > $(COSIM_PART)/band_select.flags
+	cd $(COSIM_PART) && ngspice vlnggen -- $$(cat band_select.flags) $(abspath $(COSIM_SOURCE)) < /dev/null > vlnggen.log 2>&1
+	@test -s $(COSIM_PART)/band_select.so || { echo "$@: vlnggen built no library; the end of $(COSIM_PART)/vlnggen.log:"; \
+	  tail -n 20 $(COSIM_PART)/vlnggen.log; exit 1; }
 	rm -rf $(COSIM_DIR)
-	mkdir -p $(COSIM_DIR)
-	bin/hopcoil cosim-flags -settings rtl/band_select.tcl > $(COSIM_DIR)/band_select.flags.part
-	cd $(COSIM_DIR) && ngspice vlnggen -- $$(cat band_select.flags.part) $(abspath $(COSIM_SOURCE)) < /dev/null > vlnggen.log 2>&1
-	@test -s $@ || { echo "$@: vlnggen built no library; the end of $(COSIM_DIR)/vlnggen.log:"; tail -n 20 $(COSIM_DIR)/vlnggen.log; exit 1; }
-	mv $(COSIM_DIR)/band_select.flags.part $(COSIM_DIR)/band_select.flags
+	mv $(COSIM_PART) $(COSIM_DIR)
 
 test: all
 	tclsh tests/all.tcl
@@ -118,8 +167,14 @@ crossings: all
 	python3 signoff/crossings.py
 
 # Draw the picture of the top cell for the user guide
+# KLayout draws into build/, and the picture replaces the user guide's only when it is a PNG file.
 picture: $(GDS_DIR)/hopcoil_vco.gds doc/picture.py
-	klayout -zz -r doc/picture.py -rd gds=$(GDS_DIR)/hopcoil_vco.gds -rd png=doc/hopcoil_vco.png
+	mkdir -p build
+	rm -f build/hopcoil_vco.part.png
+	klayout -zz -r doc/picture.py -rd gds=$(GDS_DIR)/hopcoil_vco.gds -rd png=build/hopcoil_vco.part.png
+	@if [ "$$(od -An -tx1 -N8 build/hopcoil_vco.part.png 2> /dev/null | tr -d ' \n')" != 89504e470d0a1a0a ]; then \
+	  echo "picture: KLayout wrote no PNG file to build/hopcoil_vco.part.png"; exit 1; fi
+	mv build/hopcoil_vco.part.png doc/hopcoil_vco.png
 
 clean:
 	rm -rf build

@@ -12,7 +12,8 @@ png = globals().get("png", "doc/hopcoil_vco.png")
 if "PDK_ROOT" not in os.environ:
     sys.stderr.write("picture: PDK_ROOT is not set, so the kit's layer colours can't be found\n")
     sys.exit(1)
-properties = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+kit = os.environ.get("PDK", "sky130A")
+properties = os.path.join(os.environ["PDK_ROOT"], kit, "libs.tech", "klayout", "tech", kit + ".lyp")
 
 # Check the inputs before drawing
 for path in (gds, properties):

@@ -15,6 +15,8 @@ Two commands cover normal use::
 
 ``make`` runs ``bin/hopcoil spiral -freq 2.4e9 -inductance 7e-9 -max-side 250`` and then ``bin/hopcoil tank`` on the same size file, netlists ``design/hopcoil_spiral.sch`` and ``design/hopcoil_vco.sch`` with xschem into ``build/spice/`` and draws ``build/gds/hopcoil_spiral.gds`` with ``layout/spiral.tcl`` and the VCO's top cell ``build/gds/hopcoil_vco.gds`` with ``layout/vco.tcl`` in Magic. A ``tank`` run whose prediction misses a row stops ``make`` and leaves no size file. ``signoff run signoff/hopcoil.toml`` is the sign-off, and only a run that ends in ``SIGNOFF PASS`` is signed off.
 
+``make`` stops before any step when ``PDK`` names no kit folder under ``PDK_ROOT``, or when that folder holds no Magic startup file or xschem startup file, and the message names the folder it looked in. It keeps ``FREQ``, ``INDUCTANCE``, ``MAX_SIDE``, ``PDK`` and the kit folder in ``build/sizes.values``, and a change of any of them sizes again and remakes everything drawn from the size file (for example ``make INDUCTANCE=3e-9 MAX_SIDE=150 FREQ=5e9``). The record is rewritten as soon as ``make`` reads other values, so that ``make -n`` and ``make -q`` report the sizing too. Note that such a run leaves the size file out of date for the earlier values as well. Every file that ``make`` writes goes to a temporary name and is renamed only when it passes its checks, so a failed step leaves the earlier file as it was.
+
 The subcommands of ``bin/hopcoil`` are listed below. Each prints its options with ``-help``.
 
 =================  ================================================================
@@ -610,7 +612,7 @@ One ``cal`` run at tt and 2.40 GHz simulates 222 ns, and ngspice took 36.3 s of 
 Layout check
 ------------
 
-``bin/hopcoil check-layout`` reads the GDS with KLayout's Python module (``hopcoil/layoutread.py`` under ``python3``) and flattens the named cell. Each connected piece of ``rm5`` (met5 under the kit's resistor marker) is one spiral. For each spiral it casts a ray from the centre of the bounding box to each side and merges the ``rm5`` it crosses into strips. The strips on each ray give the turns, the segment count, every width and every spacing, and the bounding box gives the outer size. The check fails when N or Z differs from the size file, or when any width, spacing or side differs by more than the 0.005 µm layout grid. The corner of the outer end and the direction in which the trace leaves it give the winding sense.
+``bin/hopcoil check-layout`` reads the GDS with KLayout's Python module (``hopcoil/layoutread.py`` under ``python3``) and flattens the named cell. Each connected piece of ``rm5`` (met5 under the kit's resistor marker) is one spiral. For each spiral it casts a ray from the centre of the bounding box to each side and merges the ``rm5`` it crosses into strips. The strips on each ray give the turns, the segment count, every width and every spacing, and the bounding box gives the outer size. The check fails when N or Z differs from the size file, or when any width, spacing or side differs by more than the 0.005 µm layout grid. ``-grid`` sets that grid, and it must lie above 0 and under 0.01 µm. The spiral command writes lengths on a 0.01 µm step, so a grid of a whole step would pass a spiral drawn one step off its size file. The corner of the outer end and the direction in which the trace leaves it give the winding sense.
 
 On ``hopcoil_vco`` (``-cell hopcoil_vco``, where ``-spirals`` is 2) it also holds the pair to what the sizing assumed:
 
@@ -618,7 +620,7 @@ On ``hopcoil_vco`` (``-cell hopcoil_vco``, where ``-spirals`` is 2) it also hold
 - the gap between their facing outer edges equals ``vco(gap_um)``,
 - the right spiral's ``rm5`` equals the left one's mirrored about the line halfway across the gap, and the two are aligned at top and bottom.
 
-Gap, mirror error and alignment are held to half a grid step (0.0025 µm), so a spiral moved by one grid step fails. The check also fails on any closed loop in the tap or in li1 to met5 (a merged shape with a hole), and on any diffusion, tap, n-well, poly or MIM shape closer than 8 µm to a spiral's bounding box. A missing, third, translated or rotated spiral fails, and so do a missing, empty or garbled GDS, a cell that the GDS does not hold and a garbled size file. On the built top cell it prints a gap of 50.0000 µm, a mirror error of 0, no loops and the nearest tap at 8.0000 µm (the ring), and passes.
+Gap, mirror error and alignment are held to half a grid step (0.0025 µm), so a spiral moved by one grid step fails. The check also fails on any closed loop in the tap or in li1 to met5 (a merged shape with a hole), and on any diffusion, tap, n-well, poly or MIM shape closer than 8 µm to a spiral's bounding box. A missing, third, translated or rotated spiral fails, and so do a missing, empty or garbled GDS, a cell that the GDS does not hold (the message lists the cells it does hold) and a garbled size file. On the built top cell it prints a gap of 50.0000 µm, a mirror error of 0, no loops and the nearest tap at 8.0000 µm (the ring), and passes.
 
 Sign-off
 --------
@@ -727,4 +729,4 @@ Tests
 
 The capacitors of the spirals' body nets are left out, as the benches delete them. A garbled capacitor or MIM, an extraction without the two body nets, a missing device capacitance and a missing or garbled gm·R_tank must fail.
 
-``tests/crossings.test`` runs ``signoff/crossings.py`` with a stand-in for ``signoff sim`` on a scratch configuration with two crossings. It checks that no more than two runs overlap (one with ``--jobs 1``), that every run asks for one core, one thread and no samples, and the table's rows, verdicts and commit. A missed binding row with exit status 1 must end the script with status 0. It then breaks one file of a copy of the runs at a time: exit status 1 with no missed binding row, exit status 2 beside a missed row, a row not measured, judged twice, not judged or not expected, a garbled, non-finite or repeated figure, a missing log, a bench that took other passives or names none, and a missing or garbled record and configuration. Each must end the script with status 1. ``tests/msb_threshold.test`` holds ``tests/faults/msb_threshold.tcl``, which writes the threshold into the opening lines of both MSB patches, on hand band tables: W and the expected and measured overlaps by hand, an expected overlap of 19.9% and 20.1% against the 20% row, the corner of least overlap in both orders, and a missing, garbled, doubled, non-tuning, reversed, stale or schematic tune log, which must fail. A case that fails and stays in is listed with its reason in ``tests/misses``, and is reported as a listed miss without failing the run. The planted faults are patches in ``tests/faults/`` that ``signoff`` applies to a copy of the project: ``turn_dropped.patch`` drops the innermost turn, which ``check-layout`` must catch, ``met5_spacing.patch`` cuts a met5 spacing to 0.8 µm, which DRC must catch, and ``pair_width_halved.patch`` halves the width of the cross-coupled pair, which ``gm_rp`` must catch, and ``switch_shorted.patch`` shorts the switch of bit 0 in the bank's layout, which ``lvs`` must catch, and ``msb_quarter.patch`` and ``msb_halved.patch`` draw bit 3 of the bank with a quarter and with half of its units, which ``band_overlap`` must catch.
+``tests/crossings.test`` runs ``signoff/crossings.py`` with a stand-in for ``signoff sim`` on a scratch configuration with two crossings. It checks that no more than two runs overlap (one with ``--jobs 1``), that every run asks for one core, one thread and no samples, and the table's rows, verdicts and commit. A missed binding row with exit status 1 must end the script with status 0. It then breaks one file of a copy of the runs at a time: exit status 1 with no missed binding row, exit status 2 beside a missed row, a row not measured, judged twice, not judged or not expected, a garbled, non-finite or repeated figure, a missing log, a bench that took other passives or names none, and a missing or garbled record and configuration. Each must end the script with status 1. ``tests/msb_threshold.test`` holds ``tests/faults/msb_threshold.tcl``, which writes the threshold into the opening lines of both MSB patches, on hand band tables: W and the expected and measured overlaps by hand, an expected overlap of 19.9% and 20.1% against the 20% row, the corner of least overlap in both orders, and a missing, garbled, doubled, non-tuning, reversed, stale or schematic tune log, which must fail. The four ``tests/input_*.test`` files give ``make`` and ``check-layout`` bad input on scratch copies of the built tree under ``build/tests/``: ``PDK=nokit``, a ``PDK_ROOT`` without the kit and kit folders without one of the startup files, a failed step of every rule (a missing size in each netlist, Verilog that Verilator rejects, a paper study that stops, a picture script that fails or writes no PNG, a layout step that writes an empty GDS or one without its cell), each sizing value changed alone, another kit and a garbled or missing record of the values, a grid of 1e6, −1, 0, 0.01 and abc and one of 0.0099 µm, and an empty file, a text file, a folder and a GDS without the named cell. A case that fails and stays in is listed with its reason in ``tests/misses``, and is reported as a listed miss without failing the run. The planted faults are patches in ``tests/faults/`` that ``signoff`` applies to a copy of the project: ``turn_dropped.patch`` drops the innermost turn, which ``check-layout`` must catch, ``met5_spacing.patch`` cuts a met5 spacing to 0.8 µm, which DRC must catch, and ``pair_width_halved.patch`` halves the width of the cross-coupled pair, which ``gm_rp`` must catch, and ``switch_shorted.patch`` shorts the switch of bit 0 in the bank's layout, which ``lvs`` must catch, and ``msb_quarter.patch`` and ``msb_halved.patch`` draw bit 3 of the bank with a quarter and with half of its units, which ``band_overlap`` must catch.

@@ -10,9 +10,16 @@ proc hopcoil::gds::fail {message} {
 
 # List the structure names of a GDS file
 #
-# Each record starts with its length and type. The file must open with a
-# HEADER record and hold records whose lengths add up to its size.
+# Each record starts with its length, type and data type. The file must
+# open with the 6-byte HEADER record and hold records whose lengths add up
+# to its size.
 proc hopcoil::gds::cells {path} {
+    if {![file exists $path]} {
+        fail "gds: cannot read $path"
+    }
+    if {![file isfile $path]} {
+        fail "gds: $path is not a file"
+    }
     if {![file readable $path]} {
         fail "gds: cannot read $path"
     }
@@ -20,11 +27,11 @@ proc hopcoil::gds::cells {path} {
     set data [read $channel]
     close $channel
     set size [string length $data]
-    if {$size < 4} {
+    if {$size < 6} {
         fail "gds: $path is empty or too short to be GDS"
     }
-    binary scan $data Su1cu1 length type
-    if {$type != 0x00 || $length < 4} {
+    binary scan $data Su1cu1cu1 length type kind
+    if {$length != 6 || $type != 0x00 || $kind != 0x02} {
         fail "gds: $path does not start with a GDS header"
     }
     set names {}

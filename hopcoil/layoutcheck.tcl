@@ -17,6 +17,9 @@ proc hopcoil::layoutcheck::fail {message} {
 # metals, then the nearest shape of each keep-out layer to each spiral.
 proc hopcoil::layoutcheck::read_layout {gds cell {folder ""}} {
     variable reader
+    if {[file isdirectory $gds]} {
+        fail "check-layout: $gds is a folder, not a GDS file"
+    }
     if {![file isfile $gds] || ![file readable $gds]} {
         fail "check-layout: cannot read $gds"
     }
@@ -360,13 +363,16 @@ proc hopcoil::layoutcheck::box_text {box} {
     return [format "(%.4f, %.4f)-(%.4f, %.4f)" {*}$box]
 }
 
-# Check the spirals of a cell, their pairing, loops and keep-out
+# Check the options of check, naming each bad one with its value
 #
-# Each spiral is held to the size file within the grid. The gap, the
-# mirror error and the alignment of a pair are held within half a grid
-# step, so a whole step on the grid fails and rounding alone passes. The
-# result holds what was read and the list of misses.
-proc hopcoil::layoutcheck::check {gds cell sizes args} {
+# The grid must stay under 0.01 um. The spiral command writes lengths on a
+# 0.01 um step and the layout rounds them to the kit's 0.005 um grid, so
+# a tolerance of a whole step would pass a spiral drawn one step off its
+# size file.
+proc hopcoil::layoutcheck::settings {cell args} {
+    if {[llength $args] % 2 != 0} {
+        fail "check-layout: options come in pairs, not '$args'"
+    }
     set options [dict merge {-grid 0.005 -keepout 8.0 -spirals ""} $args]
     dict for {key value} $options {
         if {$key ni {-grid -keepout -spirals}} {
@@ -374,20 +380,33 @@ proc hopcoil::layoutcheck::check {gds cell sizes args} {
         }
     }
     set grid [dict get $options -grid]
+    if {![hopcoil::finite $grid] || $grid <= 0 || $grid >= 0.01} {
+        fail "check-layout: -grid must be a number of um above 0 and under 0.01, not '$grid'"
+    }
+    set keepout [dict get $options -keepout]
+    if {![hopcoil::finite $keepout] || $keepout < 0} {
+        fail "check-layout: -keepout must be a number of um from 0 up, not '$keepout'"
+    }
+    if {[dict get $options -spirals] eq ""} {
+        dict set options -spirals [expected $cell]
+    }
+    if {[dict get $options -spirals] ni {1 2}} {
+        fail "check-layout: -spirals must be 1 or 2, not '[dict get $options -spirals]'"
+    }
+    return $options
+}
+
+# Check the spirals of a cell, their pairing, loops and keep-out
+#
+# Each spiral is held to the size file within the grid. The gap, the
+# mirror error and the alignment of a pair are held within half a grid
+# step, so a whole step on the grid fails and rounding alone passes. The
+# result holds what was read and the list of misses.
+proc hopcoil::layoutcheck::check {gds cell sizes args} {
+    set options [settings $cell {*}$args]
+    set grid [dict get $options -grid]
     set keepout [dict get $options -keepout]
     set want [dict get $options -spirals]
-    if {![hopcoil::finite $grid] || $grid <= 0} {
-        fail "check-layout: the grid must be a positive number of um, not '$grid'"
-    }
-    if {![hopcoil::finite $keepout] || $keepout < 0} {
-        fail "check-layout: the keep-out must be a number of um, not '$keepout'"
-    }
-    if {$want eq ""} {
-        set want [expected $cell]
-    }
-    if {$want ni {1 2}} {
-        fail "check-layout: a cell holds 1 or 2 spirals, not '$want'"
-    }
     set layout [read_layout $gds $cell]
     set records [dict get $layout spirals]
     set count [dict size $records]

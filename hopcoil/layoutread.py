@@ -117,8 +117,12 @@ def main():
         fail("%s holds no cell" % path)
     cell = layout.cell(name)
     if cell is None:
-        tops = ", ".join(sorted(top.name for top in layout.top_cells()))
-        fail("%s has no cell %s (its top cells: %s)" % (path, name, tops))
+        tops = sorted(top.name for top in layout.top_cells())
+        below = sorted(each.name for each in layout.each_cell() if each.name not in tops)
+        held = "%d %s, %s at the top" % (layout.cells(), "cell" if layout.cells() == 1 else "cells", ", ".join(tops))
+        if below:
+            held += " and %s below" % ", ".join(below)
+        fail("%s has no cell %s (it holds %s)" % (path, name, held))
     dbu = layout.dbu
     print("dbu %.9g" % dbu)
     print("cell %s" % name)

@@ -12,6 +12,10 @@ if {[catch {hopcoil::gds::cells $path} names]} {
     puts stderr $names
     exit 1
 }
+if {[llength $names] == 0} {
+    puts stderr "gds: $path holds no cell at all, so none named $cell"
+    exit 1
+}
 if {$cell ni $names} {
     puts stderr "gds: $path holds no cell $cell (it holds [join $names {, }])"
     exit 1

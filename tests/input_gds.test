@@ -32,6 +32,7 @@ puts "writing the bad GDS files into $folder"
 set empty [written empty.gds ""]
 set text [written text.gds "not a stream file\n"]
 set odd_header [written odd_header.gds [binary format H* 000600030005000404000000]]
+set no_cells [written no_cells.gds [binary format H* 00060002025800040400]]
 file mkdir [file join $folder folder.gds]
 
 test input-gds-empty {an empty file is called empty} -body {
@@ -51,7 +52,7 @@ test input-gds-inner-cells {a missing cell is listed against every cell, not onl
 } -result {1 1 1 1}
 
 test input-gds-folder {a folder given as the GDS is named} -body {
-    check_says [file join $folder folder.gds] {"*folder.gds*" "*met5*"}
+    check_says [file join $folder folder.gds] {"*folder.gds is a folder, not a GDS file*" "*met5*"}
 } -result {1 1 0}
 
 # Give make's cell test the same files
@@ -65,6 +66,10 @@ test input-has-cell-text {make's cell test calls a text file not a GDS} -body {
 
 test input-has-cell-odd-header {make's cell test refuses a HEADER record of the wrong form} -body {
     has_cell_says $odd_header hopcoil_spiral {"*odd_header.gds does not start with a GDS header*"}
+} -result {1 1}
+
+test input-has-cell-none {make's cell test says when a GDS holds no cell at all} -body {
+    has_cell_says $no_cells hopcoil_spiral {"*no_cells.gds holds no cell at all*"}
 } -result {1 1}
 
 test input-has-cell-other {make's cell test names the missing cell and the cells the file holds} -body {

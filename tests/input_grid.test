@@ -75,6 +75,10 @@ test input-keepout-negative {a keep-out of -1 is refused and named} -body {
     check_says $sizes_path {"*-keepout*'-1'*"} -keepout -1
 } -result {1 1}
 
+test input-keepout-zero {a keep-out of 0 is taken} -body {
+    check_says $sizes_path {"*check-layout PASS"} -keepout 0
+} -result {0 1}
+
 test input-spirals-garbled {a spiral count of 3 is refused and named} -body {
     check_says $sizes_path {"*-spirals*'3'*"} -spirals 3
 } -result {1 1}

@@ -81,6 +81,11 @@ test input-kit-no-xschemrc {a kit folder without xschem's startup file is named}
     list $status [string match "*[file join $half nokit]*xschemrc*" $output] [string match "*magicrc*" $output]
 } -result {1 1 0}
 
+test input-kit-empty {an empty PDK is named} -body {
+    lassign [make_in $tree {PDK=}] status output
+    list $status [string match "*PDK is empty*$kit_root*" $output]
+} -result {1 1}
+
 test input-kit-clean {make clean needs no kit} -body {
     lassign [make_in $tree {PDK=nokit} -n clean] status output
     list $status [string match "*rm -rf build*" $output]
@@ -159,6 +164,17 @@ foreach {name code} {fails 1 junk 0} {
         list $status [lsearch -all -inline -not -glob [changed $before [snapshot [file join $tree doc]]] "changed /picture.py"]
     } -result {1 {}}
 }
+
+test input-kit-picture-good {the picture script of the project replaces the picture with a PNG file} -body {
+    set tree [failed_step picture_good]
+    set picture [file join $tree doc hopcoil_vco.png]
+    file delete $picture
+    lassign [make_in $tree {} picture] status output
+    set channel [open $picture rb]
+    set head [read $channel 8]
+    close $channel
+    list $status [binary encode hex $head] [glob -nocomplain -directory [file join $tree build] *.part.png]
+} -result {0 89504e470d0a1a0a {}}
 
 # Stand in for Magic with a script that writes a given file as the layout
 foreach {name written pattern} [list empty "" "*is empty*" other_cell [file join $root build gds hopcoil_vco_fixcap.gds] \

@@ -85,4 +85,17 @@ test input-values-garbled {FREQ=abc stops the sizing, names -freq and keeps the 
         [lsearch -all -inline -not -regexp [changed $before [snapshot [file join $tree build]]] {^(new|changed) /sizes\.values}]
 } -result {1 1 {}}
 
+# Clean the tree last, since every earlier case needs it built
+test input-values-after-clean {make clean before the record in the same run writes the record again} -body {
+    mark
+    set channel [open $record r]
+    set before [read $channel]
+    close $channel
+    set status [catch {exec make -C $tree clean build/sizes.values < /dev/null 2>@1} output]
+    set channel [open $record r]
+    set after [read $channel]
+    close $channel
+    list $status [file exists [file join $tree build gds]] [expr {$after eq $before}] [string match "FREQ=2.4e9 *" $after]
+} -result {0 0 1 1}
+
 cleanupTests

@@ -201,7 +201,7 @@ test layout-vco-spirals-two {the lone spiral cell read as a pair fails} -body {
     list $status [string match "*holds 1 spiral (connected pieces of rm5), and it must hold 2*" $output]
 } -result {1 1}
 test layout-vco-spirals-garbled {a spiral count of 3 is refused} -body {
-    vco_says pair {"*a cell holds 1 or 2 spirals, not '3'*"} -spirals 3
+    vco_says pair {"*-spirals must be 1 or 2, not '3'*"} -spirals 3
 } -result {1 1}
 
 # Close the tap ring around the core
@@ -259,7 +259,7 @@ test layout-vco-no-cell {a GDS without cells fails} -body {
 } -result {1 1 0}
 test layout-vco-wrong-cell {a GDS without the named cell fails} -body {
     lassign [hopcoil_run check-layout -gds $gds -cell hopcoil_vco -sizes $sizes_path] status output
-    list $status [string match "*hopcoil_spiral.gds has no cell hopcoil_vco (its top cells: hopcoil_spiral)*" $output] \
+    list $status [string match "*hopcoil_spiral.gds has no cell hopcoil_vco (it holds 1 cell, hopcoil_spiral at the top)*" $output] \
         [string match "*met5*" $output]
 } -result {1 1 0}
 
