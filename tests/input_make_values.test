@@ -3,8 +3,8 @@
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set kit_root $env(PDK_ROOT)
-puts "input_values: copying the built tree"
-set tree [built_tree input_values]
+puts "input_make_values: copying the built tree"
+set tree [built_tree input_make_values]
 set sizes [file join $tree build sizes.tcl]
 set record [file join $tree build sizes.values]
 

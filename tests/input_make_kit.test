@@ -26,13 +26,13 @@ proc freshen {path} {
     file mtime $path [expr {[clock seconds] - 10}]
 }
 
-puts "input_kit: copying the built tree"
-set tree [built_tree input_kit]
+puts "input_make_kit: copying the built tree"
+set tree [built_tree input_make_kit]
 
 # Run make with a wrong kit on a tree whose spiral layout is out of date
 freshen [file join $tree layout spiral.tcl]
 set before [snapshot $tree]
-puts "input_kit: make with PDK=nokit"
+puts "input_make_kit: make with PDK=nokit"
 lassign [make_in $tree {PDK=nokit}] nokit_status nokit_output
 
 test input-kit-nokit-stops {make with PDK=nokit stops and names PDK and the folder it looked for} -body {
@@ -48,7 +48,7 @@ test input-kit-nokit-untouched {make with PDK=nokit leaves every file as it was}
     changed $before [snapshot $tree]
 } -result {}
 
-puts "input_kit: make with the right kit"
+puts "input_make_kit: make with the right kit"
 lassign [make_in $tree {}] good_status good_output
 
 test input-kit-right-kit {make with the right kit then redraws the spiral with its cell} -body {
@@ -93,8 +93,8 @@ test input-kit-clean {make clean needs no kit} -body {
 
 # Fail each step on a built tree, which must keep its earlier output
 proc failed_step {name} {
-    set tree [built_tree input_kit_$name]
-    puts "input_kit: failing the $name step in $tree"
+    set tree [built_tree input_make_kit_$name]
+    puts "input_make_kit: failing the $name step in $tree"
     return $tree
 }
 
