@@ -35,23 +35,23 @@ set before [snapshot $tree]
 puts "input_make_kit: make with PDK=nokit"
 lassign [make_in $tree {PDK=nokit}] nokit_status nokit_output
 
-test input-kit-nokit-stops {make with PDK=nokit stops and names PDK and the folder it looked for} -body {
+test input-make-kit-nokit-stops {make with PDK=nokit stops and names PDK and the folder it looked for} -body {
     list $nokit_status [string match "*PDK*nokit*[file join $kit_root nokit]*" $nokit_output]
 } -result {1 1}
 
-test input-kit-nokit-early {make with PDK=nokit runs no step} -body {
+test input-make-kit-nokit-early {make with PDK=nokit runs no step} -body {
     list [string match "*magic*" $nokit_output] [string match "*xschem*" $nokit_output] \
         [string match "*hopcoil spiral*" $nokit_output]
 } -result {0 0 0}
 
-test input-kit-nokit-untouched {make with PDK=nokit leaves every file as it was} -body {
+test input-make-kit-nokit-untouched {make with PDK=nokit leaves every file as it was} -body {
     changed $before [snapshot $tree]
 } -result {}
 
 puts "input_make_kit: make with the right kit"
 lassign [make_in $tree {}] good_status good_output
 
-test input-kit-right-kit {make with the right kit then redraws the spiral with its cell} -body {
+test input-make-kit-right-kit {make with the right kit then redraws the spiral with its cell} -body {
     set spiral [file join $tree build gds hopcoil_spiral.gds]
     list $good_status [expr {"hopcoil_spiral" in [hopcoil::gds::cells $spiral]}] \
         [expr {[file mtime $spiral] >= [file mtime [file join $tree layout spiral.tcl]]}] \
@@ -59,7 +59,7 @@ test input-kit-right-kit {make with the right kit then redraws the spiral with i
 } -result {0 1 1 0}
 
 # Point PDK_ROOT at folders that hold no kit, or half of one
-test input-kit-no-root {a PDK_ROOT without the kit is named with the folder looked for} -body {
+test input-make-kit-no-root {a PDK_ROOT without the kit is named with the folder looked for} -body {
     set empty [file join $tree kits empty]
     file mkdir $empty
     set before [snapshot [file join $tree build]]
@@ -68,25 +68,25 @@ test input-kit-no-root {a PDK_ROOT without the kit is named with the folder look
         [changed $before [snapshot [file join $tree build]]]
 } -result {1 1 {}}
 
-test input-kit-no-magicrc {a kit folder without Magic's startup file is named} -body {
+test input-make-kit-no-magicrc {a kit folder without Magic's startup file is named} -body {
     set broken [file join $root tests cases brokenkit]
     lassign [make_in $tree [list PDK_ROOT=$broken]] status output
     list $status [string match "*[file join $broken sky130A]*sky130A.magicrc*" $output] [string match "*magic -dnull*" $output]
 } -result {1 1 0}
 
-test input-kit-no-xschemrc {a kit folder without xschem's startup file is named} -body {
+test input-make-kit-no-xschemrc {a kit folder without xschem's startup file is named} -body {
     set half [file join $tree kits half]
     put [file join $half nokit libs.tech magic nokit.magicrc] ""
     lassign [make_in $tree [list PDK_ROOT=$half PDK=nokit]] status output
     list $status [string match "*[file join $half nokit]*xschemrc*" $output] [string match "*magicrc*" $output]
 } -result {1 1 0}
 
-test input-kit-empty {an empty PDK is named} -body {
+test input-make-kit-empty {an empty PDK is named} -body {
     lassign [make_in $tree {PDK=}] status output
     list $status [string match "*PDK is empty*$kit_root*" $output]
 } -result {1 1}
 
-test input-kit-clean {make clean needs no kit} -body {
+test input-make-kit-clean {make clean needs no kit} -body {
     lassign [make_in $tree {PDK=nokit} -n clean] status output
     list $status [string match "*rm -rf build*" $output]
 } -result {0 1}
@@ -106,7 +106,7 @@ proc drop_size {source target key} {
     put $target [join [lsearch -all -inline -not -glob $lines "set $key *"] \n]\n
 }
 
-test input-kit-spiral-netlist {a spiral netlist with a missing size keeps the earlier netlist} -body {
+test input-make-kit-spiral-netlist {a spiral netlist with a missing size keeps the earlier netlist} -body {
     set tree [failed_step spiral_netlist]
     set netlist [file join $tree build spice hopcoil_spiral.spice]
     set before [snapshot [file join $tree build spice]]
@@ -119,7 +119,7 @@ test input-kit-spiral-netlist {a spiral netlist with a missing size keeps the ea
         [lsearch -all -inline -not -glob [changed $before [snapshot [file join $tree build spice]]] "new *.part.spice"]
 } -result {1 1 1 {}}
 
-test input-kit-vco-netlist {a VCO netlist with a missing size keeps the earlier netlist} -body {
+test input-make-kit-vco-netlist {a VCO netlist with a missing size keeps the earlier netlist} -body {
     set tree [failed_step vco_netlist]
     set netlist [file join $tree build spice hopcoil_vco.spice]
     set before [snapshot [file join $tree build spice]]
@@ -130,7 +130,7 @@ test input-kit-vco-netlist {a VCO netlist with a missing size keeps the earlier 
         [lsearch -all -inline -not -glob [changed $before [snapshot [file join $tree build spice]]] "new *.part.spice"]
 } -result {1 1 1 {}}
 
-test input-kit-cosim {a cosim library that Verilator can't build keeps the earlier library} -body {
+test input-make-kit-cosim {a cosim library that Verilator can't build keeps the earlier library} -body {
     set tree [failed_step cosim]
     set broken [file join $tree tests cases broken band_select.v]
     freshen $broken
@@ -139,7 +139,7 @@ test input-kit-cosim {a cosim library that Verilator can't build keeps the earli
     list $status [string match "*vlnggen built no library*" $output] [changed $before [snapshot [file join $tree build cosim]]]
 } -result {1 1 {}}
 
-test input-kit-paper {a paper study that stops keeps the earlier study} -body {
+test input-make-kit-paper {a paper study that stops keeps the earlier study} -body {
     set tree [failed_step paper]
     set paper [file join $tree build paper.txt]
     put $paper "earlier study\n"
@@ -156,7 +156,7 @@ test input-kit-paper {a paper study that stops keeps the earlier study} -body {
 
 # Give make a picture script that fails, and one that writes no picture
 foreach {name code} {fails 1 junk 0} {
-    test input-kit-picture-$name "a picture script that writes junk and exits $code keeps the earlier picture" -body {
+    test input-make-kit-picture-$name "a picture script that writes junk and exits $code keeps the earlier picture" -body {
         set tree [failed_step picture_$name]
         put [file join $tree doc picture.py] "import sys\nopen(png, 'w').write('not a picture')\nsys.exit($code)\n"
         set before [snapshot [file join $tree doc]]
@@ -165,7 +165,7 @@ foreach {name code} {fails 1 junk 0} {
     } -result {1 {}}
 }
 
-test input-kit-picture-good {the picture script of the project replaces the picture with a PNG file} -body {
+test input-make-kit-picture-good {the picture script of the project replaces the picture with a PNG file} -body {
     set tree [failed_step picture_good]
     set picture [file join $tree doc hopcoil_vco.png]
     file delete $picture
@@ -179,7 +179,7 @@ test input-kit-picture-good {the picture script of the project replaces the pict
 # Stand in for Magic with a script that writes a given file as the layout
 foreach {name written pattern} [list empty "" "*is empty*" other_cell [file join $root build gds hopcoil_vco_fixcap.gds] \
         "*holds no cell hopcoil_spiral*hopcoil_vco_fixcap*"] {
-    test input-kit-gds-$name "a layout step that writes a GDS of the wrong kind ($name) keeps the earlier GDS" -body {
+    test input-make-kit-gds-$name "a layout step that writes a GDS of the wrong kind ($name) keeps the earlier GDS" -body {
         set tree [failed_step gds_$name]
         set fake [file join $tree fake_magic]
         if {$written eq ""} {

@@ -19,17 +19,17 @@ proc mark {} {
     exec make -C $::tree -t < /dev/null
 }
 
-test input-values-same {the built tree is made with the values it was built with} -body {
+test input-make-values-same {the built tree is made with the values it was built with} -body {
     list [made {}] [made {}]
 } -result {0 0}
 
-test input-values-record-kept {asking again leaves the record of the values as it was} -body {
+test input-make-values-record-kept {asking again leaves the record of the values as it was} -body {
     set before [snapshot [file join $tree build]]
     made {}
     changed $before [snapshot [file join $tree build]]
 } -result {}
 
-test input-values-issue {INDUCTANCE=3e-9 MAX_SIDE=150 FREQ=5e9 remakes the size file with them} -body {
+test input-make-values-issue {INDUCTANCE=3e-9 MAX_SIDE=150 FREQ=5e9 remakes the size file with them} -body {
     mark
     set status [made {} INDUCTANCE=3e-9 MAX_SIDE=150 FREQ=5e9]
     set dry [catch {exec make -C $tree -n INDUCTANCE=3e-9 MAX_SIDE=150 FREQ=5e9 build/sizes.tcl < /dev/null 2>@1} output]
@@ -38,13 +38,13 @@ test input-values-issue {INDUCTANCE=3e-9 MAX_SIDE=150 FREQ=5e9 remakes the size 
 
 # Change one value at a time
 foreach {name value} {FREQ 2.5e9 INDUCTANCE 7.1e-9 MAX_SIDE 251} {
-    test input-values-$name "$name=$value alone remakes the size file" -body {
+    test input-make-values-$name "$name=$value alone remakes the size file" -body {
         mark
         list [made {}] [made {} $name=$value]
     } -result {0 1}
 }
 
-test input-values-pdk {another kit remakes the size file} -body {
+test input-make-values-pdk {another kit remakes the size file} -body {
     mark
     set kits [file join $tree kits]
     foreach file {magic/nokit.magicrc xschem/xschemrc} {
@@ -54,7 +54,7 @@ test input-values-pdk {another kit remakes the size file} -body {
     list [made {}] [made [list PDK_ROOT=$kits PDK=nokit]]
 } -result {0 1}
 
-test input-values-same-kit {the same kit reached through a link does not remake the size file} -body {
+test input-make-values-same-kit {the same kit reached through a link does not remake the size file} -body {
     mark
     set link [file join $tree link]
     file delete $link
@@ -63,7 +63,7 @@ test input-values-same-kit {the same kit reached through a link does not remake 
 } -result {0 0}
 
 # Give make a garbled record and a missing one
-test input-values-garbled-record {a garbled record of the values remakes the size file} -body {
+test input-make-values-garbled-record {a garbled record of the values remakes the size file} -body {
     mark
     set channel [open $record w]
     puts $channel "FREQ=2.4e"
@@ -71,13 +71,13 @@ test input-values-garbled-record {a garbled record of the values remakes the siz
     made {}
 } -result 1
 
-test input-values-missing-record {a missing record of the values remakes the size file} -body {
+test input-make-values-missing-record {a missing record of the values remakes the size file} -body {
     mark
     file delete $record
     made {}
 } -result 1
 
-test input-values-garbled {FREQ=abc stops the sizing, names -freq and keeps the size file} -body {
+test input-make-values-garbled {FREQ=abc stops the sizing, names -freq and keeps the size file} -body {
     mark
     set before [snapshot [file join $tree build]]
     set status [catch {exec make -C $tree FREQ=abc build/sizes.tcl < /dev/null 2>@1} output]
@@ -86,7 +86,7 @@ test input-values-garbled {FREQ=abc stops the sizing, names -freq and keeps the 
 } -result {1 1 {}}
 
 # Clean the tree last, since every earlier case needs it built
-test input-values-after-clean {make clean before the record in the same run writes the record again} -body {
+test input-make-values-after-clean {make clean before the record in the same run writes the record again} -body {
     mark
     set channel [open $record r]
     set before [read $channel]
