@@ -66,6 +66,7 @@ all: build/sizes.tcl build/spice/hopcoil_spiral.spice build/spice/hopcoil_vco.sp
 
 # Size spiral, then tank, so that a failed tank leaves no size file
 build/sizes.tcl: $(PACKAGE) bin/hopcoil signoff/hopcoil.limits.toml signoff/hopcoil.toml $(SIZE_RECORD)
+	mkdir -p build
 	bin/hopcoil spiral -freq $(FREQ) -inductance $(INDUCTANCE) -max-side $(MAX_SIDE) -out $@.part
 	bin/hopcoil tank -sizes $@.part
 	mv $@.part $@

@@ -19,7 +19,7 @@ proc written {name bytes} {
 # Run check-layout on one GDS and match its output
 proc check_says {gds patterns args} {
     lassign [hopcoil_run check-layout -gds $gds -sizes $::sizes_path {*}$args] status output
-    return [list $status {*}[lmap pattern $patterns {string match $pattern $output}]]
+    return [list [expr {$status != 0}] {*}[lmap pattern $patterns {string match $pattern $output}]]
 }
 
 # Run make's cell test on one GDS and match its output

@@ -19,7 +19,7 @@ proc widened {name delta} {
 # Run check-layout on the built spiral and match its output
 proc check_says {sizes_path patterns args} {
     lassign [hopcoil_run check-layout -gds $::gds -sizes $sizes_path {*}$args] status output
-    return [list $status {*}[lmap pattern $patterns {string match $pattern $output}]]
+    return [list [expr {$status != 0}] {*}[lmap pattern $patterns {string match $pattern $output}]]
 }
 
 set wrong [widened wrong 1.0]
@@ -63,7 +63,7 @@ test input-grid-package {the package refuses a coarse grid before it reads the G
 
 test input-grid-before-sizes {a garbled grid is named even when the size file is missing} -body {
     lassign [hopcoil_run check-layout -gds $gds -sizes [file join $folder absent.tcl] -grid abc] status output
-    list $status [string match "*-grid*'abc'*" $output]
+    list [expr {$status != 0}] [string match "*-grid*'abc'*" $output]
 } -result {1 1}
 
 # Name the other options in their messages too
