@@ -177,7 +177,27 @@ picture: $(GDS_DIR)/hopcoil_vco.gds doc/picture.py
 	  echo "picture: KLayout wrote no PNG file to build/hopcoil_vco.part.png"; exit 1; fi
 	mv build/hopcoil_vco.part.png doc/hopcoil_vco.png
 
+# Write the datasheet and its plots from a sign-off run
+# RUN is the run's folder and RUN_NAME names it in the text and plots, from the run's date and commit when empty.
+# DATASHEET_OUT lets CI write into build/ and leave the committed datasheet as it is.
+RUN ?= build/signoff/hopcoil
+RUN_NAME ?=
+DATASHEET_OUT ?= doc
+datasheet:
+	tclsh doc/datasheet.tcl -run $(RUN) -sizes $(SIZES) -out $(DATASHEET_OUT) -work build/datasheet/work -label '$(RUN_NAME)'
+
+# Run the cal bench over SAMPLES mismatch samples at tt and 2.40 GHz on the extraction, outside CI
+# CAL_MC_JOBS samples run at a time, each on one core.
+# signoff sim's status is left to the summary, which fails on any run that left no figures.
+CAL_MC_JOBS ?= 3
+CAL_MC_TARGET := 2.4
+cal-mc: all
+	@test -n "$(SAMPLES)" || { echo "cal-mc: give the count of samples, for example make cal-mc SAMPLES=300"; exit 1; }
+	signoff sim signoff/hopcoil.toml cal --corner tt --at target_ghz=$(CAL_MC_TARGET) --samples $(SAMPLES) \
+	  -j $(CAL_MC_JOBS) --out build/cal_mc || echo "cal-mc: signoff sim ended with status $$?"
+	tclsh signoff/cal_mc.tcl -run build/cal_mc -samples $(SAMPLES) -target $(CAL_MC_TARGET)
+
 clean:
 	rm -rf build
 
-.PHONY: all test paper picture crossings clean
+.PHONY: all test paper picture crossings datasheet cal-mc clean

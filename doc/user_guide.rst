@@ -692,6 +692,13 @@ Every binding row holds at three crossings. At ss_lowrc_cold the ``stress`` row 
 
 One repair was tried. With ss_lowrc_cold added as a corner of ``signoff/hopcoil.toml``, ``hopcoil tank`` sized the clamp for it at 24 fingers instead of 7. ``signoff sim`` on that design gave 1.872 V at ss_lowrc_cold, but the clamp's extra 47 fF on each tank node lowered band 0 at ``vco(vtune_cal)`` to 2.452 GHz at ss_hot, and ``cal_error`` at 2.50 GHz rose to 1.92% against the 1.5% row (development runs on commit 3d3f019 with the corner added). The corner was taken out again, since it broke a row of the specification's own corners. A tail whose current does not follow the reference resistor's corner, or amplitude control, would treat the cause, and neither is in this release.
 
+The datasheet and mismatch runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``doc/datasheet.rst`` and its plots ``doc/datasheet_bands.png`` and ``doc/datasheet_cal.png`` are written by ``make datasheet`` from a sign-off run. ``doc/datasheet.tcl`` fills the template ``doc/datasheet.rst.in`` from the run's ``spec/values.csv``, its ``tune`` tables and its ``cal`` logs, the size file and the FSM's Verilog and settings, and gnuplot draws the plots. ``RUN`` sets the run's folder (default ``build/signoff/hopcoil``), ``RUN_NAME`` the name that the text and plots give the run (by default the date of its ``values.csv`` and the commit of its checkout) and ``DATASHEET_OUT`` the folder written (default ``doc``), for example ``make datasheet RUN=../clone/build/signoff/hopcoil RUN_NAME="the CI run of 2026-12-26 on commit a79b3e0"``. A missing or garbled file stops it with the file and line, and so do a binding row without a figure, a tune table whose band edges differ from ``values.csv`` by more than 0.01% and a size file whose spiral is not the one the run read back. Nothing is renamed into place until every file is whole. ``.ci/run`` runs it into ``build/datasheet`` after the sign-off, which leaves the committed datasheet as it is.
+
+``make cal-mc SAMPLES=N`` runs the ``cal`` bench outside CI over N fixed-seed mismatch samples at tt and 2.40 GHz on the extraction, with ``signoff sim signoff/hopcoil.toml cal --corner tt --at target_ghz=2.4 --samples N`` into ``build/cal_mc/``, which also runs the nominal case once. ``signoff/cal_mc.tcl`` then reads every sample's log and prints the worst error with its sample and code, the count of samples over the ``cal_error_mc`` row and a histogram of the settled codes. A missing log, a garbled figure and a count of runs other than N stop it. ``CAL_MC_JOBS`` (default 3) sets how many samples run at a time, one core each. The seeds are signoff's, and samples 1 to 3 of a run with ``SAMPLES=3`` gave the errors of samples 1 to 3 of the sign-off run of the CI run of 2026-12-26 on commit a79b3e0.
+
 Run times
 ---------
 
