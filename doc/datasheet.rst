@@ -4,7 +4,7 @@
 hopcoil_vco datasheet
 =====================
 
-``hopcoil_vco`` is a 2.4 GHz LC VCO on SKY130 that covers 2.30 GHz to 2.50 GHz at every corner of its specification. An NMOS cross-coupled pair with a tail current source drives a tank of two mirrored met5 spirals. A 4-bit binary-weighted MIM bank selects one of 16 bands, and two inversion-mode varactors tune within a band from ``vtune``. A self-biased inverter and a second inverter buffer ``outp`` onto ``clk``. The block contains no divider and no calibration logic. You set the band with the band-select FSM and an external prescaler, as described under Calibration.
+``hopcoil_vco`` is a 2.4 GHz LC VCO on SKY130, sized to cover 2.30 GHz to 2.50 GHz at every corner of its specification. An NMOS cross-coupled pair with a tail current source drives a tank of two mirrored met5 spirals. A 4-bit binary-weighted MIM bank selects one of 16 bands, and two inversion-mode varactors tune within a band from ``vtune``. A self-biased inverter and a second inverter buffer ``outp`` onto ``clk``. The block contains no divider and no calibration logic. You set the band with the band-select FSM and an external prescaler, as described under Calibration.
 
 The figures after extraction are from the CI run of 2026-12-26 on commit a79b3e0. Every row is held on the extraction of the layout with the spirals replaced by their model at the corner.
 
@@ -197,4 +197,4 @@ Layout
 
 .. image:: hopcoil_vco.png
 
-The top cell's bounding box is that of the two spirals and the gap between them, 442.54 µm × 198.42 µm, or 87809 µm². Every block of the core sits in the strip between the spirals, at least 8 µm from each spiral's outer edge. Every pin of the pin table is labelled on metal in the top cell.
+The picture is the user guide's, drawn by ``make picture`` from the top cell built on commit 8d5af0e. The top cell's bounding box is that of the two spirals and the gap between them, 442.54 µm × 198.42 µm, or 87809 µm². Every block of the core sits in the strip between the spirals, at least 8 µm from each spiral's outer edge. Every pin of the pin table is labelled on metal in the top cell.
