@@ -14,6 +14,10 @@ MAX_SIDE ?= 250
 COSIM_DIR ?= build/cosim
 COSIM_SOURCE ?= rtl/band_select.v
 
+# Compile the Verilog-A model here; a test may compile its own copy
+VA_SOURCE ?= views/hopcoil_vco.va
+VA_OSDI ?= build/veriloga/hopcoil_vco.osdi
+
 KIT := $(PDK_ROOT)/$(PDK)
 MAGICRC := $(KIT)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
@@ -59,7 +63,7 @@ endif
 read_sizes = @printf 'lappend auto_path {%s}\npackage require hopcoil\nif {[catch {hopcoil::sizes::read {%s}} message]} {puts stderr $$message; exit 1}\n' $(CURDIR) $(1) | tclsh /dev/stdin
 
 all: build/sizes.tcl build/spice/hopcoil_spiral.spice build/spice/hopcoil_vco.spice build/gds/hopcoil_spiral.gds \
-	$(GDS_DIR)/hopcoil_vco.gds $(COSIM_DIR)/band_select.so
+	$(GDS_DIR)/hopcoil_vco.gds $(COSIM_DIR)/band_select.so $(VA_OSDI)
 
 # Remove a target whose recipe failed, so that no broken file is taken as good
 .DELETE_ON_ERROR:
@@ -152,6 +156,16 @@ $(COSIM_DIR)/band_select.so: $(COSIM_SOURCE) rtl/band_select.tcl hopcoil/cosim.t
 	rm -rf $(COSIM_DIR)
 	mv $(COSIM_PART) $(COSIM_DIR)
 
+# Compile the Verilog-A model for ngspice with OpenVAF
+VA_PART := $(basename $(VA_OSDI)).part.osdi
+$(VA_OSDI): $(VA_SOURCE) $(dir $(VA_SOURCE))hopcoil_vco_tables.vams
+	@command -v openvaf > /dev/null || { echo "$@: openvaf is not on PATH, and it compiles the Verilog-A model"; exit 1; }
+	mkdir -p $(dir $@)
+	rm -f $(VA_PART)
+	openvaf $(VA_SOURCE) -o $(VA_PART) > $(basename $(VA_OSDI)).log 2>&1 || { cat $(basename $(VA_OSDI)).log; rm -f $(VA_PART); exit 1; }
+	@test -s $(VA_PART) || { echo "$@: openvaf wrote no library"; exit 1; }
+	mv $(VA_PART) $@
+
 test: all
 	tclsh tests/all.tcl
 
@@ -177,7 +191,14 @@ picture: $(GDS_DIR)/hopcoil_vco.gds doc/picture.py
 	  echo "picture: KLayout wrote no PNG file to build/hopcoil_vco.part.png"; exit 1; fi
 	mv build/hopcoil_vco.part.png doc/hopcoil_vco.png
 
+# Run the tune bench at both ends and at vtune_cal at every corner on the extraction, outside CI, and write the model's tables
+VA_RUNS ?= build/va_runs
+va-tables: all
+	signoff sim signoff/veriloga.toml tune tune_cal --samples 0 -j 3 --out $(VA_RUNS)
+	tclsh views/va_tables.tcl -ends $(VA_RUNS)/spec/tune -cal $(VA_RUNS)/spec/tune_cal \
+	  -runs "signoff sim signoff/veriloga.toml tune tune_cal on commit $$(git describe --always --dirty)"
+
 clean:
 	rm -rf build
 
-.PHONY: all test paper picture crossings clean
+.PHONY: all test paper picture crossings va-tables clean

@@ -116,7 +116,12 @@ proc cal_code {times bands at vdd} {
 }
 
 if {[catch {
-    set prepared [vcobench::prepare cal]
+    # Take the VCO model that HOPCOIL_VCO_MODEL names in place of the netlist
+    if {[vcobench::env HOPCOIL_VCO_MODEL none] eq "none"} {
+        set prepared [vcobench::prepare cal]
+    } else {
+        set prepared [vcobench::prepare_model cal $::env(HOPCOIL_VCO_MODEL)]
+    }
     dict with prepared {}
     set inputs [cal_inputs]
     set folder [dict get $settings folder]

@@ -206,6 +206,19 @@ proc vcobench::prepare {bench} {
     return [dict create settings $settings sizes $sizes spiral $spiral swap $swap devices $devices]
 }
 
+# Read the settings and take a VCO model in place of the netlist
+#
+# The model's file must define the cell with the cell's pins, so that
+# the deck places it as it would the netlist. No spiral is substituted
+# and no device is listed.
+proc vcobench::prepare_model {bench path} {
+    set settings [settings]
+    say "$bench bench at corner [dict get $settings corner] ([dict get $settings temp] C, vdd [dict get $settings vdd] V) on the VCO model in $path"
+    set sizes [sizes $settings]
+    ports [hopcoil::slurp $path MODEL "vco bench"]
+    return [dict create settings $settings sizes $sizes spiral {} swap [dict create path $path] devices {}]
+}
+
 # Check the pin order
 proc vcobench::ports {text} {
     variable cell

@@ -613,6 +613,57 @@ A count reads one edge either side of its mean, 0.47% at 2.14 GHz, so the final 
 
 One ``cal`` run at tt and 2.40 GHz simulates 222 ns, and ngspice took 36.3 s of the bench's 37.3 s, about 0.16 s per simulated ns (``benches/cal.tcl`` in the sign-off environment on commit 4fe7fef on 2026-12-25, with no other job running). The plan budgets 140 ns a run. At the measured rate, 51 runs take about 32 core-minutes on the schematic, and the sign-off run above took 291 s for its spec group on 8 cores. The extracted netlist runs about twice as slowly, as the run times give.
 
+Verilog-A model
+---------------
+
+``views/hopcoil_vco.va`` is a behavioural model of ``hopcoil_vco`` for simulations of the block inside a larger design, such as a PLL. It has the cell's pins in the cell's order, with ``band`` as four scalar pins ``band3`` to ``band0``. It reads the band code from the band pins against vdd/2 and looks up the frequency, the differential swing (``swing_vpk``, the peak of v(outp) − v(outn)) and the core current (``idd_ma``) that the ``tune`` bench measured on the extraction at its corner. Between the tabulated values of ``vtune`` (0.9 V, ``vco(vtune_cal)`` at 1.12 V and 1.8 V) it interpolates linearly, and beyond the ends it holds the end values. ``outp`` and ``outn`` swing about ``vdd`` in antiphase, the core current is drawn from ``vdd`` to ``vss``, and ``clk`` switches between ``vdd_buf`` and ``vss`` at the output frequency, in phase with ``outp``.
+
+=====================  =======  ====================================================================
+Parameter              Default  Meaning
+=====================  =======  ====================================================================
+``corner``             ``tt``   a corner of ``signoff/hopcoil.limits.toml``; any other name stops the simulation
+``clk_resistance``     100      resistance in ohms of each of the two switches that drive ``clk``
+=====================  =======  ====================================================================
+
+The model leaves out phase noise, start-up (the outputs swing in full from the first time point), amplitude dynamics, the settling of the bank after a band change, the delay of the clock buffer, and any dependence on vdd and temperature within a corner. The band and ``vtune`` pins draw no current, and ``vdd_buf`` feeds only the load on ``clk``. Note that ``band`` is not a bus, because OpenVAF gave a bus declared ``[3:0]`` its terminals from ``band[0]`` up, the reverse of the cell's order.
+
+``make`` compiles the model with OpenVAF into ``build/veriloga/hopcoil_vco.osdi``. ngspice loads that file with ``osdi`` in ``.spiceinit`` or ``pre_osdi`` in the control block, and an N element places the model through a ``.model`` card. A subcircuit that maps the cell's pins lets the model stand where a deck expects the cell:
+
+::
+
+    .subckt hopcoil_vco vdd vdd_buf vss vtune band[3] band[2] band[1] band[0] outp outn clk
+    Nvco vdd vdd_buf vss vtune band[3] band[2] band[1] band[0] outp outn clk hopcoil_vco_va
+    .model hopcoil_vco_va hopcoil_vco corner="tt"
+    .ends
+
+The model integrates its frequency into a phase and bounds its time step to a fiftieth of a period, so the outputs keep their shape at any step that you give ``tran``. ``benches/cal.tcl`` takes such a subcircuit in place of the netlist when ``HOPCOIL_VCO_MODEL`` names its file, and then substitutes no spiral. signoff never sets that variable.
+
+Tables
+~~~~~~
+
+The tables lie in ``views/hopcoil_vco_tables.vams``, which the model includes. ``views/va_tables.tcl`` writes that file, and its first line names the runs that it was written from. ``make va-tables`` refreshes it outside CI. It runs ``signoff sim signoff/veriloga.toml tune tune_cal --samples 0 -j 3`` into ``build/va_runs/``, which runs the ``tune`` bench at both ends of ``vtune`` and in its ``cal`` mode at ``vco(vtune_cal)`` at every corner of the specification, and then runs the generator on those runs. ``signoff/veriloga.toml`` adds the bench ``tune_cal`` (``tclsh benches/tune.tcl cal``) to ``signoff/hopcoil.toml``. Commit the new include after a change to the design. The generator stops with a message that names the file, and the line where there is one, on a missing run folder of a corner, a missing or empty table, a wrong header, a row with a field missing, a word or a non-finite or non-positive figure, a state out of order, a band past 15 or missing, a value of ``vtune`` other than the first corner's, a calibration voltage not strictly between the ends, and a log that does not name the corner or the extraction. It then writes nothing, and an earlier include stays as it was.
+
+The committed tables come from ``signoff sim signoff/veriloga.toml tune tune_cal`` on commit e5b0fd0 on 2026-12-26. Its ``tune`` tables are byte for byte those of the sign-off run of the CI run on commit a79b3e0.
+
+Checks of the model
+~~~~~~~~~~~~~~~~~~~
+
+``tests/veriloga.test`` runs the compiled model in a transient deck of its own at tt, 10 ns a state, and measures each state over its last 8 ns from the rising zero crossings of v(outp) − v(outn), as the ``tune`` bench does. At bands 0, 7 and 15 at both ends of ``vtune`` the frequency must lie within 0.5% of the tune bench's figure as the include holds it, and the swing and the mean current from ``vdd`` within 1%. ``clk`` must run at the same frequency and reach below 5% and above 95% of ``vdd_buf``. Band 7 at 1.0 V and 1.5 V must lie within 0.05% of the straight line between the tabulated points. The test then writes hand tables for every corner, runs the generator on them and compiles a model of its own. Band 3 at tt there lies at 2.2, 2.3 and 2.5 GHz, so 1.01 V must give 2.25 GHz, and 0.5 V and 2.0 V the end values, and band 3 at ss_hot lies at 2.34 GHz at 1.12 V and 2.54 GHz at 1.8 V, so 1.46 V must give 2.44 GHz.
+
+The ``cal`` bench then runs at tt with the model in place of the transistor VCO, and must settle on the code that the transistor VCO settled on in the sign-off run of the CI run on commit a79b3e0. The figures below are from ``tclsh tests/all.tcl veriloga.test`` on 2026-12-26 on the committed tables. Each model frequency at bands 0, 7 and 15 equalled the tune bench's to the six digits that the bench prints, and each swing and current agreed to the four digits that the test prints.
+
+==========  ===============  =============
+Target      Transistor VCO   Model
+==========  ===============  =============
+2.30 GHz    code 9           code 10
+2.40 GHz    code 5           code 5
+2.50 GHz    code 1           code 1
+==========  ===============  =============
+
+At 2.30 GHz the model settles on code 10, and the case stays in ``tests/misses``. The tune bench gives band 9 at ``vco(vtune_cal)`` as 2.3196 GHz and band 10 as 2.29331 GHz, and the transistor ``cal`` run measured 2.31253 GHz and 2.28899 GHz over its counting windows. The tune bench reads each state 3 to 5 ns after a band change, and band 9 still falls by about 0.04% a ns there, so its figure stands 0.31% above the ``cal`` bench's. The same gap lies behind the listed miss ``cal-second-code``. The model is only as close to the transistor VCO as the ``tune`` bench's tables are.
+
+The generator's own cases cover every refusal listed under Tables, each of which must leave no include, a calibration voltage just below the high end (taken), ends tables with each band's high end first (the same include), and an earlier include that a refused run must leave as it was. ``make`` must stop clearly when OpenVAF rejects the model or is missing from ``PATH``, a corner that the tables lack must stop ngspice, and the ``cal`` bench must stop on a missing model file and on a model whose pins differ from the cell's. The whole file takes about 11 s.
+
 Layout check
 ------------
 

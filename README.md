@@ -17,6 +17,7 @@ You need a Debian machine with these tools on `PATH`, at the versions with which
 | Icarus Verilog (`iverilog`, `vvp`) | 13.0 |
 | Netgen | 1.5.321 |
 | KLayout, and `python3` with its `klayout` module | 0.30.8, Python 3.11.7 |
+| OpenVAF (`openvaf`) | OpenVAF-reloaded, whose `--version` prints no number |
 | `signoff` | 1.6c |
 
 The sky130A kit must lie in `$PDK_ROOT/sky130A`. Set the two variables before you build:
@@ -55,9 +56,10 @@ make test     # run every test; the last line is "N passed, N failed"
 make paper    # write the paper's 8 nH study to build/paper.txt
 make picture  # draw doc/hopcoil_vco.png from the built top cell
 make crossings  # run the shortest benches at the crossings of the corner ranges into build/crossings/table.txt
+make va-tables  # run the tune bench at every corner on the extraction and write the Verilog-A model's tables
 ```
 
-`make` writes `build/sizes.tcl`, the xschem netlists `build/spice/hopcoil_spiral.spice` and `build/spice/hopcoil_vco.spice`, the layouts `build/gds/hopcoil_spiral.gds`, `build/gds/hopcoil_vco.gds` and one `build/gds/hopcoil_vco_BLOCK.gds` for each block of the VCO (pair, tail, varactor, bank, fixcap, clamp, bias, buffer), and the FSM's Verilator model `build/cosim/band_select.so`. Each layout is written to a temporary name and renamed only when it holds its cell. The user guide in `doc/user_guide.rst` explains the model, the choice of the default spiral and the figures of the last runs.
+`make` writes `build/sizes.tcl`, the xschem netlists `build/spice/hopcoil_spiral.spice` and `build/spice/hopcoil_vco.spice`, the layouts `build/gds/hopcoil_spiral.gds`, `build/gds/hopcoil_vco.gds` and one `build/gds/hopcoil_vco_BLOCK.gds` for each block of the VCO (pair, tail, varactor, bank, fixcap, clamp, bias, buffer), the FSM's Verilator model `build/cosim/band_select.so`, and the Verilog-A model `views/hopcoil_vco.va` compiled by OpenVAF into `build/veriloga/hopcoil_vco.osdi`. Each layout is written to a temporary name and renamed only when it holds its cell. The user guide in `doc/user_guide.rst` explains the model, the choice of the default spiral and the figures of the last runs.
 
 ## Commands
 
@@ -76,4 +78,4 @@ The package loads with `package require hopcoil` in tclsh and in Magic once the 
 
 ## Tools
 
-hopcoil needs `tclsh` 8.6 with tcllib, Magic, xschem, ngspice with its `vlnggen` script, Verilator and g++, Icarus Verilog (`iverilog` and `vvp`), Netgen, KLayout and `python3` with its `klayout` module, the sky130A kit under `$PDK_ROOT`, and the `signoff` command. `signoff run signoff/hopcoil.toml` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. Items that are not met yet are listed in `signoff/pending`. `.ci/run` builds everything, runs `make test` and the whole sign-off, and prints that list.
+hopcoil needs `tclsh` 8.6 with tcllib, Magic, xschem, ngspice with its `vlnggen` script, Verilator and g++, Icarus Verilog (`iverilog` and `vvp`), OpenVAF, Netgen, KLayout and `python3` with its `klayout` module, the sky130A kit under `$PDK_ROOT`, and the `signoff` command. `signoff run signoff/hopcoil.toml` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. Items that are not met yet are listed in `signoff/pending`. `.ci/run` builds everything, runs `make test` and the whole sign-off, and prints that list.
