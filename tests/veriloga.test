@@ -9,9 +9,10 @@ set osdi [file join $root build veriloga hopcoil_vco.osdi]
 set generator [file join $views va_tables.tcl]
 set names [lmap corner [hopcoil::corners::read [file join $root signoff hopcoil.limits.toml]] {dict get $corner name}]
 
-# Settled codes of the transistor VCO at tt in the sign-off run of the CI run on commit a79b3e0
+# Take the transistor VCO's settled codes at tt from the sign-off run of the CI run on commit a79b3e0
 set transistor {2.30 9 2.40 5 2.50 1}
 
+# Print one progress line
 proc say {line} {
     puts "veriloga: $line"
     flush stdout
@@ -401,7 +402,7 @@ test veriloga-tables-state-skipped "a table whose states skip one stops the gene
         "*line 6 of */ends/ss_cold/tune_states.txt is state 5, not state 4*"
 } -result {1 1 0}
 
-# Hold the calibration voltage strictly between the ends
+# Move every row of a table to another vtune
 proc move_cal {path tune} {
     set lines [split [string trimright [hopcoil::slurp $path TEST test] \n] \n]
     set moved [list [lindex $lines 0]]
@@ -413,6 +414,7 @@ proc move_cal {path tune} {
     close $channel
 }
 
+# Hold the calibration voltage strictly between the ends
 test veriloga-tables-cal-at-end "a calibration voltage at the high end stops the generator" -body {
     refused cal_at_end {move_cal [file join $dir cal tt tune_states.txt] 1.8} "*/cal/tt/tune_states.txt holds vtune at 1.8 V, not between the ends at 0.9 and 1.8 V*"
 } -result {1 1 0}
