@@ -621,7 +621,7 @@ Verilog-A model
 =====================  =======  ====================================================================
 Parameter              Default  Meaning
 =====================  =======  ====================================================================
-``corner``             ``tt``   a corner of ``signoff/hopcoil.limits.toml``; any other name stops the simulation
+``corner``             ``tt``   a corner of ``signoff/hopcoil.limits.toml``, and any other name stops the simulation
 ``clk_resistance``     100      resistance in ohms of each of the two switches that drive ``clk``
 =====================  =======  ====================================================================
 
@@ -643,7 +643,7 @@ Tables
 
 The tables lie in ``views/hopcoil_vco_tables.vams``, which the model includes. ``views/va_tables.tcl`` writes that file, and its first line names the runs that it was written from. ``make va-tables`` refreshes it outside CI. It runs ``signoff sim signoff/veriloga.toml tune tune_cal --samples 0 -j 3`` into ``build/va_runs/``, which runs the ``tune`` bench at both ends of ``vtune`` and in its ``cal`` mode at ``vco(vtune_cal)`` at every corner of the specification, and then runs the generator on those runs. ``signoff/veriloga.toml`` adds the bench ``tune_cal`` (``tclsh benches/tune.tcl cal``) to ``signoff/hopcoil.toml``. Commit the new include after a change to the design. The generator stops with a message that names the file, and the line where there is one, on a missing run folder of a corner, a missing or empty table, a wrong header, a row with a field missing, a word or a non-finite or non-positive figure, a state out of order, a band past 15 or missing, a value of ``vtune`` other than the first corner's, a calibration voltage not strictly between the ends, and a log that does not name the corner or the extraction. It then writes nothing, and an earlier include stays as it was.
 
-The committed tables come from ``signoff sim signoff/veriloga.toml tune tune_cal`` on commit e5b0fd0 on 2026-12-26. Its ``tune`` tables are byte for byte those of the sign-off run of the CI run on commit a79b3e0, and ``make va-tables`` on commit b1fea0a wrote the same include but for its first two lines. The run took 225 s on 3 cores.
+The committed tables come from ``signoff sim signoff/veriloga.toml tune tune_cal`` on commit e5b0fd0 on 2026-12-26. Its ``tune`` tables are byte for byte those of the sign-off run of the CI run on commit a79b3e0, and ``make va-tables`` on commit b1fea0a wrote the same include but for its first two lines, in 225 s on 3 cores.
 
 Checks of the model
 ~~~~~~~~~~~~~~~~~~~
@@ -660,7 +660,7 @@ Target      Transistor VCO   Model
 2.50 GHz    code 1           code 1
 ==========  ===============  =============
 
-At 2.30 GHz the model settles on code 10, and the case stays in ``tests/misses``. The tune bench gives band 9 at ``vco(vtune_cal)`` as 2.3196 GHz and band 10 as 2.29331 GHz, and the transistor ``cal`` run measured 2.31253 GHz and 2.28899 GHz over its counting windows. The tune bench reads each state 3 to 5 ns after a band change, and band 9 still falls by about 0.04% a ns there, so its figure stands 0.31% above the ``cal`` bench's. The same gap lies behind the listed miss ``cal-second-code``. The model is only as close to the transistor VCO as the ``tune`` bench's tables are.
+At 2.30 GHz the model settles on code 10, and the case stays in ``tests/misses``. The tune bench gives band 9 at ``vco(vtune_cal)`` as 2.3196 GHz and band 10 as 2.29331 GHz, and the transistor ``cal`` run measured 2.31253 GHz and 2.28899 GHz over its counting windows. The tune bench reads each state 3 to 5 ns after a band change, and band 9 still falls by about 0.04% a ns there, so its figure stands 0.31% above the ``cal`` bench's. The listed miss ``cal-second-code`` shows a gap of the same size on the schematic. The model is only as close to the transistor VCO as the ``tune`` bench's tables are.
 
 The generator's own cases cover every refusal listed under Tables, each of which must leave no include, a calibration voltage just below the high end (taken), ends tables with each band's high end first (the same include), and an earlier include that a refused run must leave as it was. ``make`` must stop clearly when OpenVAF rejects the model or is missing from ``PATH``, a corner that the tables lack must stop ngspice, and the ``cal`` bench must stop on a missing model file and on a model whose pins differ from the cell's. The whole file takes about 12 s.
 
