@@ -39,7 +39,7 @@ proc cal_inputs {} {
 #
 # The d_cosim inputs follow the module's ports: clk, refclk, rst_n,
 # start, then target from its top bit down. The outputs are band from
-# its top bit down, then done.
+# its top bit down, then done and out_of_range.
 proc cal_sources {settings inputs start} {
     set vdd [dict get $settings vdd]
     set cosim [dict get $inputs cosim]
@@ -69,9 +69,9 @@ proc cal_sources {settings inputs start} {
     set half [expr {$vdd / 2.0}]
     lappend sources "Ain \[[join $analog]\] \[[join $digital]\] cal_in" \
         ".model cal_in adc_bridge(in_low=$half in_high=$half rise_delay=1e-12 fall_delay=1e-12)" \
-        "Afsm \[[join $digital]\] \[d_band3 d_band2 d_band1 d_band0 d_done\] cal_fsm" \
+        "Afsm \[[join $digital]\] \[d_band3 d_band2 d_band1 d_band0 d_done d_out_of_range\] cal_fsm" \
         ".model cal_fsm d_cosim simulation=\"[dict get $inputs library]\" delay=1e-12" \
-        "Aout \[d_band3 d_band2 d_band1 d_band0 d_done\] \[band3 band2 band1 band0 done\] cal_out" \
+        "Aout \[d_band3 d_band2 d_band1 d_band0 d_done d_out_of_range\] \[band3 band2 band1 band0 done out_of_range\] cal_out" \
         ".model cal_out dac_bridge(out_low=0 out_high=$vdd t_rise=50e-12 t_fall=50e-12)"
     return [list $sources $count]
 }
@@ -79,11 +79,13 @@ proc cal_sources {settings inputs start} {
 # Load the FSM model alone before the long run
 #
 # ngspice goes on without the model when d_cosim cannot load it, so a
-# short run of the FSM on its own fails first. Reset must leave code 8.
+# short run of the FSM on its own fails first. Reset must leave code 8
+# with done and out_of_range low.
 proc cal_preflight {settings sources folder} {
+    set outputs {band3 band2 band1 band0 done out_of_range}
     set deck [file join $folder cal_fsm.spice]
     set lines [list "* FSM load check" "Vclk clk 0 dc 0" {*}$sources ".control" "set num_threads=1" "tran 1e-10 4e-9"]
-    foreach node {band3 band2 band1 band0 done} {
+    foreach node $outputs {
         lappend lines "meas tran reset_$node find v($node) at=4e-9"
     }
     lappend lines ".endc" ".end"
@@ -91,26 +93,28 @@ proc cal_preflight {settings sources folder} {
     puts $channel [join $lines \n]
     close $channel
     set output [vcobench::ngspice $deck [file join $folder cal_fsm.log]]
-    set levels [vcobench::figures $output {reset_band3 reset_band2 reset_band1 reset_band0 reset_done}]
+    set levels [vcobench::figures $output [lmap node $outputs {string cat reset_ $node}]]
     set half [expr {[dict get $settings vdd] / 2.0}]
     set bits [lmap {name level} $levels {expr {$level > $half}}]
-    if {$bits ne {1 0 0 0 0}} {
-        vcobench::fail "the FSM model out of reset gives band3..0 and done '[join $bits]', not '1 0 0 0 0'"
+    if {$bits ne {1 0 0 0 0 0}} {
+        vcobench::fail "the FSM model out of reset gives band3..0, done and out_of_range '[join $bits]', not '1 0 0 0 0 0'"
     }
+}
+
+# Read one logic output at one time
+proc cal_bit {times column name at vdd} {
+    set level [lindex $column [lsearch -sorted -real -bisect $times $at]]
+    if {abs($level - $vdd / 2.0) < 0.25 * $vdd} {
+        vcobench::fail [format "%s is %.3g V at %.6g ns, neither low nor high" $name $level [expr {$at * 1e9}]]
+    }
+    return [expr {$level > $vdd / 2.0}]
 }
 
 # Read the band code at one time
 proc cal_code {times bands at vdd} {
-    set index [lsearch -sorted -real -bisect $times $at]
     set code 0
     foreach k {3 2 1 0} column $bands {
-        set level [lindex $column $index]
-        if {abs($level - $vdd / 2.0) < 0.25 * $vdd} {
-            vcobench::fail [format "band%d is %.3g V at %.6g ns, neither low nor high" $k $level [expr {$at * 1e9}]]
-        }
-        if {$level > $vdd / 2.0} {
-            incr code [expr {1 << $k}]
-        }
+        incr code [expr {[cal_bit $times $column band$k $at $vdd] << $k}]
     }
     return $code
 }
@@ -124,7 +128,10 @@ if {[catch {
     set cosim [dict get $inputs cosim]
     set period [expr {[dict get $cosim ref_period_ns] * 1e-9}]
 
-    # Start the search on the second reference edge, then time done
+    # Sample start on the second reference edge, then time done
+    #
+    # The search begins once start and the reset's release have passed
+    # their synchronisers, latency cycles after that edge.
     set start $period
     set begin [expr {1.5 * $period}]
     set done [expr {$begin + [hopcoil::cosim::cycles $cosim] * $period}]
@@ -149,9 +156,9 @@ if {[catch {
 
     # Save only what is measured
     set table [file join $folder cal.wave.txt]
-    set control [list "save outp outn band3 band2 band1 band0 done" "tran $step $stop 0 $step" \
+    set control [list "save outp outn band3 band2 band1 band0 done out_of_range" "tran $step $stop 0 $step" \
         "let vd = v(outp) - v(outn)" "set wr_singlescale" "set wr_vecnames" \
-        "wrdata $table vd v(band3) v(band2) v(band1) v(band0) v(done)" \
+        "wrdata $table vd v(band3) v(band2) v(band1) v(band0) v(done) v(out_of_range)" \
         "meas tran done_at when v(done)=[expr {$vdd / 2.0}] rise=1"]
     set deck [file join $folder cal.spice]
     vcobench::deck $deck "VCO calibration bench" $settings [dict get $swap path] $sources $control
@@ -169,9 +176,10 @@ if {[catch {
     }
 
     # Log the code and frequency of every window
-    lassign [vcobench::table $table {vd v(band3) v(band2) v(band1) v(band0) v(done)}] times vd b3 b2 b1 b0 done_v
+    lassign [vcobench::table $table {vd v(band3) v(band2) v(band1) v(band0) v(done) v(out_of_range)}] \
+        times vd b3 b2 b1 b0 done_v flag_v
     set bands [list $b3 $b2 $b1 $b0]
-    set at $begin
+    set at [expr {$begin + [hopcoil::cosim::latency] * $period}]
     set trail {}
     for {set k 0} {$k < 6} {incr k} {
         set window [expr {$k < [dict get $cosim SHORT_STEPS] ? [dict get $cosim SHORT] : [dict get $cosim WINDOW]}]
@@ -187,6 +195,15 @@ if {[catch {
     if {[cal_code $times $bands [expr {$stop - $period / 4}] $vdd] != $code} {
         vcobench::fail "the band code changed after done"
     }
+
+    # Read out_of_range before and after done
+    if {[cal_bit $times $flag_v out_of_range [expr {$done - $period}] $vdd]} {
+        vcobench::fail "out_of_range is high before done"
+    }
+    set flag [cal_bit $times $flag_v out_of_range [expr {$low_at - $read}] $vdd]
+    if {[cal_bit $times $flag_v out_of_range [expr {$stop - $period / 4}] $vdd] != $flag} {
+        vcobench::fail "out_of_range changed after done"
+    }
     set f_cal [vcobench::frequency $times $vd [expr {$low_at - $read}] $low_at]
     set f_low [vcobench::frequency $times $vd [expr {$high_at - $read}] $high_at]
     set f_high [vcobench::frequency $times $vd [expr {$stop - $read}] $stop]
@@ -198,6 +215,7 @@ if {[catch {
 }
 
 puts [format "code = %d" $code]
+puts [format "out_of_range = %d" $flag]
 puts [format "done_ns = %.6g" [expr {$done_at * 1e9}]]
 puts [format "f_cal_ghz = %.6g" [expr {$f_cal / 1e9}]]
 puts [format "f_vtune_low_ghz = %.6g" [expr {$f_low / 1e9}]]

@@ -53,7 +53,7 @@ The table holds each finding of the design review of the hopcoil plan, with the 
      - The bench budget broke the 60-minute CI limit
      - high
      - cal 51 runs × 3 min and tune 7 × 5 min make 188 core-minutes
-     - Every bench is a command bench on one thread. The ``model`` bench runs in about a second a corner and the ``tune`` bench in about 29 s a corner on the schematic, and the user guide keeps the measured time of ``make``, ``make test``, the sign-off run and each bench run. ``.ci/run`` prints its own total. The ``cal`` bench simulates 222 ns a run, more than the 140 ns that the plan budgets, as finding 17 explains
+     - Every bench is a command bench on one thread. The ``model`` bench runs in about a second a corner and the ``tune`` bench in about 29 s a corner on the schematic, and the user guide keeps the measured time of ``make``, ``make test``, the sign-off run and each bench run. ``.ci/run`` prints its own total. The ``cal`` bench simulates 226 ns a run, more than the 140 ns that the plan budgets, as finding 17 explains
      - The run times in the user guide and the total that ``.ci/run`` prints
    * - 8
      - The transcription prints t_eff = δ (1 − e^(−l/δ))
@@ -141,7 +141,7 @@ The second round read the plan again before the VCO was designed. Findings 11 to
      - Starting the oscillator from ``.ic`` near its settled amplitude
      - low
      - an initial tank voltage away from the operating point forces a step of inductor current at the first time point
-     - The ``tune`` and ``cal`` benches start from the operating point with a 0.5 mA differential current pulse of 1 ns and measure nothing in the first 5 ns. The FSM's first window opens at 5 ns
+     - The ``tune`` and ``cal`` benches start from the operating point with a 0.5 mA differential current pulse of 1 ns and measure nothing in the first 5 ns. The FSM's first window opens at 9 ns
      - ``bench-vco-tune-standin``, every ``tune`` row and every ``cal`` row on the schematic
    * - 20
      - The calibration voltage had no defined source

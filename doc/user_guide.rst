@@ -515,14 +515,19 @@ Port               Direction  Width  Function
 =================  =========  =====  =====================================================================
 ``clk``            input      1      clock to be counted, divided by ``RATIO`` inside the FSM
 ``refclk``         input      1      reference clock; every step and window is a count of its cycles
-``rst_n``          input      1      asynchronous reset, active low; sets ``band`` to 8 and clears ``done``
-``start``          input      1      a rising edge, sampled on ``refclk`` without a synchroniser, starts a search
+``rst_n``          input      1      active-low reset that acts at once and is released through two flops on ``refclk``, setting ``band`` to 8 and clearing ``done`` and ``out_of_range``
+``start``          input      1      a rising edge, sampled on ``refclk`` through two flops, starts a search
 ``target``         input      12     edge count that the target frequency gives over the full window
 ``band``           output     4      band code to the VCO's ``band[3:0]`` pins
 ``done``           output     1      high once the code has settled, until the next start
+``out_of_range``   output     1      high with ``done`` when the target lies beyond the settled end band (see below)
 =================  =========  =====  =====================================================================
 
-A search runs six counts. The first four try codes 8, then 4 or 12, and so on, and step k keeps its bit when count × ``WINDOW`` > ``target`` × window. Because a higher code adds capacitance, a count above the target means the code is still too fast. The found code is then counted over the full window, and its neighbour is the next code up when that count lies above the target and the next code down otherwise (14 for code 15 and 1 for code 0). The nearer of the two counts wins, and on a tie the lower code is kept. Each count waits ``SETTLE`` reference cycles after the band changes and is read ``CLOSE`` cycles after the window shuts. Both edge counters have their own two-flop synchroniser of the gate, so the rising and the falling count cover the same span and counting both edges doubles the resolution. A reset in the middle of a search returns the FSM to code 8. The next search begins at the next rising edge of ``start``, or at the first reference edge after the reset when ``start`` is already high, as in the cal bench.
+A search runs six counts. The first four try codes 8, then 4 or 12, and so on, and step k keeps its bit when count × ``WINDOW`` > ``target`` × window. Because a higher code adds capacitance, a count above the target means the code is still too fast. The found code is then counted over the full window, and its neighbour is the next code up when that count lies above the target and the next code down otherwise (14 for code 15 and 1 for code 0). The nearer of the two counts wins, and on a tie the lower code is kept. Each count waits ``SETTLE`` reference cycles after the band changes and is read ``CLOSE`` cycles after the window shuts. Both edge counters have their own two-flop synchroniser of the gate, so the rising and the falling count cover the same span and counting both edges doubles the resolution. Both counters are cleared at once when a window is due, without waiting for an edge of ``clk``. An oscillator that has stopped therefore reads zero and not the count of the last window.
+
+``start`` and the release of ``rst_n`` each pass through two flops on ``refclk``. A search begins two reference cycles after the edge that first samples ``start`` high. When ``start`` is already high as the reset is released, as in the cal bench, the search begins on the third reference edge after the release. Hold ``start`` high for at least two reference cycles. A reset in the middle of a search returns the FSM to code 8 at once.
+
+``out_of_range`` rises with ``done`` in two cases. The search settled on code 0 and the target count lies above band 0's count, or it settled on code 15 and the target count lies below band 15's count. A target equal to that count is in range. ``out_of_range`` stays low in every other case, and it falls at reset and when the next search starts. An oscillator that never runs reads zero in every window, so the search ends on code 0 with ``out_of_range`` high. Note that an oscillator that stops in the middle of a search reads zero from the next window on, and the search can then end on a code from 1 to 14 with ``out_of_range`` low.
 
 The parameters have two settings. The cal bench uses the short one to keep the transistor transient short. Silicon uses the Verilog's defaults.
 
@@ -540,7 +545,7 @@ Parameter          Meaning                                              cal benc
 reference          rate of ``refclk``                                   500 MHz    250 MHz
 =================  ===================================================  =========  =========
 
-The target count is f × (2 with both edges, else 1) / ``RATIO`` × ``WINDOW`` × T_ref, rounded. Both settings give 240 for 2.40 GHz, because silicon divides by 16, counts one edge instead of two and runs 16 times as many cycles of a reference at half the rate. A search takes 102 reference cycles from the start edge, 204 ns in the cal bench and 6.5 µs in silicon. The bench's settings are in ``rtl/band_select.tcl``, which ``make`` turns into Verilator parameters (``bin/hopcoil cosim-flags``).
+The target count is f × (2 with both edges, else 1) / ``RATIO`` × ``WINDOW`` × T_ref, rounded. Both settings give 240 for 2.40 GHz, because silicon divides by 16, counts one edge instead of two and runs 16 times as many cycles of a reference at half the rate. A search takes 104 reference cycles from the edge that first samples ``start``, two of them in the synchroniser, so 208 ns in the cal bench and 6.5 µs in silicon. The bench's settings are in ``rtl/band_select.tcl``, which ``make`` turns into Verilator parameters (``bin/hopcoil cosim-flags``).
 
 In silicon the divide-by-16 must be a prescaler outside the synthesised logic, for example a current-mode divider, because a SKY130 standard-cell flip-flop cannot toggle at 2.5 GHz. The FSM's counters then run at about 150 MHz. Neither the VCO block nor this release contains that prescaler. ``CLOSE`` must also span three periods of the divided clock, 20 ns in silicon against the 64 ns that 16 cycles of 4 ns give.
 
@@ -549,12 +554,13 @@ The cal bench
 
 ``make`` builds the FSM with the bench's settings into ``build/cosim/band_select.so`` through ngspice's ``vlnggen`` script, which runs Verilator. It stops with an error when Verilator is missing or builds no library, and writes the parameters beside the library in ``band_select.flags``. The ``cal`` bench refuses a library whose flags differ from ``rtl/band_select.tcl``, and it first runs the FSM alone for 4 ns and checks that reset leaves code 8, because ngspice runs on without the model when ``d_cosim`` cannot load it.
 
-The bench substitutes the spirals and places the pin loads as the ``tune`` bench does. It takes the target from the row's ``at`` (``SIGNOFF_TARGET_GHZ``) and ties the target count's bits to ``vdd`` or ground. ``clk``, ``refclk``, ``rst_n``, ``start`` and the target reach ``d_cosim`` through an ``adc_bridge`` at ``vdd``/2, and ``band`` and ``done`` come back through a ``dac_bridge`` with 50 ps edges. The transient starts from the operating point with the same 1 ns kick as the ``tune`` bench. Reset is released and ``start`` rises at 2 ns, so the first window opens at 5 ns. The bench checks that ``done`` rises at the time that the settings give (207 ns), holds the settled code at ``vco(vtune_cal)`` for 5 ns, then steps ``vtune`` to ``vco(vtune_low)`` and to ``vco(vtune_high)`` for 5 ns each. Each state is read over its last 2 ns. It prints the following figures.
+The bench substitutes the spirals and places the pin loads as the ``tune`` bench does. It takes the target from the row's ``at`` (``SIGNOFF_TARGET_GHZ``) and ties the target count's bits to ``vdd`` or ground. ``clk``, ``refclk``, ``rst_n``, ``start`` and the target reach ``d_cosim`` through an ``adc_bridge`` at ``vdd``/2, and ``band``, ``done`` and ``out_of_range`` come back through a ``dac_bridge`` with 50 ps edges. The transient starts from the operating point with the same 1 ns kick as the ``tune`` bench. Reset is released and ``start`` rises at 2 ns. Both pass their synchronisers on the reference edges at 3 and 5 ns, the search begins at 7 ns and the first window opens at 9 ns. The bench checks that ``done`` rises at the time that the settings give (211 ns) and that ``out_of_range`` is low before it and does not change after it. It holds the settled code at ``vco(vtune_cal)`` for 5 ns, then steps ``vtune`` to ``vco(vtune_low)`` and to ``vco(vtune_high)`` for 5 ns each. Each state is read over its last 2 ns. It prints the following figures.
 
 =====================  ======================================================================
 Figure                 Meaning
 =====================  ======================================================================
 ``code``               settled band code
+``out_of_range``       the FSM's ``out_of_range`` after ``done`` (1 or 0), printed for the log only
 ``f_cal_ghz``          frequency at the settled code with ``vtune`` at ``vco(vtune_cal)``
 ``offset_pct``         that frequency's signed distance from the target, in % of the target
 ``error_pct``          the magnitude of ``offset_pct``
@@ -564,21 +570,21 @@ Figure                 Meaning
 Choosing the windows
 ~~~~~~~~~~~~~~~~~~~~
 
-A count reads one edge above or below its mean, depending on the phase of the clock at the window's ends. ``hopcoil::cosim::outcomes`` follows both readings of every count through the search and the final comparison and returns every code that the FSM can settle on, and ``doc/window_study.tcl`` takes the worst error over those codes. The band tables came from the ``tune`` bench in its ``cal`` mode (``tclsh benches/tune.tcl cal``, every band at ``vco(vtune_cal)``) at the seven corners, in development runs of 2026-12-25 on commit 6285412. At ``vco(vtune_cal)`` the band step runs from 0.43% (bands 7 to 8 at tt_cold, where bit 3 is short of 8 units) to 2.04% (ss_hot).
+A count reads one edge above or below its mean, depending on the phase of the clock at the window's ends. ``hopcoil::cosim::outcomes`` follows both readings of every count through the search and the final comparison and returns every code that the FSM can settle on, and ``doc/window_study.tcl`` takes the worst error over those codes. Its search time includes the two cycles of the ``start`` synchroniser. The band tables came from the ``tune`` bench in its ``cal`` mode (``tclsh benches/tune.tcl cal``, every band at ``vco(vtune_cal)``) at the seven corners, in development runs of 2026-12-25 on commit 6285412. At ``vco(vtune_cal)`` the band step runs from 0.43% (bands 7 to 8 at tt_cold, where bit 3 is short of 8 units) to 2.04% (ss_hot).
 
 =================  ===============  ===================  ===============
 WINDOW, SHORT      Search (ns)      At 2.30, 2.40, 2.50  Any target
 =================  ===============  ===================  ===============
-17, 6              140              2.21%                2.21%
-17, 8              156              1.44%                1.63%
-21, 8              172              0.98%                1.61%
-23, 10             196              1.07%                1.47%
-25, 8              188              0.98%                1.52%
-25, 10             204              1.07%                1.32%
-27, 10             212              0.98%                1.32%
+17, 6              144              2.21%                2.21%
+17, 8              160              1.44%                1.63%
+21, 8              176              0.98%                1.61%
+23, 10             200              1.07%                1.47%
+25, 8              192              0.98%                1.52%
+25, 10             208              1.07%                1.32%
+27, 10             216              0.98%                1.32%
 =================  ===============  ===================  ===============
 
-No line fits the plan's 140 ns of simulated time for a whole run, which also holds the 3 ns start and the 15 ns after ``done``. The first line's search alone takes 140 ns, and it can miss the 1.5% row at 2.30 GHz. A coarse window must resolve the smallest band step to move the result by no more than one code, and at 0.43% that step leaves the coarse windows little shorter than the full one. The bench uses 25 and 10, the shortest pair in the study that keeps every target from 2.30 to 2.50 GHz within 1.5% with some margin, and a run simulates 222 ns.
+No line fits the plan's 140 ns of simulated time for a whole run, which also holds the 3 ns start and the 15 ns after ``done``. The first line's search alone takes 144 ns, and it can miss the 1.5% row at 2.30 GHz. A coarse window must resolve the smallest band step to move the result by no more than one code, and at 0.43% that step leaves the coarse windows little shorter than the full one. The bench uses 25 and 10, the shortest pair in the study that keeps every target from 2.30 to 2.50 GHz within 1.5% with some margin, and a run simulates 226 ns.
 
 Band step
 ~~~~~~~~~

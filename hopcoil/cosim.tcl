@@ -82,9 +82,14 @@ proc hopcoil::cosim::target {settings f_hz} {
     return $count
 }
 
-# Count the reference cycles from the start edge to done
+# Count the reference cycles that start and the reset's release spend in their synchronisers
+proc hopcoil::cosim::latency {} {
+    return 2
+}
+
+# Count the reference cycles from the first edge that samples start high to done
 proc hopcoil::cosim::cycles {settings} {
-    set total 0
+    set total [latency]
     for {set step 0} {$step < 6} {incr step} {
         set window [expr {$step < [dict get $settings SHORT_STEPS] ? [dict get $settings SHORT] : [dict get $settings WINDOW]}]
         incr total [expr {[dict get $settings SETTLE] + $window + [dict get $settings CLOSE]}]

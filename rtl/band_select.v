@@ -16,7 +16,8 @@ module band_select #(
     input start,
     input [WIDTH-1:0] target,
     output reg [3:0] band,
-    output reg done
+    output reg done,
+    output reg out_of_range
 );
 
     localparam IDLE = 2'd0, WAIT = 2'd1, COUNT = 2'd2, READ = 2'd3;
@@ -31,6 +32,23 @@ module band_select #(
         if (SHORT >= 1 << TIMER || WINDOW >= 1 << TIMER || SETTLE >= 1 << TIMER || CLOSE >= 1 << TIMER)
             $fatal(1, "band_select: windows and waits must stay below %0d reference cycles", 1 << TIMER);
     end
+
+    // Release the reset through two flops on refclk
+    reg [1:0] release_sync;
+    always @(posedge refclk or negedge rst_n)
+        if (!rst_n)
+            release_sync <= 2'b00;
+        else
+            release_sync <= {release_sync[0], 1'b1};
+    wire reset_n = release_sync[1];
+
+    // Bring start into the reference domain through two flops
+    reg [1:0] start_sync;
+    always @(posedge refclk or negedge rst_n)
+        if (!rst_n)
+            start_sync <= 2'b00;
+        else
+            start_sync <= {start_sync[0], start};
 
     // Divide clk
     wire dclk;
@@ -62,33 +80,42 @@ module band_select #(
     // falling count each cover the gate's own span and both edges add
     // resolution.
     reg gate;
-    reg [2:0] rise_sync;
+    reg [1:0] rise_sync;
     always @(posedge dclk or negedge rst_n)
         if (!rst_n)
-            rise_sync <= 3'b000;
+            rise_sync <= 2'b00;
         else
-            rise_sync <= {rise_sync[1:0], gate};
+            rise_sync <= {rise_sync[0], gate};
 
-    reg [2:0] fall_sync;
+    reg [1:0] fall_sync;
     always @(negedge dclk or negedge rst_n)
         if (!rst_n)
-            fall_sync <= 3'b000;
+            fall_sync <= 2'b00;
         else
-            fall_sync <= {fall_sync[1:0], gate};
+            fall_sync <= {fall_sync[0], gate};
+
+    // Clear both counters before every window
+    //
+    // The clear acts at once, not on an edge of the divided clock, so that
+    // an oscillator that has stopped reads zero and not the last count. It
+    // is released on the reference edge that opens the gate, and the gate
+    // reaches the counters two edges of the divided clock later, so the
+    // release never meets a counter that is about to change.
+    reg clear;
 
     // Count rising edges while the gate is open
     reg [WIDTH-1:0] rises;
-    always @(posedge dclk)
-        if (rise_sync[1] & ~rise_sync[2])
-            rises <= 1;
+    always @(posedge dclk or posedge clear)
+        if (clear)
+            rises <= 0;
         else if (rise_sync[1] && rises != {WIDTH{1'b1}})
             rises <= rises + 1'b1;
 
     // Count falling edges while the gate is open
     reg [WIDTH-1:0] falls;
-    always @(negedge dclk)
-        if (fall_sync[1] & ~fall_sync[2])
-            falls <= 1;
+    always @(negedge dclk or posedge clear)
+        if (clear)
+            falls <= 0;
         else if (fall_sync[1] && falls != {WIDTH{1'b1}})
             falls <= falls + 1'b1;
 
@@ -117,12 +144,23 @@ module band_select #(
     wire [3:0] kept = above ? band : code;
     wire [WIDTH:0] found_distance = found_count > goal ? found_count - goal : goal - found_count;
     wire [WIDTH:0] distance = count > goal ? count - goal : goal - count;
-    always @(posedge refclk or negedge rst_n)
-        if (!rst_n) begin
+
+    // Settle on the nearer code, the lower one on a tie
+    wire keep_found = distance > found_distance || (distance == found_distance && band > found);
+    wire [3:0] settled = keep_found ? found : band;
+    wire [WIDTH:0] settled_count = keep_found ? found_count : count;
+
+    // Flag an end band that the target lies beyond
+    wire beyond = (settled == 4'd0 && goal > settled_count) || (settled == 4'd15 && goal < settled_count);
+
+    always @(posedge refclk or negedge reset_n)
+        if (!reset_n) begin
             state <= IDLE;
             band <= 4'd8;
             done <= 1'b0;
+            out_of_range <= 1'b0;
             gate <= 1'b0;
+            clear <= 1'b1;
             step <= 0;
             timer <= 0;
             code <= 0;
@@ -130,11 +168,12 @@ module band_select #(
             found_count <= 0;
             starting <= 1'b0;
         end else begin
-            starting <= start;
+            starting <= start_sync[1];
             case (state)
                 IDLE:
-                    if (start && !starting) begin
+                    if (start_sync[1] && !starting) begin
                         done <= 1'b0;
+                        out_of_range <= 1'b0;
                         step <= 0;
                         code <= 0;
                         band <= 4'd8;
@@ -144,6 +183,7 @@ module band_select #(
                 WAIT:
                     if (timer == 1) begin
                         gate <= 1'b1;
+                        clear <= 1'b0;
                         timer <= window;
                         state <= COUNT;
                     end else
@@ -161,6 +201,7 @@ module band_select #(
                     else begin
                         timer <= WAITS;
                         state <= WAIT;
+                        clear <= 1'b1;
                         step <= step + 1'b1;
                         if (step < 3) begin
                             code <= kept;
@@ -175,8 +216,8 @@ module band_select #(
                             else
                                 band <= found == 4'd0 ? 4'd1 : found - 1'b1;
                         end else begin
-                            if (distance > found_distance || (distance == found_distance && band > found))
-                                band <= found;
+                            band <= settled;
+                            out_of_range <= beyond;
                             done <= 1'b1;
                             state <= IDLE;
                         end

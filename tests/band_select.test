@@ -77,7 +77,7 @@ proc simulate {program arguments} {
 # Every line must be one the testbench prints, and exactly one result
 # line must come last.
 proc parse {output} {
-    set run [dict create bands {} starts {} windows {} resets {} held {}]
+    set run [dict create bands {} starts {} windows {} resets {} held {} flags {} dones {}]
     set time {([0-9]+\.[0-9]{3})}
     set lines [split [string trimright $output \n] \n]
     foreach line $lines {
@@ -97,12 +97,20 @@ proc parse {output} {
                 $line -> at step band cycles count decision next]} {
             dict lappend run windows [dict create time $at step $step band $band cycles $cycles count $count \
                 decision $decision next $next]
-        } elseif {[regexp "^reset time=$time step=(\[0-9\]+) band=(\[0-9\]+) done=(\[01\])\$" $line -> at step band done]} {
-            dict lappend run resets [dict create time $at step $step band $band done $done]
-        } elseif {[regexp "^reset held time=$time band=(\[0-9\]+) done=(\[01\])\$" $line -> at band done]} {
-            dict lappend run held [dict create time $at band $band done $done]
-        } elseif {[regexp "^result code=(\[0-9\]+) done_at_ns=$time\$" $line -> code at]} {
-            dict set run result [dict create code $code done_at $at]
+        } elseif {[regexp "^reset time=$time step=(\[0-9\]+) band=(\[0-9\]+) done=(\[01\]) out_of_range=(\[01\])\$" \
+                $line -> at step band done flag]} {
+            dict lappend run resets [dict create time $at step $step band $band done $done out_of_range $flag]
+        } elseif {[regexp "^reset held time=$time band=(\[0-9\]+) done=(\[01\]) out_of_range=(\[01\])\$" \
+                $line -> at band done flag]} {
+            dict lappend run held [dict create time $at band $band done $done out_of_range $flag]
+        } elseif {[regexp "^out_of_range time=$time value=(\[01\])\$" $line -> at flag]} {
+            dict lappend run flags [list $at $flag]
+        } elseif {[regexp "^oscillator stopped time=$time\$" $line -> at]} {
+            dict set run stopped $at
+        } elseif {[regexp "^done time=$time code=(\[0-9\]+) out_of_range=(\[01\])\$" $line -> at code flag]} {
+            dict lappend run dones [dict create time $at code $code out_of_range $flag]
+        } elseif {[regexp "^result code=(\[0-9\]+) out_of_range=(\[01\]) done_at_ns=$time\$" $line -> code flag at]} {
+            dict set run result [dict create code $code out_of_range $flag done_at $at]
         } else {
             error "unparsed line of the testbench: $line"
         }
@@ -173,6 +181,42 @@ proc nearest {counts target} {
     return $best
 }
 
+# Find the first rising reference edge of the bench setting after a time
+proc sampled {at} {
+    set period $::period(bench)
+    return [expr {$period / 2.0 + $period * (floor(($at - $period / 2.0) / $period) + 1)}]
+}
+
+# Name each change of out_of_range by the event that it came with
+#
+# A change comes at a reset, with a done, or on the edge at which the
+# FSM takes a start, two reference cycles after the edge that samples it.
+proc events {run} {
+    set resets [list [format %.3f [expr {$::period(bench) / 4.0}]]]
+    foreach reset [dict get $run resets] {
+        lappend resets [dict get $reset time]
+    }
+    set dones [lmap done [dict get $run dones] {dict get $done time}]
+    set starts [lmap at [dict get $run starts] {
+        format %.3f [expr {[sampled $at] + [hopcoil::cosim::latency] * $::period(bench)}]
+    }]
+    set names {}
+    foreach change [dict get $run flags] {
+        lassign $change at value
+        if {$at in $resets} {
+            set event reset
+        } elseif {$at in $dones} {
+            set event "done [expr {[lsearch $dones $at] + 1}]"
+        } elseif {$at in $starts} {
+            set event "start [expr {[lsearch $starts $at] + 1}]"
+        } else {
+            set event "$at ns"
+        }
+        lappend names "$value at $event"
+    }
+    return $names
+}
+
 # Run a case that must stop, returning its exit status, first error line and whether it printed windows
 proc refused {program arguments} {
     lassign [simulate $program $arguments] status output
@@ -221,33 +265,45 @@ test band-select-no-vvp "a PATH without Icarus fails naming vvp" -body {
 
 set sample "settings ratio=1 both_edges=1 window=25 short=10 short_steps=4 settle=1 close=1 width=12 ref_ns=2.000000 target=000011110010
 band time=0.500 band=8
+out_of_range time=0.500 value=0
 start time=8.000
-window time=213.000 step=5 band=8 cycles=25 count=241 decision=found next=7"
+window time=217.000 step=5 band=8 cycles=25 count=241 decision=found next=7
+done time=217.000 code=7 out_of_range=0"
+set last "result code=7 out_of_range=0 done_at_ns=217.000"
 
 test band-select-parse-good "a whole trace is read" -body {
-    set run [parse "$sample\nresult code=7 done_at_ns=213.000"]
-    list [dict get $run result] [dict get $run settings ratio] [llength [dict get $run windows]]
-} -result {{code 7 done_at 213.000} 1 1}
+    set run [parse "$sample\n$last"]
+    list [dict get $run result] [dict get $run settings ratio] [llength [dict get $run windows]] [dict get $run flags] \
+        [dict get $run dones]
+} -result {{code 7 out_of_range 0 done_at 217.000} 1 1 {{0.500 0}} {{time 217.000 code 7 out_of_range 0}}}
 
 test band-select-parse-no-result "a trace without its result line fails" -body {
     parse $sample
 } -returnCodes error -result "no result line in the testbench's output"
 
 test band-select-parse-no-settings "a trace without its settings line fails" -body {
-    parse [join [lrange [split "$sample\nresult code=7 done_at_ns=213.000" \n] 1 end] \n]
+    parse [join [lrange [split "$sample\n$last" \n] 1 end] \n]
 } -returnCodes error -result "no settings line in the testbench's output"
 
 test band-select-parse-garbled-result "a result line with an unknown code fails" -body {
-    parse "$sample\nresult code=x done_at_ns=213.000"
-} -returnCodes error -result "unparsed line of the testbench: result code=x done_at_ns=213.000"
+    parse "$sample\nresult code=x out_of_range=0 done_at_ns=217.000"
+} -returnCodes error -result "unparsed line of the testbench: result code=x out_of_range=0 done_at_ns=217.000"
+
+test band-select-parse-result-no-flag "a result line without out_of_range fails" -body {
+    parse "$sample\nresult code=7 done_at_ns=217.000"
+} -returnCodes error -result "unparsed line of the testbench: result code=7 done_at_ns=217.000"
+
+test band-select-parse-garbled-flag "an out_of_range line with an unknown value fails" -body {
+    parse [string map {"out_of_range time=0.500 value=0" "out_of_range time=0.500 value=x"} "$sample\n$last"]
+} -returnCodes error -result "unparsed line of the testbench: out_of_range time=0.500 value=x"
 
 test band-select-parse-garbled-window "a window line with an unknown decision fails" -body {
     parse [string map {decision=found decision=kept} $sample]
 } -returnCodes error -match glob -result "unparsed line of the testbench: window *decision=kept*"
 
 test band-select-parse-after-result "a line after the result line fails" -body {
-    parse "$sample\nresult code=7 done_at_ns=213.000\nresult code=8 done_at_ns=215.000"
-} -returnCodes error -result "line after the result line: result code=8 done_at_ns=215.000"
+    parse "$sample\n$last\nresult code=8 out_of_range=0 done_at_ns=219.000"
+} -returnCodes error -result "line after the result line: result code=8 out_of_range=0 done_at_ns=219.000"
 
 test band-select-stray-limits "a count 1.1 from its band's edges is named, one exactly 1.0 from them is not" -body {
     set fake [dict create counts [lreplace $steps 8 8 240.9] settings {ratio 1 both_edges 1 ref_ns 2.000000}]
@@ -289,9 +345,11 @@ report "a target exactly between bands 7 and 8, in both orders"
 #
 # Band 8 holds 96.4 edges in a coarse window. A count of 96 lies below
 # the target's 96.8 and drops bit 3, so the search finds 7. A count of
-# 97 lies above it, so the search finds 8.
-set lower_first [run bench $steps 242 +phase_ns=0.19]
-set higher_first [run bench $steps 242 +phase_ns=0.09]
+# 97 lies above it, so the search finds 8. With the first window
+# opening at 15 ns, phases from about 0.10 to 0.18 ns read 97 and phases
+# from 0.19 to 0.30 ns read 96, so each phase lies mid-span.
+set lower_first [run bench $steps 242 +phase_ns=0.24]
+set higher_first [run bench $steps 242 +phase_ns=0.14]
 
 test band-select-tie-found-lower "the search finds 7, counts its neighbour 8 and keeps 7" -body {
     list [lindex [rows $lower_first] 0] [lrange [rows $lower_first] end-1 end] [dict get $lower_first result code]
@@ -349,6 +407,96 @@ test band-select-reset-same-trace "after the new start every window is the clean
 test band-select-reset-same-result "the new search ends on the clean run's code" -body {
     list [dict get $clean result code] [dict get $again result code]
 } -result {8 8}
+
+report "an oscillator that stops"
+
+# Stop the oscillator before its first edge, which comes at 1 ns
+test band-select-dead-from-start "an oscillator that never runs reads zero in every window and ends on code 0, out of range" -body {
+    set run [run bench $steps 242 +dead_ns=0.5]
+    list [dict get $run stopped] [rows $run] [dict get $run result code] [dict get $run result out_of_range]
+} -result {0.500 {{0 8 10 0 drop 4} {1 4 10 0 drop 2} {2 2 10 0 drop 1} {3 1 10 0 drop 0} {4 0 25 0 up 1} {5 1 25 0 found 0}} 0 1}
+
+# Stop the oscillator half a reference cycle after step 1 is read, before the next gate opens
+set dead_at [expr {[dict get [lindex [dict get $clean windows] 1] time] + $period(bench) / 2.0}]
+set stopped [run bench $fives 242 +phase_ns=0.1 +dead_ns=$dead_at]
+
+test band-select-dead-mid-search "an oscillator that stops after step 1 reads zero from step 2 on, not step 1's count of 104" -body {
+    list [rows $stopped] [dict get $stopped result code] [dict get $stopped result out_of_range]
+} -result {{{0 8 10 96 drop 4} {1 4 10 104 keep 6} {2 6 10 0 drop 5} {3 5 10 0 drop 4} {4 4 25 0 down 3} {5 3 25 0 neighbour 3}} 3 0}
+
+report "out_of_range at the ends of the range"
+
+# Hold out_of_range at each end band's count and one count past it
+#
+# Band 0 counts 258 and band 15 counts 226 over the full window, at any
+# phase, and the settled band's full-window count is checked against them.
+foreach {name target code flag} {
+    past-band-0 259 0 1
+    on-band-0 258 0 0
+    past-band-15 225 15 1
+    on-band-15 226 15 0
+    far-above-band-0 300 0 1
+    far-below-band-15 200 15 1
+    inside 242 7 0
+} {
+    test band-select-out-of-range-$name "target $target ends on code $code with out_of_range $flag, which rises with done" -body {
+        set run [run bench $steps $target]
+        set counted {}
+        foreach row [lrange [rows $run] end-1 end] {
+            if {[lindex $row 1] == [dict get $run result code]} {
+                lappend counted [lindex $row 3]
+            }
+        }
+        list [dict get $run result code] [dict get $run result out_of_range] $counted [events $run]
+    } -result [list $code $flag [lindex $steps $code] [expr {$flag ? {{0 at reset} {1 at done 1}} : {{0 at reset}}}]]
+}
+
+report "out_of_range over two searches, in both orders"
+
+# Start the second search after the first done, between two reference edges
+set next_at 244.0
+foreach {name first second codes changes} {
+    band-0-then-band-15 300 200 {0 15} {{0 at reset} {1 at done 1} {0 at start 2} {1 at done 2}}
+    band-15-then-band-0 200 300 {15 0} {{0 at reset} {1 at done 1} {0 at start 2} {1 at done 2}}
+    outside-then-inside 300 242 {0 7} {{0 at reset} {1 at done 1} {0 at start 2}}
+    inside-then-outside 242 300 {7 0} {{0 at reset} {1 at done 2}}
+} {
+    test band-select-two-searches-$name "targets $first then $second end on codes [join $codes { then }], and out_of_range falls at the new start" -body {
+        set run [run bench $steps $first +next_ns=$next_at +next_target=$second]
+        list [lmap done [dict get $run dones] {dict get $done code}] [events $run]
+    } -result [list $codes $changes]
+}
+
+test band-select-out-of-range-reset "a reset after an out-of-range done lowers out_of_range at once, and the new search raises it again" -body {
+    set run [run bench $steps 300 +reset_ns=240 +restart_ns=250]
+    list [lmap held [dict get $run held] {dict get $held out_of_range}] [events $run] [dict get $run result code]
+} -result {0 {{0 at reset} {1 at done 1} {0 at reset} {1 at done 2}} 0}
+
+report "a start edge near the release of the reset"
+
+# Time done from the first reference edge that samples start after the release
+#
+# The reset is released at 2 reference cycles, and both synchronisers
+# take 2 cycles, so a start that is already high when the reset is
+# released starts the search on the third edge after the release.
+set release [expr {2.0 * $period(bench)}]
+set search [hopcoil::cosim::cycles $settings]
+
+test band-select-start-done-time "done rises the search's cycles after the edge that samples start" -body {
+    list [dict get $clean starts] [dict get $clean result done_at] \
+        [format %.3f [expr {[sampled [lindex [dict get $clean starts] 0]] + $search * $period(bench)}]]
+} -result {8.000 217.000 217.000}
+
+foreach {name start_at due} [list \
+        one-cycle-after-release [expr {$release + $period(bench)}] 215.000 \
+        one-cycle-before-release [expr {$release - $period(bench)}] 213.000] {
+    test band-select-start-$name "a start edge at $start_at ns runs the whole search and is done at $due ns" -body {
+        set run [run bench $fives 242 +phase_ns=0.1 +start_ns=$start_at]
+        list [expr {[rows $run] eq [rows $clean] ? "same" : "clean [rows $clean], this [rows $run]"}] \
+            [dict get $run result done_at] \
+            [format %.3f [expr {[sampled [expr {max($start_at, $release)}]] + $search * $period(bench)}]]
+    } -result [list same $due $due]
+}
 
 report "the silicon setting against the bench setting"
 
@@ -431,6 +579,32 @@ test band-select-reset-alone "a reset time without a restart time is refused" -b
     refused [compile bench $bench] [list +bands=[table $steps] +ref_ns=$period(bench) +target=242 +reset_ns=70]
 } -result {1 {error: +reset_ns and +restart_ns go together} 0}
 
+test band-select-next-alone "a next start without a next target is refused" -body {
+    refused [compile bench $bench] [list +bands=[table $steps] +ref_ns=$period(bench) +target=242 +next_ns=243]
+} -result {1 {error: +next_ns and +next_target go together} 0}
+
+test band-select-next-garbled "a garbled next target is refused" -body {
+    refused [compile bench $bench] [list +bands=[table $steps] +ref_ns=$period(bench) +target=242 +next_ns=243 \
+        +next_target=2x0]
+} -result {1 {error: the next target is not a whole number of at most 12 bits} 0}
+
+test band-select-next-too-early "a next start before the first done is refused" -body {
+    refused [compile bench $bench] [list +bands=[table $steps] +ref_ns=$period(bench) +target=242 +next_ns=100 \
+        +next_target=300]
+} -result {1 {error: the next start at 100.000 ns comes before the first done} 1}
+
+foreach {name value} {negative -1 garbled soon} {
+    test band-select-dead-$name "a $name time for the oscillator to stop is refused" -body {
+        refused [compile bench $bench] [list +bands=[table $steps] +ref_ns=$period(bench) +target=242 +dead_ns=$value]
+    } -result {1 {error: the oscillator must stop after time 0} 0}
+}
+
+foreach {name value} {zero 0 garbled soon} {
+    test band-select-start-$name "a $name time for the first start is refused" -body {
+        refused [compile bench $bench] [list +bands=[table $steps] +ref_ns=$period(bench) +target=242 +start_ns=$value]
+    } -result {1 {error: the first start must come after time 0} 0}
+}
+
 test band-select-band-file-missing "a missing band file stops the testbench" -body {
     set path [file join $folder absent.bands]
     lrange [refused [compile bench $bench] [list +bands=$path +ref_ns=$period(bench) +target=242]] 0 1
@@ -457,7 +631,7 @@ test band-select-edge-on-window "an oscillator edge on a gate edge stops the tes
     # Run band 8 at exactly 2.5 GHz from phase 0, so its edges fall on every odd nanosecond
     set lattice [lmap code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {expr {290 - 5 * $code}}]
     refused [compile bench $bench] [list +bands=[table $lattice] +ref_ns=$period(bench) +target=242 +phase_ns=0]
-} -result {1 {error: an edge of the divided clock meets a gate edge at 11.000000 ns; move +phase_ns} 0}
+} -result {1 {error: an edge of the divided clock meets a gate edge at 15.000000 ns; move +phase_ns} 0}
 
 report "parameters the FSM refuses, and a search that never ends"
 

@@ -64,11 +64,11 @@ lassign [finish tune_cal] status tune_cal
 set freqs [band_table $tune_cal]
 puts "cal: band frequencies at vtune_cal: [join [lmap f $freqs {format %.4f [expr {$f / 1e9}]}] {, }] GHz"
 
-# Place targets just inside and just outside bands 0 and 15
+# Place targets just inside and just outside bands 0 and 15, and one 2% above band 0
 set f0 [lindex $freqs 0]
 set f15 [lindex $freqs 15]
 set edges [dict create band0_inside [expr {$f0 * 0.998}] band0_outside [expr {$f0 * 1.005}] \
-    band15_inside [expr {$f15 * 1.002}] band15_outside [expr {$f15 * 0.995}]]
+    band15_inside [expr {$f15 * 1.002}] band15_outside [expr {$f15 * 0.995}] band0_far [expr {$f0 * 1.02}]]
 dict for {name target} $edges {
     launch cal_$name cal.tcl {} SIGNOFF_TARGET_GHZ=[format %.6g [expr {$target / 1e9}]]
 }
@@ -134,8 +134,10 @@ test cal-windows-any-target-extracted "the FSM's worst error over any target at 
 } -result 1
 
 # Hold the targets at the ends of the range
-foreach {name code} {band0_inside 0 band0_outside 0 band15_inside 15 band15_outside 15} {
+set outputs(240) $cal_240
+foreach {name code} {band0_inside 0 band0_outside 0 band15_inside 15 band15_outside 15 band0_far 0} {
     lassign [finish cal_$name] status output
+    set outputs($name) $output
     set target [dict get $edges $name]
     test cal-$name "a target at [format %.6g [expr {$target / 1e9}]] GHz settles on code $code" -body {
         set got [figure $output code]
@@ -145,6 +147,45 @@ foreach {name code} {band0_inside 0 band0_outside 0 band15_inside 15 band15_outs
         list $got [expr {abs([figure $output error_pct] - $want) < 0.25}]
     } -result [list $code 1]
 }
+
+# Hold out_of_range to the settled band's count where the count decides it
+#
+# A count reads within one of its mean, and f_cal, read after done, can
+# lie a little off the frequency of the last window, so the flag is
+# judged only where the target count lies 1.5 counts or more from the
+# mean count of the settled band. The run at 2.40 GHz and the one 2%
+# above band 0 must both be judged.
+test cal-out-of-range "out_of_range is low off the end bands and follows the end band's count at them" -body {
+    set problems {}
+    set judged {}
+    set targets [dict merge $edges {240 2.40e9}]
+    foreach name {240 band0_inside band0_outside band15_inside band15_outside band0_far} {
+        set code [figure $outputs($name) code]
+        set flag [figure $outputs($name) out_of_range]
+        set count [hopcoil::cosim::target $settings [dict get $targets $name]]
+        set mean [hopcoil::cosim::edges $settings [expr {[figure $outputs($name) f_cal_ghz] * 1e9}]]
+        set want either
+        if {$code == 0 || $code == 15} {
+            set beyond [expr {$code == 0 ? $count - $mean : $mean - $count}]
+            if {$beyond >= 1.5} {
+                set want 1
+            } elseif {$beyond <= -1.5} {
+                set want 0
+            }
+        } else {
+            set want 0
+        }
+        puts [format "cal: %s settled on code %d, target count %d against %.2f, out_of_range %s, judged %s" \
+            $name $code $count $mean $flag $want]
+        if {$flag ni {0 1} || ($want ne "either" && $flag != $want)} {
+            lappend problems "$name: out_of_range $flag, not $want"
+        }
+        if {$want ne "either"} {
+            lappend judged $name
+        }
+    }
+    list $problems [expr {"240" in $judged && "band0_far" in $judged}]
+} -result {{} 1}
 
 # Refuse a garbled target before any simulation
 test cal-garbled-target "a garbled target stops the bench" -body {

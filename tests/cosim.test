@@ -111,14 +111,18 @@ test cosim-target-too-low "a target that counts no edge stops the count" -body {
     hopcoil::cosim::target $settings [expr {0.4 / $per_hz}]
 } -returnCodes error -match glob -result "*counts 0 edges*"
 
-test cosim-cycles "six steps of settle, window and close" -body {
+test cosim-latency "start and the reset's release each pass two flops" -body {
+    hopcoil::cosim::latency
+} -result 2
+
+test cosim-cycles "two synchroniser cycles, then six steps of settle, window and close" -body {
     hopcoil::cosim::cycles $settings
-} -result [expr {4 * ([dict get $settings SETTLE] + [dict get $settings SHORT] + [dict get $settings CLOSE])
+} -result [expr {2 + 4 * ([dict get $settings SETTLE] + [dict get $settings SHORT] + [dict get $settings CLOSE])
     + 2 * ([dict get $settings SETTLE] + [dict get $settings WINDOW] + [dict get $settings CLOSE])}]
 
 test cosim-cycles-short-steps "two short steps leave four full windows" -body {
     hopcoil::cosim::cycles [dict replace $settings SHORT_STEPS 2 SETTLE 1 CLOSE 1 SHORT 3 WINDOW 7]
-} -result [expr {2 * 5 + 4 * 9}]
+} -result [expr {2 + 2 * 5 + 4 * 9}]
 
 test cosim-silicon-counts "silicon counts as many edges as the bench" -body {
     set silicon [hopcoil::cosim::silicon $settings]

@@ -12,7 +12,7 @@ module band_select_tb #(
     parameter WIDTH = 12
 );
 
-    // Allow about twice the 1632 reference cycles of a silicon search
+    // Allow about twice the 1634 reference cycles of a silicon search
     localparam LIMIT = 4000;
     localparam READ = 2'd3;
 
@@ -23,13 +23,14 @@ module band_select_tb #(
     reg [WIDTH-1:0] target;
     wire [3:0] band;
     wire done;
+    wire out_of_range;
 
     band_select #(
         .RATIO(RATIO), .BOTH_EDGES(BOTH_EDGES), .WINDOW(WINDOW), .SHORT(SHORT),
         .SHORT_STEPS(SHORT_STEPS), .SETTLE(SETTLE), .CLOSE(CLOSE), .WIDTH(WIDTH)
     ) dut (
         .clk(clk), .refclk(refclk), .rst_n(rst_n), .start(start),
-        .target(target), .band(band), .done(done)
+        .target(target), .band(band), .done(done), .out_of_range(out_of_range)
     );
 
     // Print an error line and stop with a non-zero exit status
@@ -47,6 +48,10 @@ module band_select_tb #(
     real phase = 0.0;
     real reset_at = -1.0;
     real restart_at = -1.0;
+    real start_at = -1.0;
+    real dead_at = -1.0;
+    real next_at = -1.0;
+    reg [WIDTH-1:0] next_target;
     real frequency [0:15];
     reg ready = 1'b0;
     initial begin : settings
@@ -70,10 +75,22 @@ module band_select_tb #(
         void'($value$plusargs("phase_ns=%f", phase));
         if (phase < 0.0)
             stop("the oscillator's start phase is negative");
+        start_at = 4.0 * period;
+        if ($value$plusargs("start_ns=%f", start_at) && !(start_at > 0.0))
+            stop("the first start must come after time 0");
+        if ($value$plusargs("dead_ns=%f", dead_at) && !(dead_at > 0.0))
+            stop("the oscillator must stop after time 0");
         if ($value$plusargs("reset_ns=%f", reset_at) != $value$plusargs("restart_ns=%f", restart_at))
             stop("+reset_ns and +restart_ns go together");
-        if (reset_at >= 0.0 && (reset_at < 6.0 * period || restart_at < reset_at + 3.0 * period))
+        if (reset_at >= 0.0 && (reset_at < start_at + 3.0 * period || restart_at < reset_at + 3.0 * period))
             stop("the reset must come after the first start and the restart a period after its release");
+        if ($value$plusargs("next_ns=%f", next_at) != $value$plusargs("next_target=%d", number))
+            stop("+next_ns and +next_target go together");
+        if (next_at >= 0.0) begin
+            if ($isunknown(number) || number >= (1 << WIDTH))
+                stop($sformatf("the next target is not a whole number of at most %0d bits", WIDTH));
+            next_target = number[WIDTH-1:0];
+        end
         $display("settings ratio=%0d both_edges=%0d window=%0d short=%0d short_steps=%0d settle=%0d close=%0d width=%0d ref_ns=%0.6f target=%b",
             RATIO, BOTH_EDGES, WINDOW, SHORT, SHORT_STEPS, SETTLE, CLOSE, WIDTH, period, target);
 
@@ -118,21 +135,23 @@ module band_select_tb #(
     // Its first edge comes phase_ns after the first reference edge, when
     // the reset has set band. Each edge time is kept as a real and the
     // delay taken from it, so that rounding to the femtosecond does not
-    // pile up over a window.
+    // pile up over a window. It stops for good at dead_ns when given.
     real edge_at;
     initial begin
         wait (ready);
         edge_at = period / 2.0 + phase;
-        forever begin
+        while (dead_at < 0.0 || edge_at < dead_at) begin
             #(edge_at - $realtime);
             if ($isunknown(band))
                 stop($sformatf("band has an unknown bit (%b) at %0.3f ns", band, $realtime));
             clk = ~clk;
             edge_at = edge_at + 0.5 / frequency[band];
         end
+        #(dead_at - $realtime);
+        $display("oscillator stopped time=%0.3f", $realtime);
     end
 
-    // Reset, then pulse start
+    // Reset, then release it two periods later
     //
     // The reset falls a quarter period in, not at time 0, so that the
     // FSM sees its edge whatever order the processes start in.
@@ -140,20 +159,40 @@ module band_select_tb #(
         wait (ready);
         #(period / 4.0) rst_n = 1'b0;
         #(2.0 * period - period / 4.0) rst_n = 1'b1;
-        #(2.0 * period) start = 1'b1;
+    end
+
+    // Pulse start for two periods at start_ns, four periods in unless given
+    initial begin
+        wait (ready);
+        #(start_at) start = 1'b1;
         $display("start time=%0.3f", $realtime);
         #(2.0 * period) start = 1'b0;
     end
 
-    // Reset in mid-search, then start again
+    // Start a second search with the next target
+    initial begin
+        wait (ready);
+        if (next_at >= 0.0) begin
+            #(next_at);
+            if (done !== 1'b1)
+                stop($sformatf("the next start at %0.3f ns comes before the first done", next_at));
+            target = next_target;
+            start = 1'b1;
+            $display("start time=%0.3f", $realtime);
+            #(2.0 * period) start = 1'b0;
+        end
+    end
+
+    // Reset at reset_ns, then start again
     initial begin
         wait (ready);
         if (reset_at >= 0.0) begin
             #(reset_at);
-            $display("reset time=%0.3f step=%0d band=%0d done=%0d", $realtime, dut.step, band, done);
+            $display("reset time=%0.3f step=%0d band=%0d done=%0d out_of_range=%0d", $realtime, dut.step, band, done,
+                out_of_range);
             rst_n = 1'b0;
             #0.001;
-            $display("reset held time=%0.3f band=%0d done=%0d", $realtime, band, done);
+            $display("reset held time=%0.3f band=%0d done=%0d out_of_range=%0d", $realtime, band, done, out_of_range);
             #(2.0 * period - 0.001) rst_n = 1'b1;
             #(restart_at - $realtime) start = 1'b1;
             $display("start time=%0.3f", $realtime);
@@ -181,10 +220,13 @@ module band_select_tb #(
                 stop($sformatf("an edge of the divided clock meets a gate edge at %0.6f ns; move +phase_ns", gate_at));
         end
 
-    // Print every band change
+    // Print every change of band and of out_of_range
     always @(band)
         if (!$isunknown(band))
             $display("band time=%0.3f band=%0d", $realtime, band);
+    always @(out_of_range)
+        if (!$isunknown(out_of_range))
+            $display("out_of_range time=%0.3f value=%0d", $realtime, out_of_range);
 
     // Print every window as the FSM reads it, with the decision it takes
     always @(posedge refclk)
@@ -224,15 +266,16 @@ module band_select_tb #(
         else
             cycles_since_start <= cycles_since_start + 1;
 
-    // Print the result once done rises
+    // Print every search's code once done rises, and the result after the last start
     always @(posedge done) begin : result
         real done_at;
         done_at = $realtime;
-        if (reset_at >= 0.0 && done_at < reset_at)
-            stop($sformatf("done rose at %0.3f ns, before the reset at %0.3f ns", done_at, reset_at));
         #(period / 2.0);
-        $display("result code=%0d done_at_ns=%0.3f", band, done_at);
-        $finish(0);
+        $display("done time=%0.3f code=%0d out_of_range=%0d", done_at, band, out_of_range);
+        if (done_at > restart_at && done_at > next_at) begin
+            $display("result code=%0d out_of_range=%0d done_at_ns=%0.3f", band, out_of_range, done_at);
+            $finish(0);
+        end
     end
 
 endmodule
