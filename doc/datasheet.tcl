@@ -17,11 +17,12 @@ namespace eval sheet {
     variable ports {
         clk     "clock to be counted, divided by RATIO inside the FSM"
         refclk  "reference clock, whose cycles time every step and window"
-        rst_n   "asynchronous reset, active low, which sets band to 8 and clears done"
-        start   "a rising edge, sampled on refclk without a synchroniser, starts a search"
+        rst_n   "reset, active low, which acts at once and is released through two flops on refclk, sets band to 8 and clears done and out_of_range"
+        start   "a rising edge, passed through two flops on refclk, starts a search"
         target  "edge count that the target frequency gives over the full window"
         band    "band code to the VCO's band\[3:0\] pins"
         done    "high once the code has settled, until the next start"
+        out_of_range "high with done when the search settled on code 0 or 15 and the target lies beyond that band's count"
     }
     variable settings {
         RATIO        "division of clk before counting (1 or even)"

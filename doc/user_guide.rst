@@ -615,7 +615,7 @@ ff_hot    10, −0.11%, 1.82%      6, −0.04%, 1.84%       3, −0.54%, 2.41%
 
 ``cal_error`` is at most 0.58% (tt at 2.50 GHz) against 1.5%, and ``cal_reach`` at least 1.36% (tt_cold at 2.50 GHz) against 0. In the 30 mismatch samples at tt and 2.40 GHz the loop settled on code 5 in 26 and on code 6 in 4, with ``offset_pct`` from −0.64% to +0.83% (``cal_error_mc`` at most 0.83%, sample 11) and ``reach_pct`` at least 1.26%. Every calibration row holds on the schematic.
 
-A count reads one edge either side of its mean, 0.47% at 2.14 GHz, so the final comparison cannot separate two codes whose distances from the target differ by less than about two counts. In ``tests/cal.test`` (the ``make test`` step of the same CI run) a target 0.2% above band 15 at tt settled on code 14, 0.76% away, because the two final windows read 215 and 213 edges against a target of 214 and the tie went to the lower code. That case stays in as a listed miss.
+A count reads one edge either side of its mean, 0.47% at 2.14 GHz, so the final comparison cannot separate two codes whose distances from the target differ by less than about two counts. In ``tests/cal.test`` (the ``make test`` step of the same CI run) a target 0.2% above band 15 at tt settled on code 14, 0.76% away, because the two final windows read 215 and 213 edges against a target of 214 and the tie went to the lower code. That case was a listed miss until the 22-finger design, on which it settles on code 15.
 
 One ``cal`` run at tt and 2.40 GHz simulates 222 ns, and ngspice took 36.3 s of the bench's 37.3 s, about 0.16 s per simulated ns (``benches/cal.tcl`` in the sign-off environment on commit 4fe7fef on 2026-12-25, with no other job running). The plan budgets 140 ns a run. At the measured rate, 51 runs take about 32 core-minutes on the schematic, and the sign-off run above took 291 s for its spec group on 8 cores. The extracted netlist runs about twice as slowly, as the run times give.
 

@@ -155,7 +155,7 @@ test generators-make-missing {make leaves no GDS when the generator stops} -body
     make_block missing [variant make-missing vco pair_w]
 } -result {1 {}}
 
-test generators-make-nokit {make leaves no GDS when Magic finds no technology} -body {
+test generators-make-nokit {make leaves no GDS when PDK_ROOT holds no kit with Magic's technology} -body {
     make_block nokit $sizes_path [file join $root tests cases brokenkit]
 } -result {1 {}}
 
