@@ -661,12 +661,12 @@ The ``cal`` bench then runs at tt with the model in place of the transistor VCO,
 ==========  ===============  =============
 Target      Transistor VCO   Model
 ==========  ===============  =============
-2.30 GHz    code 9           code 10
+2.30 GHz    code 9           code 9
 2.40 GHz    code 5           code 5
 2.50 GHz    code 1           code 1
 ==========  ===============  =============
 
-At 2.30 GHz the model settles on code 10, and the case stays in ``tests/misses``. The tune bench gives band 9 at ``vco(vtune_cal)`` as 2.3196 GHz and band 10 as 2.29331 GHz, and the transistor ``cal`` run measured 2.31253 GHz and 2.28899 GHz over its counting windows. The tune bench reads each state 3 to 5 ns after a band change, and band 9 still falls by about 0.04% a ns there, so its figure stands 0.31% above the ``cal`` bench's. The listed miss ``cal-second-code`` shows a gap of the same size on the schematic. The model is only as close to the transistor VCO as the ``tune`` bench's tables are.
+The 2.30 GHz case is narrow. Before the synchronisers of ``start`` and ``rst_n`` moved the counting windows by two reference cycles, the model settled on code 10 there, and the case was a listed miss. With them it counts codes 8, 12, 10, 9, 8 and 9 and settles on 9 (``tclsh tests/all.tcl veriloga.test`` on 2026-12-26 after the FSM repairs). The tune bench gives band 9 at ``vco(vtune_cal)`` as 2.3196 GHz and band 10 as 2.29331 GHz, and the transistor ``cal`` run measured 2.31253 GHz and 2.28899 GHz over its counting windows. The tune bench reads each state 3 to 5 ns after a band change, and band 9 still falls by about 0.04% a ns there, so its figure stands 0.31% above the ``cal`` bench's. ``cal-second-code`` in ``tests/cal.test`` shows a gap of the same size on the schematic. The model is only as close to the transistor VCO as the ``tune`` bench's tables are.
 
 The generator's own cases cover every refusal listed under Tables, each of which must leave no include, a calibration voltage just below the high end (taken), ends tables with each band's high end first (the same include), and an earlier include that a refused run must leave as it was. ``make`` must stop clearly when OpenVAF rejects the model or is missing from ``PATH``, a corner that the tables lack must stop ngspice, and the ``cal`` bench must stop on a missing model file and on a model whose pins differ from the cell's. The whole file takes about 12 s.
 

@@ -168,9 +168,9 @@ test datasheet-other-sizes "a size file whose spiral is not the run's stops the 
 test datasheet-unknown-port "an FSM port that the datasheet does not describe stops it" -body {
     set run [run_case unknown_port]
     set verilog [file join $work unknown_port band_select.v]
-    write $verilog [string map {"output reg done" "output reg done,\n    output reg out_of_range"} [slurp [file join $root rtl band_select.v]]]
+    write $verilog [string map {"output reg out_of_range" "output reg out_of_range,\n    output reg locked"} [slurp [file join $root rtl band_select.v]]]
     lassign [generate $run -verilog $verilog] status output
-    list $status [string match "*port out_of_range that the datasheet does not describe*" $output]
+    list $status [string match "*port locked that the datasheet does not describe*" $output]
 } -result {1 1}
 
 test datasheet-keeps-old "a failed run leaves the datasheet of the last good run as it was" -body {
