@@ -22,6 +22,9 @@ BLOCKS := pair tail varactor bank fixcap clamp bias buffer
 SIZES ?= build/sizes.tcl
 GDS_DIR ?= build/gds
 BLOCK_GDS := $(foreach block,$(BLOCKS),$(GDS_DIR)/hopcoil_vco_$(block).gds)
+# LEF_GDS and LEF let a test write a LEF from its own layout into its own folder
+LEF_GDS ?= $(GDS_DIR)/hopcoil_vco.gds
+LEF ?= build/lef/hopcoil_vco.lef
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 PACKAGE := $(wildcard hopcoil/*.tcl)
 
@@ -59,7 +62,7 @@ endif
 read_sizes = @printf 'lappend auto_path {%s}\npackage require hopcoil\nif {[catch {hopcoil::sizes::read {%s}} message]} {puts stderr $$message; exit 1}\n' $(CURDIR) $(1) | tclsh /dev/stdin
 
 all: build/sizes.tcl build/spice/hopcoil_spiral.spice build/spice/hopcoil_vco.spice build/gds/hopcoil_spiral.gds \
-	$(GDS_DIR)/hopcoil_vco.gds $(COSIM_DIR)/band_select.so
+	$(GDS_DIR)/hopcoil_vco.gds $(COSIM_DIR)/band_select.so $(LEF)
 
 # Remove a target whose recipe failed, so that no broken file is taken as good
 .DELETE_ON_ERROR:
@@ -94,15 +97,16 @@ build/spice/hopcoil_spiral.spice: design/hopcoil_spiral.sch design/hopcoil_spira
 
 # Netlist VCO with its sizes
 # SIZES, VCO_SCHEMATIC and VCO_NETLIST let a test netlist its own size file or schematic into its own folder.
-# Point XSCHEM_USER_LIBRARY_PATH at design/, because xschem looks for the spiral's symbol only in the current folder and the kit's paths.
+# Point XSCHEM_USER_LIBRARY_PATH at design/ and views/, because xschem looks for the spiral's symbol only in the current folder and the kit's paths.
+# The port order of the subcircuit is the pin order of views/hopcoil_vco.sym, which xschem finds on that path.
 VCO_SCHEMATIC ?= design/hopcoil_vco.sch
 VCO_NETLIST ?= build/spice/hopcoil_vco.spice
 VCO_PART := $(basename $(VCO_NETLIST)).part.spice
-$(VCO_NETLIST): $(VCO_SCHEMATIC) design/hopcoil_vco.sym design/hopcoil_spiral.sch design/hopcoil_spiral.sym $(SIZES)
+$(VCO_NETLIST): $(VCO_SCHEMATIC) views/hopcoil_vco.sym design/hopcoil_spiral.sch design/hopcoil_spiral.sym $(SIZES)
 	mkdir -p $(dir $@) build/xschem/.xschem
 	rm -f $(VCO_PART)
 	$(call read_sizes,$(SIZES))
-	HOME=$(CURDIR)/build/xschem XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/design xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	HOME=$(CURDIR)/build/xschem XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/design:$(CURDIR)/views xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1; source $(SIZES)' \
 	  -o $(dir $@) --netlist_filename $(notdir $(VCO_PART)) $<
 	@if ! test -s $(VCO_PART); then echo "$@: xschem wrote no netlist"; exit 1; fi
@@ -134,6 +138,18 @@ $(GDS_DIR)/hopcoil_vco.gds: layout/vco.tcl layout/lib.tcl $(BLOCK_GDS) build/gds
 	HOPCOIL_SIZES=$(SIZES) HOPCOIL_GDS=$(@:.gds=.part.gds) $(MAGIC) layout/vco.tcl > $(@:.gds=.magic.log) 2>&1 || (cat $(@:.gds=.magic.log); exit 1)
 	tclsh layout/has_cell.tcl $(@:.gds=.part.gds) hopcoil_vco
 	mv $(@:.gds=.part.gds) $@
+
+# Write the LEF abstract of the VCO's top cell
+LEF_PART := $(basename $(LEF)).part.lef
+$(LEF): $(LEF_GDS) layout/lef.tcl layout/lib.tcl
+	mkdir -p $(dir $@)
+	rm -f $(LEF_PART)
+	HOPCOIL_GDS=$(LEF_GDS) HOPCOIL_LEF=$(LEF_PART) $(MAGIC) layout/lef.tcl > $(basename $(LEF)).magic.log 2>&1 || (cat $(basename $(LEF)).magic.log; exit 1)
+	mv $(LEF_PART) $@
+
+# Copy the LEF just written over the committed view
+lef: $(LEF)
+	cp $(LEF) views/hopcoil_vco.lef
 
 # Build the band-select FSM for d_cosim with Verilator through ngspice's vlnggen
 # vlnggen ends without an error status when Verilator fails, so the rule checks for the library itself.
@@ -180,4 +196,4 @@ picture: $(GDS_DIR)/hopcoil_vco.gds doc/picture.py
 clean:
 	rm -rf build
 
-.PHONY: all test paper picture crossings clean
+.PHONY: all test paper picture crossings lef clean

@@ -309,7 +309,7 @@ hopcoil's free optimum sits at the least spacing the search allows and just insi
 The VCO
 -------
 
-The VCO is an NMOS cross-coupled pair with a tail current source, loaded by two single-ended spirals whose cold ends (``a``) sit on ``vdd``. The tail is mirrored from a reference that a ``res_high_po`` resistor sets from ``vdd``. A 4-bit binary-weighted bank of ``cap_mim_m3_1`` units sets the band. Each bit has one MIM on each side, with an ``nfet_01v8`` switch that floats between the two bottom plates, so the switch sees the differential swing and no DC current. The bottom plates are held at ``vb`` (0.825 V from a ``res_xhigh_po`` divider) through their own resistors, and each switch's gate is driven from its ``band`` pin through a resistor. Two inversion-mode ``nfet_01v8`` varactors, gates on the tank and source and drain on ``vtune``, tune inside each band. A fixed pair of MIMs across the tank sets the top band, and two diode-connected ``nfet_01v8_lvt`` devices from each tank node to ``vdd`` clamp the top of the swing at the fast corners. A self-biased inverter on ``vdd_buf``, coupled to ``outp`` by a MIM, drives a second inverter onto ``clk``. The schematic is ``design/hopcoil_vco.sch`` with its symbol ``design/hopcoil_vco.sym``. Every size comes from the ``vco`` block of ``build/sizes.tcl``.
+The VCO is an NMOS cross-coupled pair with a tail current source, loaded by two single-ended spirals whose cold ends (``a``) sit on ``vdd``. The tail is mirrored from a reference that a ``res_high_po`` resistor sets from ``vdd``. A 4-bit binary-weighted bank of ``cap_mim_m3_1`` units sets the band. Each bit has one MIM on each side, with an ``nfet_01v8`` switch that floats between the two bottom plates, so the switch sees the differential swing and no DC current. The bottom plates are held at ``vb`` (0.825 V from a ``res_xhigh_po`` divider) through their own resistors, and each switch's gate is driven from its ``band`` pin through a resistor. Two inversion-mode ``nfet_01v8`` varactors, gates on the tank and source and drain on ``vtune``, tune inside each band. A fixed pair of MIMs across the tank sets the top band, and two diode-connected ``nfet_01v8_lvt`` devices from each tank node to ``vdd`` clamp the top of the swing at the fast corners. A self-biased inverter on ``vdd_buf``, coupled to ``outp`` by a MIM, drives a second inverter onto ``clk``. The schematic is ``design/hopcoil_vco.sch`` with its symbol ``views/hopcoil_vco.sym``. Every size comes from the ``vco`` block of ``build/sizes.tcl``.
 
 ====================  =========  ========================================================  ==========
 Pin                   Direction  Function                                                  Load
@@ -462,6 +462,15 @@ buffer      the coupling MIM, the feedback resistor and both inverters, the pfet
 Each spiral's ``b`` port, the end of its met4 underpass, joins the pair's tank terminal by a lead on met4 and met5 together, as wide as the spiral's trace (7.79 µm) and mirrored exactly. The met5 of each lead keeps 1.6 µm from the spiral's outer turn. From each lead a met4 trunk runs up the side of the strip over the MIM top plates to the clamps, and every tank device reaches it by a via stack at its outer end. The trunk of ``outp`` also runs down to the buffer's coupling MIM. The spirals' outer ends ``a`` join a met5 strap across the top of the strip, and a met5 ``vdd`` trunk runs down the axis to the clamps and the bias. ``vtune``, ``vb`` and ``band[3:0]`` rise on met4 from the floor of the strip. A p-tap ring with li1 and met1 on it surrounds the strip and is open in the middle of its floor, and each block's taps join it on one side only, so that no tap or supply forms a closed loop in the spirals' return flux. Every pin of the pin table is labelled on metal in the top cell: ``vdd`` on the met5 strap, ``outp`` and ``outn`` on the met5 of the leads, ``vss`` on the ring and the rest on the floor of the strip.
 
 Each generator reads its sizes through the strict size-file reader and stops with an error that names the size on a missing, garbled or non-positive value, and on a size its devices cannot take (an odd ``vco(pair_nf)``, which cannot pair the fingers on shared drains, or a resistor width that the kit's generator lacks). ``make`` writes every layout to a temporary name, checks with ``layout/has_cell.tcl`` that the file holds its cell, and only then renames it, so a Magic run that fails or writes no cell never leaves a file that the next ``make`` takes as good.
+
+Symbol and LEF
+~~~~~~~~~~~~~~
+
+The symbol ``views/hopcoil_vco.sym`` carries every pin of the pin table. xschem takes the port order of the ``.subckt hopcoil_vco`` line in ``build/spice/hopcoil_vco.spice`` from this symbol, which the Makefile's netlist rule finds through ``XSCHEM_USER_LIBRARY_PATH``. The testbench ``design/tb_hopcoil_vco.sch`` places the symbol with the pin table's loads, 1.8 V on both supplies, 0.9 V on ``vtune``, band code 8 and the kit's tt models. To netlist it, put ``design/`` and ``views/`` on ``XSCHEM_USER_LIBRARY_PATH`` and set ``search_schematic`` to 1 (the option that searches every path for the schematic of a symbol), so that xschem finds ``design/hopcoil_vco.sch`` for the symbol in ``views/``. ``tests/views.test`` netlists it in this way with the kit's xschemrc. The test fails when the instance line does not list the ports of that ``.subckt`` line in their order, each on the net of the same name, or when a load or a source is missing. Note that the schematic's spirals are their met5 resistors, so the testbench gives an operating point and no oscillation.
+
+``make`` writes the LEF abstract ``build/lef/hopcoil_vco.lef`` from ``build/gds/hopcoil_vco.gds`` with ``layout/lef.tcl``, which runs Magic's ``lef write -hide``. Each pin is the labelled metal of its own net, and the rest of the cell, spirals included, is obstruction on every layer. The script stops when the layout is missing, holds no cell ``hopcoil_vco`` or lacks a port of the pin table. It gives each pin its direction and use again, because GDS does not keep them (``USE POWER`` on ``vdd`` and ``vdd_buf``, ``USE GROUND`` on ``vss``). ``outp`` and ``outn`` lie inside the met5 obstruction in the middle of the cell with obstruction on met4 below them, so a router cannot reach them and you must connect them by hand. ``vdd`` reaches the top edge of the cell, and every other pin ends less than 1 µm from its bottom edge.
+
+The committed view is ``views/hopcoil_vco.lef``. After a change of the layout, run ``make lef``, which copies the new abstract over it, and commit the file. signoff's ``rebuilt`` check fails while the committed view differs from the one that ``make`` has just built, and its ``lef`` check holds the committed view to the layout: the size, each pin on its own net's metal, and every piece of metal under a pin or an obstruction.
 
 Results after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -3,6 +3,13 @@
 namespace eval lay {
     variable sizes {}
     variable sizes_path ""
+
+    # List the top cell's pins in port order with their class and use
+    variable top_pins {
+        vdd {inout power} vdd_buf {inout power} vss {inout ground} vtune {input analog}
+        band[3] {input signal} band[2] {input signal} band[1] {input signal} band[0] {input signal}
+        outp {inout analog} outn {inout analog} clk {output clock}
+    }
 }
 
 proc lay::fail {message} {
@@ -134,11 +141,12 @@ proc lay::place {cell name x y {orient 0}} {
 }
 
 # Label a pin on metal and make it a port
-proc lay::pin {name layer x1 y1 x2 y2 index {class inout}} {
+proc lay::pin {name layer x1 y1 x2 y2 index {class inout} {use default}} {
     area $x1 $y1 $x2 $y2
     label $name c $layer
     port make $index
     port $name class $class
+    port $name use $use
 }
 
 # Start an empty cell

@@ -224,10 +224,10 @@ proc top::draw {} {
     # Label every pin of the pin table
     dict set pins vdd [list m5 [expr {$axis - 0.8}] $strap_low [expr {$axis + 0.8}] $spiral(L2)]
     set index 1
-    foreach name {vdd vdd_buf vss vtune band[3] band[2] band[1] band[0] outp outn clk} {
-        set class [expr {$name in {vtune band[3] band[2] band[1] band[0]} ? "input" : ($name eq "clk" ? "output" : "inout")}]
+    dict for {name kind} $lay::top_pins {
+        lassign $kind class use
         lassign [dict get $pins $name] layer x1 y1 x2 y2
-        lay::pin $name [dict get {li locali m1 metal1 m2 metal2 m3 metal3 m4 metal4 m5 metal5} $layer] $x1 $y1 $x2 $y2 $index $class
+        lay::pin $name [dict get {li locali m1 metal1 m2 metal2 m3 metal3 m4 metal4 m5 metal5} $layer] $x1 $y1 $x2 $y2 $index $class $use
         incr index
     }
     return [dict create axis $axis placed [array get placed]]

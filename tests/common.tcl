@@ -66,14 +66,14 @@ proc bench_environment {dir {name tt}} {
 # by the whole seconds counts as made, as before.
 proc built_tree {name} {
     set folder [scratch $name]
-    foreach part {Makefile bin hopcoil layout design rtl signoff doc} {
+    foreach part {Makefile bin hopcoil layout design rtl signoff doc views} {
         exec cp -a [file join $::root $part] $folder
     }
     file mkdir [file join $folder tests] [file join $folder build]
     foreach part {cases fixtures} {
         exec cp -a [file join $::root tests $part] [file join $folder tests]
     }
-    foreach part {sizes.tcl spice gds cosim} {
+    foreach part {sizes.tcl spice gds cosim lef} {
         set path [file join $::root build $part]
         if {![file exists $path]} {
             error "built_tree: $path is missing, so run make in $::root first"
