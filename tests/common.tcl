@@ -73,7 +73,7 @@ proc built_tree {name} {
     foreach part {cases fixtures} {
         exec cp -a [file join $::root tests $part] [file join $folder tests]
     }
-    foreach part {sizes.tcl spice gds cosim veriloga} {
+    foreach part {sizes.tcl spice gds cosim veriloga lef} {
         set path [file join $::root build $part]
         if {![file exists $path]} {
             error "built_tree: $path is missing, so run make in $::root first"
