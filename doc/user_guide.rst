@@ -807,3 +807,5 @@ Tests
 The capacitors of the spirals' body nets are left out, as the benches delete them. A garbled capacitor or MIM, an extraction without the two body nets, a missing device capacitance and a missing or garbled gm·R_tank must fail.
 
 ``tests/crossings.test`` runs ``signoff/crossings.py`` with a stand-in for ``signoff sim`` on a scratch configuration with two crossings. It checks that no more than two runs overlap (one with ``--jobs 1``), that every run asks for one core, one thread and no samples, and the table's rows, verdicts and commit. A missed binding row with exit status 1 must end the script with status 0. It then breaks one file of a copy of the runs at a time: exit status 1 with no missed binding row, exit status 2 beside a missed row, a row not measured, judged twice, not judged or not expected, a garbled, non-finite or repeated figure, a missing log, a bench that took other passives or names none, and a missing or garbled record and configuration. Each must end the script with status 1. ``tests/msb_threshold.test`` holds ``tests/faults/msb_threshold.tcl``, which writes the threshold into the opening lines of both MSB patches, on hand band tables: W and the expected and measured overlaps by hand, an expected overlap of 19.9% and 20.1% against the 20% row, the corner of least overlap in both orders, and a missing, garbled, doubled, non-tuning, reversed, stale or schematic tune log, which must fail. The ``tests/input_*.test`` files hold bad input, one row of bad input a file. ``input_options.test`` gives every command an unknown option, an option without a value, an option followed by another option and ``-help``. ``input_kit.test`` runs every command that reads the kit with ``PDK=nokit`` and holds ``-kit`` above it. ``input_output_path.test`` gives ``spiral``, ``netlist`` and ``tank`` an output in a missing folder, under a file and in a read-only folder, and each must stop within seconds. The read-only case of ``tank`` runs as an unprivileged user with ``setpriv``, because root can write into any folder. ``input_spiral_freq.test`` asks ``spiral`` for 1e15 Hz, ``input_model_values.test`` gives ``model`` substrate scales of −1 and 0 and temperatures of −500 °C, −273 °C and ``hot``, ``input_size_cut.test`` cuts a size file inside a number, ``input_model_freq.test`` reads a size file made at 5 GHz without ``-freq``, ``input_netlist_name.test`` names a subcircuit with an empty name and with a space, ``input_paper_fixture.test`` puts a word and a wrong column into the paper's fixtures, and ``input_paper_options.test`` holds ``paper`` to the options it uses. In each, a refused input must leave the earlier output file as it was. The files ``input_make_kit.test``, ``input_make_values.test``, ``input_grid.test`` and ``input_gds.test`` give ``make`` and ``check-layout`` bad input on scratch copies of the built tree under ``build/tests/``: ``PDK=nokit``, a ``PDK_ROOT`` without the kit and kit folders without one of the startup files, a failed step of every rule (a missing size in each netlist, Verilog that Verilator rejects, a paper study that stops, a picture script that fails or writes no PNG, a layout step that writes an empty GDS or one without its cell), each sizing value changed alone, another kit and a garbled or missing record of the values, a grid of 1e6, −1, 0, 0.01 and abc and one of 0.0099 µm, and an empty file, a text file, a folder and a GDS without the named cell. A case that fails and stays in is listed with its reason in ``tests/misses``, and is reported as a listed miss without failing the run. The planted faults are patches in ``tests/faults/`` that ``signoff`` applies to a copy of the project: ``turn_dropped.patch`` drops the innermost turn, which ``check-layout`` must catch, ``met5_spacing.patch`` cuts a met5 spacing to 0.8 µm, which DRC must catch, and ``pair_width_halved.patch`` halves the width of the cross-coupled pair, which ``gm_rp`` must catch, and ``switch_shorted.patch`` shorts the switch of bit 0 in the bank's layout, which ``lvs`` must catch, and ``msb_quarter.patch`` and ``msb_halved.patch`` draw bit 3 of the bank with a quarter and with half of its units, which ``band_overlap`` must catch.
+
+``tests/band_select.test`` also holds the FSM's repairs in Icarus: an oscillator that never runs ends on code 0 with ``out_of_range`` high, one that stops after the first step reads zero from the next window on, targets one count either side of band 0's and band 15's counts set ``out_of_range`` only beyond them, two searches in one run (band 0 then band 15, the reverse, out of range then in range and the reverse) clear and set it again, and a ``start`` edge one reference cycle after the release of reset is taken. ``tests/views.test`` netlists ``design/tb_hopcoil_vco.sch`` with the symbol and holds the instance's pins to the ``.subckt`` line of the built netlist, in order and each on its own net, with every load and source. Scratch symbols with ``clk`` dropped and with ``outp`` and ``outn`` swapped must fail, and so must a load 0.2% off. It also makes the LEF rule fail on a missing, wrong or garbled layout and on a renamed label, each leaving the earlier LEF as it was. ``tests/veriloga.test`` is described under Checks of the model. ``tests/datasheet.test`` runs ``doc/datasheet.tcl`` on small runs in ``tests/cases/datasheet/``: a missing, garbled or cut ``values.csv``, a figure from the schematic, missing and garbled tune tables, a tune table 0.009% and 0.011% off the band rows, a missing cal log, another size file, an FSM port that the datasheet does not describe, no ``gnuplot`` on ``PATH``, and the least-margin mark on two unequal corners in both orders, each of which must fail or mark the right corner and leave the earlier datasheet as it was. ``tests/cal_mc.test`` holds ``signoff/cal_mc.tcl`` on a missing log, a garbled figure, a missing code, the worst of two unequal errors in both orders and errors of 1.5% and 1.501% against the 1.5% row.

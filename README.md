@@ -18,6 +18,7 @@ You need a Debian machine with these tools on `PATH`, at the versions with which
 | Netgen | 1.5.321 |
 | KLayout, and `python3` with its `klayout` module | 0.30.8, Python 3.11.7 |
 | OpenVAF (`openvaf`) | OpenVAF-reloaded, whose `--version` prints no number |
+| gnuplot | 6.0 patchlevel 2 (`.ci/run` installs the Debian package `gnuplot-nox` where it is missing) |
 | `signoff` | 1.6c |
 
 The sky130A kit must lie in `$PDK_ROOT/sky130A`. Set the two variables before you build:
@@ -28,7 +29,7 @@ export PDK_ROOT=/opt/pdk PDK=sky130A
 
 Every command of hopcoil and the Makefile read the kit from `PDK`, and `-kit` on the command line takes precedence. A kit that is missing, or that hopcoil has no reader for, stops the command before any work with a message that names it.
 
-The `signoff` command is installed with the machine (`/usr/local/bin/signoff`), not with hopcoil. It reads the project's configuration in `signoff/hopcoil.toml` and compares the project's copy of the specification with the locked one in `../shared/lock`, so the clone must sit next to that folder. `.ci/run` installs the Debian packages that the flow needs (`tcl`, `tcllib`, `make`, `patch`, `g++`) with `apt-get` where they are missing, and KLayout's Python module with `pip`, then runs `make`, `make test` and the whole sign-off. It needs nothing from your home folder.
+The `signoff` command is installed with the machine (`/usr/local/bin/signoff`), not with hopcoil. It reads the project's configuration in `signoff/hopcoil.toml` and compares the project's copy of the specification with the locked one in `../shared/lock`, so the clone must sit next to that folder. `.ci/run` installs the Debian packages that the flow needs (`tcl`, `tcllib`, `make`, `patch`, `g++`, and `gnuplot-nox` where `gnuplot` is missing) with `apt-get` where they are missing, and KLayout's Python module with `pip`, then runs `make`, `make test` and the whole sign-off. It needs nothing from your home folder.
 
 In the CI run of 2026-12-26 on commit a79b3e0, on 8 cores, `make` took 204 s, `make test` took 377 s and `signoff run signoff/hopcoil.toml` took 910 s. `make test` ends with the line `N passed, N failed`, and it is green when no test failed. Cases that fail today are listed with their reasons in `tests/misses`, and they are printed but do not fail the run.
 
@@ -57,9 +58,12 @@ make paper    # write the paper's 8 nH study to build/paper.txt
 make picture  # draw doc/hopcoil_vco.png from the built top cell
 make crossings  # run the shortest benches at the crossings of the corner ranges into build/crossings/table.txt
 make va-tables  # run the tune bench at every corner on the extraction and write the Verilog-A model's tables
+make lef      # copy the LEF built from the top cell to views/hopcoil_vco.lef
+make datasheet  # write doc/datasheet.rst and its plots from the last sign-off run (RUN=folder for another)
+make cal-mc SAMPLES=300  # run the cal bench over mismatch samples at tt and 2.40 GHz on the extraction, outside CI
 ```
 
-`make` writes `build/sizes.tcl`, the xschem netlists `build/spice/hopcoil_spiral.spice` and `build/spice/hopcoil_vco.spice`, the layouts `build/gds/hopcoil_spiral.gds`, `build/gds/hopcoil_vco.gds` and one `build/gds/hopcoil_vco_BLOCK.gds` for each block of the VCO (pair, tail, varactor, bank, fixcap, clamp, bias, buffer), the FSM's Verilator model `build/cosim/band_select.so`, and the Verilog-A model `views/hopcoil_vco.va` compiled by OpenVAF into `build/veriloga/hopcoil_vco.osdi`. Each layout is written to a temporary name and renamed only when it holds its cell. The user guide in `doc/user_guide.rst` explains the model, the choice of the default spiral and the figures of the last runs.
+`make` writes `build/sizes.tcl`, the xschem netlists `build/spice/hopcoil_spiral.spice` and `build/spice/hopcoil_vco.spice`, the layouts `build/gds/hopcoil_spiral.gds`, `build/gds/hopcoil_vco.gds` and one `build/gds/hopcoil_vco_BLOCK.gds` for each block of the VCO (pair, tail, varactor, bank, fixcap, clamp, bias, buffer), the FSM's Verilator model `build/cosim/band_select.so`, the Verilog-A model `views/hopcoil_vco.va` compiled by OpenVAF into `build/veriloga/hopcoil_vco.osdi`, and the LEF of the top cell `build/lef/hopcoil_vco.lef`, which signoff holds equal to the committed `views/hopcoil_vco.lef`. Each layout is written to a temporary name and renamed only when it holds its cell. The block's datasheet is `doc/datasheet.rst`, and its views (xschem symbol, LEF and Verilog-A model) lie in `views/`. The user guide in `doc/user_guide.rst` explains the model, the choice of the default spiral and the figures of the last runs.
 
 ## Commands
 
@@ -78,4 +82,4 @@ The package loads with `package require hopcoil` in tclsh and in Magic once the 
 
 ## Tools
 
-hopcoil needs `tclsh` 8.6 with tcllib, Magic, xschem, ngspice with its `vlnggen` script, Verilator and g++, Icarus Verilog (`iverilog` and `vvp`), OpenVAF, Netgen, KLayout and `python3` with its `klayout` module, the sky130A kit under `$PDK_ROOT`, and the `signoff` command. `signoff run signoff/hopcoil.toml` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. Items that are not met yet are listed in `signoff/pending`. `.ci/run` builds everything, runs `make test` and the whole sign-off, and prints that list.
+hopcoil needs `tclsh` 8.6 with tcllib, Magic, xschem, ngspice with its `vlnggen` script, Verilator and g++, Icarus Verilog (`iverilog` and `vvp`), OpenVAF, gnuplot, Netgen, KLayout and `python3` with its `klayout` module, the sky130A kit under `$PDK_ROOT`, and the `signoff` command. `signoff run signoff/hopcoil.toml` is the project's sign-off. Only a run whose last line is `SIGNOFF PASS` is signed off. Items that are not met yet are listed in `signoff/pending`. `.ci/run` builds everything, runs `make test` and the whole sign-off, writes the datasheet from that run into `build/datasheet/`, and prints that list.
