@@ -111,7 +111,7 @@ The second round read the plan again before the VCO was designed. Findings 11 to
      - The output pins have no load
      - medium
      - 50 fF on each side of a tank of about 1.47 pF lowers f by 1.7%, so a top band signed off unloaded at 2.50 GHz reaches about 2.46 GHz
-     - ``hopcoil tank`` counts 50 fF on each tank node and 20 fF on ``clk`` (in the buffer's input admittance), and the ``startup`` and ``tune`` benches place them as capacitors on the pins. The datasheet is not built yet
+     - ``hopcoil tank`` counts 50 fF on each tank node and 20 fF on ``clk`` (in the buffer's input admittance), and the ``startup`` and ``tune`` benches place them as capacitors on the pins. The datasheet's pin table prints them, and the testbench of the symbol places them
      - the ``tune`` rows ``band_low/schematic`` and ``band_high/schematic`` at every corner; ``second-band-frequency`` counts the load in its hand sum
    * - 15
      - The two spirals' mutual inductance is ignored
