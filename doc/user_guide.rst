@@ -765,6 +765,21 @@ The datasheet and mismatch runs
 
 ``make cal-mc SAMPLES=N`` runs the ``cal`` bench outside CI over N fixed-seed mismatch samples at tt and 2.40 GHz on the extraction, with ``signoff sim signoff/hopcoil.toml cal --corner tt --at target_ghz=2.4 --samples N`` into ``build/cal_mc/``, which also runs the nominal case once. ``signoff/cal_mc.tcl`` then reads every sample's log and prints the worst error with its sample and code, the count of samples over the ``cal_error_mc`` row and a histogram of the settled codes. A missing log, a garbled figure and a count of runs other than N stop it. ``CAL_MC_JOBS`` (default 3) sets how many samples run at a time, one core each. The seeds are signoff's, and samples 1 to 3 of a run with ``SAMPLES=3`` gave the errors of samples 1 to 3 of the sign-off run of the CI run of 2026-12-26 on commit a79b3e0.
 
+``make cal-mc SAMPLES=300 CAL_MC_JOBS=8`` on commit a9f2b2b on 2026-12-26 (after the FSM repairs) took 3219 s on 8 cores, part of it beside the start of a CI run. Every sample settled within the 1.5% of ``cal_error_mc``:
+
+=======================================  ==============================================
+Figure                                   Result over 300 samples at tt and 2.40 GHz
+=======================================  ==============================================
+worst settled error                      0.9585% (sample 278, code 4, offset +0.9585%)
+samples over 1.5%                        0
+settled code                             4 in 12, 5 in 279, 6 in 9
+``offset_pct``                           −0.404% to +0.959% (σ 0.239%)
+``reach_pct``                            0.733% to 2.123%, never below 0
+``out_of_range``                         0 in every sample
+=======================================  ==============================================
+
+The nominal run of the same command settled on code 5 with an error of 0.129%. The worst sample lies 0.54 points inside the row, against 0.70 points for the worst of the 30 samples of the sign-off run (0.80% in the CI run on commit dbbf874), so ten times the samples moved the worst error by 0.16 points.
+
 Run times
 ---------
 
