@@ -1,4 +1,4 @@
-.. Written by doc/datasheet.tcl from doc/datasheet.rst.in and the CI run of 2026-12-26 on commit a79b3e0.
+.. Written by doc/datasheet.tcl from doc/datasheet.rst.in and the CI run of 2026-12-26 on commit 9804ba3.
 .. Edit those and run make datasheet rather than this file.
 
 hopcoil_vco datasheet
@@ -6,7 +6,7 @@ hopcoil_vco datasheet
 
 ``hopcoil_vco`` is a 2.4 GHz LC VCO on SKY130, sized to cover 2.30 GHz to 2.50 GHz at every corner of its specification. An NMOS cross-coupled pair with a tail current source drives a tank of two mirrored met5 spirals. A 4-bit binary-weighted MIM bank selects one of 16 bands, and two inversion-mode varactors tune within a band from ``vtune``. A self-biased inverter and a second inverter buffer ``outp`` onto ``clk``. The block contains no divider and no calibration logic. You set the band with the band-select FSM and an external prescaler, as described under Calibration.
 
-The figures after extraction are from the CI run of 2026-12-26 on commit a79b3e0. Every row is held on the extraction of the layout with the spirals replaced by their model at the corner.
+The figures after extraction are from the CI run of 2026-12-26 on commit 9804ba3. Every row is held on the extraction of the layout with the spirals replaced by their model at the corner.
 
 Pins
 ----
@@ -90,25 +90,25 @@ ff_hot   ff       low, low    125 °C       1.8 V
 
 The table gives each row's figure at each corner. The figure of least margin in each row is in bold, and the last column gives the least margin of each line as a share of the limit, or in points where the limit is 0. A stretch row gates nothing.
 
-==========================  =================  ========  ===========  ========  ========  ===========  ============  ========  ===============
-Row                         Limit              tt        tt_cold      tt_hot    ss_cold   ss_hot       ff_cold       ff_hot    Least margin
-==========================  =================  ========  ===========  ========  ========  ===========  ============  ========  ===============
-band_low                    at most 2.30 GHz   2.1588    2.1637       2.1384    2.1195    2.0127       **2.1801**    2.1796    5.2%
-band_high                   at least 2.50 GHz  2.6587    2.6545       2.6657    2.6730    2.6692       **2.6296**    2.6322    5.2%
-band_overlap                at least 20%       80.649    78.189       81.061    72.222    **72.109**   83.224        84.438    260.5%
-core_current                at most 4 mA       2.8605    2.8939       2.7553    2.5569    2.4278       **3.3783**    3.1795    15.5%
-gm_rp                       at least 2         3.7569    4.5242       2.9410    3.6017    **2.2286**   5.3766        3.7878    11.4%
-swing                       at least 0.6 V     1.2363    1.4071       1.0261    0.97484   **0.68896**  1.7124        1.4288    14.8%
-stress                      at most 1.95 V     1.8398    1.8508       1.8245    1.8328    1.8000       **1.8756**    1.8382    3.8%
-body_forward                at most 0.3 V      0.039784  0.050777     0.024551  0.032843  0            **0.053410**  0.038213  82.2%
-cal_error, target_ghz=2.30  at most 1.5%       0.58057   0.29707      0.16007   0.44041   0.39549      0.41768       0.53104   61.3%
-cal_error, target_ghz=2.40  at most 1.5%       0.12860   **0.79322**  0.075195  0.34216   0.58056      0.37915       0.43858   47.1%
-cal_error, target_ghz=2.50  at most 1.5%       0.14469   0.15294      0.29753   0.093181  0.017456     0.035569      0.045776  80.2%
-cal_reach, target_ghz=2.30  at least 0%        1.1197    1.2147       1.6572    1.6635    2.7658       0.89117       0.91712   0.89117 points
-cal_reach, target_ghz=2.40  at least 0%        1.5483    **0.77384**  1.7769    2.3799    3.0247       1.0254        1.0954    0.77384 points
-cal_reach, target_ghz=2.50  at least 0%        1.5707    1.7361       1.6087    1.8809    2.4722       1.5203        1.6490    1.5203 points
-spiral_q (stretch)          at least 6         3.7470    4.3778       3.1182    3.6113    **2.5342**   5.4416        3.9902    -57.8% (missed)
-==========================  =================  ========  ===========  ========  ========  ===========  ============  ========  ===============
+==========================  =================  ========  ========  ========  ========  ===========  ============  ========  ===============
+Row                         Limit              tt        tt_cold   tt_hot    ss_cold   ss_hot       ff_cold       ff_hot    Least margin
+==========================  =================  ========  ========  ========  ========  ===========  ============  ========  ===============
+band_low                    at most 2.30 GHz   2.1588    2.1637    2.1384    2.1195    2.0127       **2.1801**    2.1796    5.2%
+band_high                   at least 2.50 GHz  2.6587    2.6545    2.6657    2.6730    2.6692       **2.6296**    2.6322    5.2%
+band_overlap                at least 20%       80.649    78.189    81.061    72.222    **72.109**   83.224        84.438    260.5%
+core_current                at most 4 mA       2.8605    2.8939    2.7553    2.5569    2.4278       **3.3783**    3.1795    15.5%
+gm_rp                       at least 2         3.7569    4.5242    2.9410    3.6017    **2.2286**   5.3766        3.7878    11.4%
+swing                       at least 0.6 V     1.2363    1.4071    1.0261    0.97484   **0.68896**  1.7124        1.4288    14.8%
+stress                      at most 1.95 V     1.8398    1.8508    1.8245    1.8328    1.8000       **1.8756**    1.8382    3.8%
+body_forward                at most 0.3 V      0.039784  0.050777  0.024551  0.032843  0            **0.053410**  0.038213  82.2%
+cal_error, target_ghz=2.30  at most 1.5%       0.52117   0.29599   0.16136   0.43793   0.39567      0.44202       0.31215   65.3%
+cal_error, target_ghz=2.40  at most 1.5%       0.12919   0.17960   0.075411  0.34186   **0.58132**  0.38426       0.40910   61.2%
+cal_error, target_ghz=2.50  at most 1.5%       0.14414   0.15165   0.29729   0.092851  0.017568     0.038208      0.047129  80.2%
+cal_reach, target_ghz=2.30  at least 0%        1.1459    1.2140    1.6591    1.6644    2.7651       **0.88100**   1.7315    0.88100 points
+cal_reach, target_ghz=2.40  at least 0%        1.5478    1.7066    1.7763    2.3789    3.0250       1.0287        1.1096    1.0287 points
+cal_reach, target_ghz=2.50  at least 0%        1.5722    1.7345    1.6098    1.8816    2.4723       1.5186        1.6495    1.5186 points
+spiral_q (stretch)          at least 6         3.7470    4.3778    3.1182    3.6113    **2.5342**   5.4416        3.9902    -57.8% (missed)
+==========================  =================  ========  ========  ========  ========  ===========  ============  ========  ===============
 
 The stretch row ``phase_noise`` (at most -110 dBc/Hz) has no figure in this run.
 
@@ -133,24 +133,25 @@ Every binding row holds at three crossings. At ss_lowrc_cold the ``stress`` row 
 
 .. figure:: datasheet_bands.png
 
-   Frequency of every band at both ends of ``vtune`` at each corner, from the CI run of 2026-12-26 on commit a79b3e0. Band 15 at the foot of ``vtune`` must lie under the ``band_low`` limit, and band 0 at its top over the ``band_high`` limit.
+   Frequency of every band at both ends of ``vtune`` at each corner, from the CI run of 2026-12-26 on commit 9804ba3. Band 15 at the foot of ``vtune`` must lie under the ``band_low`` limit, and band 0 at its top over the ``band_high`` limit.
 
 Calibration
 -----------
 
 The band-select FSM (``rtl/band_select.v``) picks the band code for a target frequency. It counts edges of the VCO's clock over a window of reference cycles and runs a 4-step binary search on ``band``. It then counts the code it found and that code's neighbour over the full window and keeps the one whose count lies nearer the target, so code 0 and code 15 can both be chosen. During calibration ``vtune`` must be held at 1.12 V, as a PLL's reset voltage would hold it.
 
-==========  =========  =====  ========================================================================
-Port        Direction  Width  Function
-==========  =========  =====  ========================================================================
-``clk``     input      1      clock to be counted, divided by RATIO inside the FSM
-``refclk``  input      1      reference clock, whose cycles time every step and window
-``rst_n``   input      1      asynchronous reset, active low, which sets band to 8 and clears done
-``start``   input      1      a rising edge, sampled on refclk without a synchroniser, starts a search
-``target``  input      12     edge count that the target frequency gives over the full window
-``band``    output     4      band code to the VCO's band[3:0] pins
-``done``    output     1      high once the code has settled, until the next start
-==========  =========  =====  ========================================================================
+================  =========  =====  ==================================================================================================================================
+Port              Direction  Width  Function
+================  =========  =====  ==================================================================================================================================
+``clk``           input      1      clock to be counted, divided by RATIO inside the FSM
+``refclk``        input      1      reference clock, whose cycles time every step and window
+``rst_n``         input      1      reset, active low, which acts at once and is released through two flops on refclk, sets band to 8 and clears done and out_of_range
+``start``         input      1      a rising edge, passed through two flops on refclk, starts a search
+``target``        input      12     edge count that the target frequency gives over the full window
+``band``          output     4      band code to the VCO's band[3:0] pins
+``done``          output     1      high once the code has settled, until the next start
+``out_of_range``  output     1      high with done when the search settled on code 0 or 15 and the target lies beyond that band's count
+================  =========  =====  ==================================================================================================================================
 
 The FSM has two settings. Silicon uses the Verilog's defaults. The ``cal`` bench uses the short setting of ``rtl/band_select.tcl`` to keep the transistor transient short.
 
@@ -168,29 +169,29 @@ Parameter        Meaning                                         cal bench  sili
 reference        rate of refclk                                  500 MHz    250 MHz
 ===============  ==============================================  =========  =======
 
-The bench's setting counts 240 edges for 2.40 GHz over its full window, and silicon's 240, because silicon divides by 16, counts one edge instead of two and runs 16 times as many cycles of a reference at half the rate. A search takes 102 reference cycles from the start edge, 204 ns in the bench and 6.53 µs in silicon.
+The bench's setting counts 240 edges for 2.40 GHz over its full window, and silicon's 240, because silicon divides by 16, counts one edge instead of two and runs 16 times as many cycles of a reference at half the rate. A search takes 104 reference cycles from the start edge, 208 ns in the bench and 6.54 µs in silicon.
 
 In silicon ``clk`` must reach the FSM through a divide-by-16 prescaler outside the synthesised logic, for example a current-mode divider, because a SKY130 standard-cell flip-flop cannot toggle at 2.5 GHz. The FSM's counters then run at about 150 MHz. Neither this block nor this release contains that prescaler. ``CLOSE`` must also span three periods of the divided clock, 20 ns in silicon against the 64 ns that 16 cycles of 4 ns give.
 
 The ``cal`` bench joins the FSM to the extracted VCO through ngspice's ``d_cosim`` and settles at each corner and target. Each cell gives the settled code, the frequency's offset from the target at 1.12 V and ``reach_pct``, the smaller distance by which the two ends of ``vtune`` bracket the target.
 
-=======  ================  ================  ================
-Corner   target_ghz=2.30   target_ghz=2.40   target_ghz=2.50
-=======  ================  ================  ================
-tt       9, +0.58%, 1.12%  5, +0.13%, 1.55%  1, +0.14%, 1.57%
-tt_cold  9, +0.30%, 1.21%  4, +0.79%, 0.77%  1, -0.15%, 1.74%
-tt_hot   9, +0.16%, 1.66%  5, +0.08%, 1.78%  1, +0.30%, 1.61%
-ss_cold  9, +0.44%, 1.66%  6, -0.34%, 2.38%  2, +0.09%, 1.88%
-ss_hot   7, -0.40%, 2.77%  4, -0.58%, 3.02%  1, -0.02%, 2.47%
-ff_cold  9, +0.42%, 0.89%  4, +0.38%, 1.03%  0, -0.04%, 1.52%
-ff_hot   9, +0.53%, 0.92%  4, +0.44%, 1.10%  0, -0.05%, 1.65%
-=======  ================  ================  ================
+=======  =================  ================  ================
+Corner   target_ghz=2.30    target_ghz=2.40   target_ghz=2.50
+=======  =================  ================  ================
+tt       9, +0.52%, 1.15%   5, +0.13%, 1.55%  1, +0.14%, 1.57%
+tt_cold  9, +0.30%, 1.21%   5, -0.18%, 1.71%  1, -0.15%, 1.73%
+tt_hot   9, +0.16%, 1.66%   5, +0.08%, 1.78%  1, +0.30%, 1.61%
+ss_cold  9, +0.44%, 1.66%   6, -0.34%, 2.38%  2, +0.09%, 1.88%
+ss_hot   7, -0.40%, 2.77%   4, -0.58%, 3.02%  1, -0.02%, 2.47%
+ff_cold  9, +0.44%, 0.88%   4, +0.38%, 1.03%  0, -0.04%, 1.52%
+ff_hot   10, -0.31%, 1.73%  4, +0.41%, 1.11%  0, -0.05%, 1.65%
+=======  =================  ================  ================
 
-In the 30 mismatch samples of ``cal_error_mc`` at tt and target_ghz=2.40, the error runs from 0.025156% to 0.79608% (sample 10) against a limit of at most 1.5%, a margin of 46.9%. The loop settled on code 4 in 3 samples and code 5 in 27 samples.
+In the 30 mismatch samples of ``cal_error_mc`` at tt and target_ghz=2.40, the error runs from 0.026260% to 0.91437% (sample 3) against a limit of at most 1.5%, a margin of 39.0%. The loop settled on code 4 in 2 samples and code 5 in 28 samples.
 
 .. figure:: datasheet_cal.png
 
-   Settled frequency error over the targets at every corner, and over the mismatch samples, from the CI run of 2026-12-26 on commit a79b3e0.
+   Settled frequency error over the targets at every corner, and over the mismatch samples, from the CI run of 2026-12-26 on commit 9804ba3.
 
 Layout
 ------

@@ -508,6 +508,16 @@ cal_error_mc    0.80% (at most 1.5)           sample 10        46.9%
 cal_reach       0.77% (at least 0)            tt_cold, 2.40    0.77 points
 ==============  ============================  ===============  =============
 
+The FSM's synchronisers of ``start`` and ``rst_n`` move the counting windows of the ``cal`` bench by two reference cycles, so the calibration rows moved in the CI run of 2026-12-26 on commit 9804ba3, which has them. Every other row gave the same figures there as in the run on dbbf874. The least figures of the calibration rows in that run are these:
+
+==============  ============================  ===============  =============
+Row             Least figure                  at               Margin
+==============  ============================  ===============  =============
+cal_error       0.58% (at most 1.5)           ss_hot, 2.40     61.2%
+cal_error_mc    0.91% (at most 1.5)           sample 3         39.0%
+cal_reach       0.88% (at least 0)            ff_cold, 2.30    0.88 points
+==============  ============================  ===============  =============
+
 Two rows hold with less than the 10% aimed at, ``band_low`` and ``band_high``, and neither can gain without the other losing. They share the bank's span: band 0 at ``vco(vtune_cal)`` sets the top and must reach 2.50 GHz at ss_hot for calibration, band 15 sets the bottom at ff_cold, and any span added for margin widens every band step (see Band step), which the varactor must then cover. ``stress`` holds 0.074 V, more than the 0.05 V aimed at. The prediction puts gm·R_tank within 1.4% of the ``startup`` bench at every corner (it ran 3% to 14% high before the pair's series resistance was counted, see Sizing the tank), and the top of the range within 3.7%, under the bench at the ss corners and over it at the ff corners.
 
 The bank fault ``tests/faults/switch_shorted.patch`` joins the drain and source of the switch of bit 0 on met1 in the bank generator, which merges ``bp0`` with ``bn0``, and ``lvs`` fails under it in the same sign-off run. The pair fault ``tests/faults/pair_width_halved.patch`` turns the second half of the pair's twins into dummies in the layout, and halves the width and fingers of both pair devices in the schematic. ``gm_rp`` falls to 1.57 at ss_hot under it in the same sign-off run, so the fault is caught.
@@ -778,7 +788,7 @@ settled code                             4 in 12, 5 in 279, 6 in 9
 ``out_of_range``                         0 in every sample
 =======================================  ==============================================
 
-The nominal run of the same command settled on code 5 with an error of 0.129%. The worst sample lies 0.54 points inside the row, against 0.70 points for the worst of the 30 samples of the sign-off run (0.80% in the CI run on commit dbbf874), so ten times the samples moved the worst error by 0.16 points.
+The nominal run of the same command settled on code 5 with an error of 0.129%. The samples use signoff's fixed seeds, so the first 30 are those of the sign-off run. The worst of those 30 in the CI run on commit 9804ba3, which has the same design and FSM, is 0.914% (sample 3), and sample 3 gave the same figure here. Ten times the samples moved the worst error from 0.914% to 0.959%, 0.54 points inside the row.
 
 Run times
 ---------

@@ -31,7 +31,7 @@ Every command of hopcoil and the Makefile read the kit from `PDK`, and `-kit` on
 
 The `signoff` command is installed with the machine (`/usr/local/bin/signoff`), not with hopcoil. It reads the project's configuration in `signoff/hopcoil.toml` and compares the project's copy of the specification with the locked one in `../shared/lock`, so the clone must sit next to that folder. `.ci/run` installs the Debian packages that the flow needs (`tcl`, `tcllib`, `make`, `patch`, `g++`, and `gnuplot-nox` where `gnuplot` is missing) with `apt-get` where they are missing, and KLayout's Python module with `pip`, then runs `make`, `make test` and the whole sign-off. It needs nothing from your home folder.
 
-In the CI run of 2026-12-26 on commit a79b3e0, on 8 cores, `make` took 204 s, `make test` took 377 s and `signoff run signoff/hopcoil.toml` took 910 s. `make test` ends with the line `N passed, N failed`, and it is green when no test failed. Cases that fail today are listed with their reasons in `tests/misses`, and they are printed but do not fail the run.
+In the CI run of 2026-12-26 on commit 9804ba3, on 8 cores, `make` took 262 s, `make test` took 550 s and `signoff run signoff/hopcoil.toml` took 1006 s, 1820 s in all. A 300-sample `cal` run shared the cores during its first twelve minutes, so `make` and `make test` ran slower than on a quiet machine (204 s and 377 s in the CI run on commit a79b3e0, before the views and the FSM repairs). `make test` ends with the line `N passed, N failed`, and it is green when no test failed. Cases that fail today are listed with their reasons in `tests/misses`, and they are printed but do not fail the run.
 
 The sign-off ends with `SIGNOFF OPEN` today, with exit status 0. That verdict means that every check that failed is on the list in `signoff/pending`, so the block is not signed off. Only a last line of `SIGNOFF PASS` is signed off. The report is `build/signoff/hopcoil/report.json`, the figures of every bench at every corner are in `build/signoff/hopcoil/spec/values.csv`, and each tool's script, command line and log lie under `build/signoff/hopcoil/`.
 
