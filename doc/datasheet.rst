@@ -153,12 +153,12 @@ Port              Direction  Width  Function
 ``out_of_range``  output     1      high with done when the search settled on code 0 or 15 and the target lies beyond that band's count
 ================  =========  =====  ==================================================================================================================================
 
-The FSM has two settings. Silicon uses the Verilog's defaults. The ``cal`` bench uses the short setting of ``rtl/band_select.tcl`` to keep the transistor transient short.
+The FSM has two settings. Silicon uses the Verilog's defaults except RATIO, which is 1 because the external prescaler divides by 16. The ``cal`` bench uses the short setting of ``rtl/band_select.tcl`` to keep the transistor transient short.
 
-===============  ==============================================  =========  =======
+===============  ==============================================  =========  =====================================
 Parameter        Meaning                                         cal bench  silicon
-===============  ==============================================  =========  =======
-``RATIO``        division of clk before counting (1 or even)     1          16
+===============  ==============================================  =========  =====================================
+``RATIO``        division of clk before counting (1 or even)     1          1 (behind the divide-by-16 prescaler)
 ``BOTH_EDGES``   count both edges (1) or rising edges only (0)   1          0
 ``WINDOW``       full window, in reference cycles                25         400
 ``SHORT``        window of the first SHORT_STEPS search steps    10         160
@@ -167,11 +167,13 @@ Parameter        Meaning                                         cal bench  sili
 ``CLOSE``        cycles from the end of a window to its reading  1          16
 ``WIDTH``        bits of target and of each count                12         12
 reference        rate of refclk                                  500 MHz    250 MHz
-===============  ==============================================  =========  =======
+===============  ==============================================  =========  =====================================
 
-The bench's setting counts 240 edges for 2.40 GHz over its full window, and silicon's 240, because silicon divides by 16, counts one edge instead of two and runs 16 times as many cycles of a reference at half the rate. A search takes 104 reference cycles from the start edge, 208 ns in the bench and 6.54 µs in silicon.
+The bench's setting counts 240 edges for 2.40 GHz over its full window, and silicon's 240, because silicon's prescaler divides by 16, and silicon counts one edge instead of two and runs 16 times as many cycles of a reference at half the rate. A search takes 104 reference cycles from the start edge, 208 ns in the bench and 6.54 µs in silicon.
 
 In silicon ``clk`` must reach the FSM through a divide-by-16 prescaler outside the synthesised logic, for example a current-mode divider, because a SKY130 standard-cell flip-flop cannot toggle at 2.5 GHz. The FSM's counters then run at about 150 MHz. Neither this block nor this release contains that prescaler. ``CLOSE`` must also span three periods of the divided clock, 20 ns in silicon against the 64 ns that 16 cycles of 4 ns give.
+
+Do not combine the prescaler with RATIO 16. The clock is then divided by 256, and every search ends on code 0 with ``out_of_range`` high.
 
 The ``cal`` bench joins the FSM to the extracted VCO through ngspice's ``d_cosim`` and settles at each corner and target. Each cell gives the settled code, the frequency's offset from the target at 1.12 V and ``reach_pct``, the smaller distance by which the two ends of ``vtune`` bracket the target.
 

@@ -594,7 +594,12 @@ proc sheet::fsm_settings {settings_path fsm} {
         if {[dict get $defaults $key] != [dict get $silicon $key]} {
             fail "the FSM's default $key = [dict get $defaults $key] is not the bench's setting scaled to silicon ([dict get $silicon $key])"
         }
-        lappend lines [list "``$key``" $meaning [dict get $bench $key] [dict get $defaults $key]]
+        set cell [dict get $defaults $key]
+        if {$key eq "RATIO"} {
+            # Silicon takes the default division in its prescaler, so the FSM runs at ratio 1
+            set cell "1 (behind the divide-by-$cell prescaler)"
+        }
+        lappend lines [list "``$key``" $meaning [dict get $bench $key] $cell]
     }
     lappend lines [list reference "rate of refclk" \
         "[format %.4g [expr {1e3 / [dict get $bench ref_period_ns]}]] MHz" \

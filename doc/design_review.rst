@@ -105,8 +105,8 @@ The second round read the plan again before the VCO was designed. Findings 11 to
      - The band-select counter cannot run at the VCO frequency
      - high
      - the kit's Liberty of ``sky130_fd_sc_hd__dfxtp_1`` gives 0.27 ns from clock to Q at the lightest load and 0.05 ns of setup at tt (``tt_025C_1v80``), and 0.61 ns and 0.12 ns at ss (``ss_n40C_1v60``), read at the smallest slew and load of each table. The kit has no ss Liberty at 1.8 V, so the 1.60 V figures overstate the ss delay somewhat. A toggle stage needs 0.32 ns and 0.73 ns before any counter logic, against 0.40 ns at 2.5 GHz
-     - The divide ratio, the edges counted and every window are Verilog parameters. The Verilog's defaults are the silicon setting, ratio 16 on rising edges with every time 16 times longer and a reference at half the bench's rate, and the divide-by-16 must be a prescaler outside the synthesised logic. The cal bench's short setting (ratio 1, both edges) serves the transistor transient only. The user guide gives both settings and says that the VCO block holds no divider
-     - ``band-select-silicon-*`` in ``tests/band_select.test`` (the silicon setting against the bench setting on the same band tables, window by window, and the Verilog's defaults), ``band-select-counts-silicon``, ``cosim-silicon-counts`` and ``cosim-silicon-defaults`` in ``tests/cosim.test``. No gate-level timing of the counter was run
+     - The divide ratio, the edges counted and every window are Verilog parameters. In silicon the divide-by-16 must be a prescaler outside the synthesised logic, and the FSM takes the Verilog's defaults except the ratio, which is 1: rising edges, every time 16 times longer and a reference at half the bench's rate. The cal bench's short setting (ratio 1, both edges) serves the transistor transient only. The user guide gives both settings and says that the VCO block holds no divider
+     - ``band-select-silicon-*`` in ``tests/band_select.test`` (the Verilog's defaults on the undivided clock, whose ratio of 16 stands in for the prescaler, against the bench setting on the same band tables, window by window), ``band-select-counts-silicon``, ``cosim-silicon-counts`` and ``cosim-silicon-defaults`` in ``tests/cosim.test``. No test puts the FSM behind a separate prescaler, and no gate-level timing of the counter was run
    * - 14
      - The output pins have no load
      - medium

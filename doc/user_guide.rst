@@ -548,12 +548,12 @@ A search runs six counts. The first four try codes 8, then 4 or 12, and so on, a
 
 ``out_of_range`` rises with ``done`` in two cases. The search settled on code 0 and the target count lies above band 0's count, or it settled on code 15 and the target count lies below band 15's count. A target equal to that count is in range. ``out_of_range`` stays low in every other case, and it falls at reset and when the next search starts. An oscillator that never runs reads zero in every window, so the search ends on code 0 with ``out_of_range`` high. Note that an oscillator that stops in the middle of a search reads zero from the next window on, and the search can then end on a code from 1 to 14 with ``out_of_range`` low.
 
-The parameters have two settings. The cal bench uses the short one to keep the transistor transient short. Silicon uses the Verilog's defaults.
+The parameters have two settings. The cal bench uses the short one to keep the transistor transient short. Silicon uses the Verilog's defaults except ``RATIO``, which is 1 because the external prescaler divides by 16.
 
-=================  ===================================================  =========  =========
+=================  ===================================================  =========  =====================================
 Parameter          Meaning                                              cal bench  silicon
-=================  ===================================================  =========  =========
-``RATIO``          division of ``clk`` before counting (1 or even)      1          16
+=================  ===================================================  =========  =====================================
+``RATIO``          division of ``clk`` before counting (1 or even)      1          1 (behind the divide-by-16 prescaler)
 ``BOTH_EDGES``     count both edges (1) or rising edges only (0)        1          0
 ``WINDOW``         full window, in reference cycles                     25         400
 ``SHORT``          window of the first ``SHORT_STEPS`` search steps     10         160
@@ -562,11 +562,13 @@ Parameter          Meaning                                              cal benc
 ``CLOSE``          cycles from the end of a window to its reading       1          16
 ``WIDTH``          bits of ``target`` and of each count                 12         12
 reference          rate of ``refclk``                                   500 MHz    250 MHz
-=================  ===================================================  =========  =========
+=================  ===================================================  =========  =====================================
 
-The target count is f × (2 with both edges, else 1) / ``RATIO`` × ``WINDOW`` × T_ref, rounded. Both settings give 240 for 2.40 GHz, because silicon divides by 16, counts one edge instead of two and runs 16 times as many cycles of a reference at half the rate. A search takes 104 reference cycles from the edge that first samples ``start``, two of them in the synchroniser, so 208 ns in the cal bench and 6.5 µs in silicon. The bench's settings are in ``rtl/band_select.tcl``, which ``make`` turns into Verilator parameters (``bin/hopcoil cosim-flags``).
+The target count is f × (2 with both edges, else 1) / (``RATIO`` × P) × ``WINDOW`` × T_ref, rounded, where P is the prescaler's division, 1 in the cal bench and 16 in silicon. Both settings give 240 for 2.40 GHz, because silicon's prescaler divides by 16, and silicon counts one edge instead of two and runs 16 times as many cycles of a reference at half the rate. A search takes 104 reference cycles from the edge that first samples ``start``, two of them in the synchroniser, so 208 ns in the cal bench and 6.5 µs in silicon. The bench's settings are in ``rtl/band_select.tcl``, which ``make`` turns into Verilator parameters (``bin/hopcoil cosim-flags``).
 
 In silicon the divide-by-16 must be a prescaler outside the synthesised logic, for example a current-mode divider, because a SKY130 standard-cell flip-flop cannot toggle at 2.5 GHz. The FSM's counters then run at about 150 MHz. Neither the VCO block nor this release contains that prescaler. ``CLOSE`` must also span three periods of the divided clock, 20 ns in silicon against the 64 ns that 16 cycles of 4 ns give.
+
+Do not combine the prescaler with ``RATIO`` 16. The clock is then divided by 256, and every search ends on code 0 with ``out_of_range`` high.
 
 The cal bench
 ~~~~~~~~~~~~~
@@ -820,7 +822,7 @@ Most of ``make`` is ``bin/hopcoil tank``, which characterises the seven corners 
 Tests
 -----
 
-``make test`` runs the tcltest files in ``tests/`` and ends with ``N passed, N failed``. ``tests/genetic.test`` holds the optimiser's hand cases (rank fitness, roulette, crossover, rounding and mutation), a full run of the paper's fixed case at 1.6 GHz whose every generation is checked for a falling best Q and every individual against every constraint by its own code, the same for the free case with the element bounds, two runs of one seed, the infeasible constraint sets and garbled options. ``tests/paper.test`` runs ``bin/hopcoil paper`` once and holds the optimiser within 1% of the grid at each frequency. ``tests/extract.test`` covers the extraction of Table 1. ``tests/fringe.test`` holds Cox against one Magic run of its own, as described under the fringe capacitance. ``tests/mutual.test`` holds M of two closed square turns ten sides apart against the dipole value within 5%, with the sign flipped by a mirror, and two straight filaments against Grover's formula. ``tests/characterise.test`` covers the corner reader, the model headers, the cache (a garbled result is run again, and one that stays bad stops the run) and hand checks of the characterised devices. ``tests/tank.test`` holds every row the sizing enforces just inside and just past its bound, the worst corner and the least overlap in both orders, garbled options, a size file with no spiral and an infeasible load that must name ``band_high``. It also holds the pair finger's terminal conductance at tt within 1% of (gds − gm)/(1 + (gm + gmb) r + 2 gds r), with r the kit's series resistance of 0.14/w squares. ``tests/allowance.test`` holds the layout allowances of the tank sizing against the substituted extraction of the built top cell at ss_hot, with an allowance 0.5% under each extracted figure, a garbled and a negative allowance, a node without capacitors and a capacitor without a value. ``tests/schematic.test`` netlists the VCO from a size file in ``tests/cases/`` and checks every device, net and size, and that no ideal element is in the block. ``tests/bench_vco.test`` covers the spiral substitution, the parsers and the pickers of the benches on a stand-in netlist. ``tests/vco_second.test`` runs ``startup`` and ``tune`` at tt on the built schematic and holds them to second calculations: the predicted gm·R_tank within 30%, the frequency of band 15 at 1.8 V within 10% of 1/(2π√(LC)) from the characterised capacitances, the predicted swing within 5% of (4/π) I_tail R_tank where the clamp is off and within 20% of the bench, ``idd_ma`` within 10% of the mirror ratio times the reference current, and the varactor's largest VGS within 0.1 V of vdd + A − vtune_low. It also runs kit nfets in a stand-in ``hopcoil_vco`` whose pins ideal sources hold, through the ``tune`` bench's device list, stress lines and picker: a drain junction and a source junction held 0.4 V forward must give ``forward_max_v`` of 0.4 V within 1 mV, junctions held 0.2 V reverse must give −0.2 V, the larger of two forward junctions must win in either order, and a missing or garbled forward figure must fail. ``tests/cosim.test`` covers the FSM's settings file (garbled, missing and unknown keys, an odd ratio, a target one count past the counter's width), the target count of 2.40 GHz by hand, the cycle count of a search, the silicon setting's counts and the Verilog's defaults, and ``hopcoil::cosim::outcomes`` and ``worst`` on band tables whose counts come out whole, with a tie and the worst target in both orders. ``tests/band_select.test`` runs the FSM in Icarus against a behavioural oscillator whose band counts are given: targets that end on code 0 and code 15 just inside and just outside the range, a target exactly between bands 7 and 8 found from either side by the phase of the oscillator (both end on 7), a coarse decision that drops bit 3 on a band above the target and is corrected by the final comparison, a reset during step 2 followed by a new start that repeats the clean run window by window, the silicon setting against the bench setting on the same tables, garbled targets and band files, a ratio of 3 and a window past the FSM's 16-bit timer, which must stop at the start of simulation. ``tests/cal.test`` runs the ``tune`` bench in both modes and five ``cal`` runs at tt. It holds the code at 2.40 GHz to one that the ``tune`` bench's band table allows and its frequency to that band's within 0.25%, ``offset_pct`` and its sign and ``reach_pct`` to the ``tune`` bench's figures, the chosen windows over every target between bands 15 and 0 to 1.5%, on the schematic's band table and on one from a ``tune`` run at ``vco(vtune_cal)`` on the extraction, and targets just inside and just outside bands 0 and 15 to codes 0 and 15. It also makes the bench fail on a garbled target, a target count past 12 bits and a missing, stale or unloadable FSM model, and makes ``make`` fail without Verilator on ``PATH`` and on Verilog that Verilator rejects. ``tests/generators.test`` runs every layout generator (the spiral, the eight blocks and the top cell) in Magic on a size file with one size it reads left out and with that size garbled, and on an odd pair finger count, a bias width that the kit lacks and a negative size. Each must stop with an error that names the size and write no GDS. It also holds ``layout/has_cell.tcl`` on the built top cell, on a GDS without the cell, an empty file, a text file, a GDS cut short and a missing file, and makes a block into a scratch folder from a broken size file and with no Magic technology, neither of which may leave a GDS, and from the built size file, which must. ``tests/layout.test`` holds ``check-layout`` on top cells that it writes with KLayout from the built spiral: the correct pair, the gap one grid step too wide or too narrow, each spiral moved by one grid step in x and y and by 0.002 µm, a translated, a rotated, a missing and a third spiral, a closed tap ring, a met1 ring closed over an open tap ring and the open ring, each keep-out layer at 7.99 µm and 8.01 µm, and unreadable or wrong files. It also checks the built ``hopcoil_vco``. ``tests/bench_vco.test`` holds the substitution on a stand-in extraction in ``tests/cases/vco_extracted.spice``: no spiral, three spirals, a body net with its capacitors deleted and logged, a body net that cannot be told, a node left without a DC path, the substrate on ``vss``, the wire factor at ss_hot against the hand value, and which resistors are scaled. ``tests/extracted.test`` extracts the built top cell with ``signoff extract`` and runs the ``startup`` bench at tt on the extraction and on the schematic. It holds gm summed over the extracted fingers of each side within 5% of the schematic's device at full width (13.77 mS over 20 fingers against 14.17 mS in its run on commit 75bdcd2). It runs ``startup`` at ff_cold on the extraction too and holds the predicted gm·R_tank within 10% of it, and prints the predicted and simulated gm and R_tank apart. It also holds band 15 at ``vco(vtune_cal)`` from the ``startup`` bench within 3% of 1/(2π√(LC)) by hand (``tests/second.tcl``). L is Ls − M of the size file's spiral, taken in parallel with the model's Rs at the frequency, and C is the mean of both tank nodes plus the spiral model's capacitances. Each node's C holds these parts:
+``make test`` runs the tcltest files in ``tests/`` and ends with ``N passed, N failed``. ``tests/genetic.test`` holds the optimiser's hand cases (rank fitness, roulette, crossover, rounding and mutation), a full run of the paper's fixed case at 1.6 GHz whose every generation is checked for a falling best Q and every individual against every constraint by its own code, the same for the free case with the element bounds, two runs of one seed, the infeasible constraint sets and garbled options. ``tests/paper.test`` runs ``bin/hopcoil paper`` once and holds the optimiser within 1% of the grid at each frequency. ``tests/extract.test`` covers the extraction of Table 1. ``tests/fringe.test`` holds Cox against one Magic run of its own, as described under the fringe capacitance. ``tests/mutual.test`` holds M of two closed square turns ten sides apart against the dipole value within 5%, with the sign flipped by a mirror, and two straight filaments against Grover's formula. ``tests/characterise.test`` covers the corner reader, the model headers, the cache (a garbled result is run again, and one that stays bad stops the run) and hand checks of the characterised devices. ``tests/tank.test`` holds every row the sizing enforces just inside and just past its bound, the worst corner and the least overlap in both orders, garbled options, a size file with no spiral and an infeasible load that must name ``band_high``. It also holds the pair finger's terminal conductance at tt within 1% of (gds − gm)/(1 + (gm + gmb) r + 2 gds r), with r the kit's series resistance of 0.14/w squares. ``tests/allowance.test`` holds the layout allowances of the tank sizing against the substituted extraction of the built top cell at ss_hot, with an allowance 0.5% under each extracted figure, a garbled and a negative allowance, a node without capacitors and a capacitor without a value. ``tests/schematic.test`` netlists the VCO from a size file in ``tests/cases/`` and checks every device, net and size, and that no ideal element is in the block. ``tests/bench_vco.test`` covers the spiral substitution, the parsers and the pickers of the benches on a stand-in netlist. ``tests/vco_second.test`` runs ``startup`` and ``tune`` at tt on the built schematic and holds them to second calculations: the predicted gm·R_tank within 30%, the frequency of band 15 at 1.8 V within 10% of 1/(2π√(LC)) from the characterised capacitances, the predicted swing within 5% of (4/π) I_tail R_tank where the clamp is off and within 20% of the bench, ``idd_ma`` within 10% of the mirror ratio times the reference current, and the varactor's largest VGS within 0.1 V of vdd + A − vtune_low. It also runs kit nfets in a stand-in ``hopcoil_vco`` whose pins ideal sources hold, through the ``tune`` bench's device list, stress lines and picker: a drain junction and a source junction held 0.4 V forward must give ``forward_max_v`` of 0.4 V within 1 mV, junctions held 0.2 V reverse must give −0.2 V, the larger of two forward junctions must win in either order, and a missing or garbled forward figure must fail. ``tests/cosim.test`` covers the FSM's settings file (garbled, missing and unknown keys, an odd ratio, a target one count past the counter's width), the target count of 2.40 GHz by hand, the cycle count of a search, the silicon setting's counts and the Verilog's defaults, each with the prescaler's division by 16 taken as ``RATIO`` 16 on the undivided clock, and ``hopcoil::cosim::outcomes`` and ``worst`` on band tables whose counts come out whole, with a tie and the worst target in both orders. ``tests/band_select.test`` runs the FSM in Icarus against a behavioural oscillator whose band counts are given: targets that end on code 0 and code 15 just inside and just outside the range, a target exactly between bands 7 and 8 found from either side by the phase of the oscillator (both end on 7), a coarse decision that drops bit 3 on a band above the target and is corrected by the final comparison, a reset during step 2 followed by a new start that repeats the clean run window by window, the Verilog's defaults on the undivided clock, whose ``RATIO`` of 16 stands in for the prescaler, against the bench setting on the same tables, garbled targets and band files, a ratio of 3 and a window past the FSM's 16-bit timer, which must stop at the start of simulation. ``tests/cal.test`` runs the ``tune`` bench in both modes and five ``cal`` runs at tt. It holds the code at 2.40 GHz to one that the ``tune`` bench's band table allows and its frequency to that band's within 0.25%, ``offset_pct`` and its sign and ``reach_pct`` to the ``tune`` bench's figures, the chosen windows over every target between bands 15 and 0 to 1.5%, on the schematic's band table and on one from a ``tune`` run at ``vco(vtune_cal)`` on the extraction, and targets just inside and just outside bands 0 and 15 to codes 0 and 15. It also makes the bench fail on a garbled target, a target count past 12 bits and a missing, stale or unloadable FSM model, and makes ``make`` fail without Verilator on ``PATH`` and on Verilog that Verilator rejects. ``tests/generators.test`` runs every layout generator (the spiral, the eight blocks and the top cell) in Magic on a size file with one size it reads left out and with that size garbled, and on an odd pair finger count, a bias width that the kit lacks and a negative size. Each must stop with an error that names the size and write no GDS. It also holds ``layout/has_cell.tcl`` on the built top cell, on a GDS without the cell, an empty file, a text file, a GDS cut short and a missing file, and makes a block into a scratch folder from a broken size file and with no Magic technology, neither of which may leave a GDS, and from the built size file, which must. ``tests/layout.test`` holds ``check-layout`` on top cells that it writes with KLayout from the built spiral: the correct pair, the gap one grid step too wide or too narrow, each spiral moved by one grid step in x and y and by 0.002 µm, a translated, a rotated, a missing and a third spiral, a closed tap ring, a met1 ring closed over an open tap ring and the open ring, each keep-out layer at 7.99 µm and 8.01 µm, and unreadable or wrong files. It also checks the built ``hopcoil_vco``. ``tests/bench_vco.test`` holds the substitution on a stand-in extraction in ``tests/cases/vco_extracted.spice``: no spiral, three spirals, a body net with its capacitors deleted and logged, a body net that cannot be told, a node left without a DC path, the substrate on ``vss``, the wire factor at ss_hot against the hand value, and which resistors are scaled. ``tests/extracted.test`` extracts the built top cell with ``signoff extract`` and runs the ``startup`` bench at tt on the extraction and on the schematic. It holds gm summed over the extracted fingers of each side within 5% of the schematic's device at full width (13.77 mS over 20 fingers against 14.17 mS in its run on commit 75bdcd2). It runs ``startup`` at ff_cold on the extraction too and holds the predicted gm·R_tank within 10% of it, and prints the predicted and simulated gm and R_tank apart. It also holds band 15 at ``vco(vtune_cal)`` from the ``startup`` bench within 3% of 1/(2π√(LC)) by hand (``tests/second.tcl``). L is Ls − M of the size file's spiral, taken in parallel with the model's Rs at the frequency, and C is the mean of both tank nodes plus the spiral model's capacitances. Each node's C holds these parts:
 
 - every capacitor of the extraction from the node to a net other than the other tank node and ``bin``, with the bank's MIMs apart, since the bottom plates are AC grounds while every switch is on
 - twice every capacitor to the other tank node (the fixed MIMs and the wiring between the nodes)
